@@ -1,0 +1,44 @@
+# GURDS build and sign-off
+
+PYTHON ?= python3.11
+VENV := .venv
+GURDS := $(VENV)/bin/gurds
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+.PHONY: all venv netlists benches layouts build signoff unit test clean
+
+all: signoff
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(VENV)/.installed
+
+netlists: venv
+	$(GURDS) netlists
+
+benches: venv
+	$(GURDS) benches
+
+layouts: venv
+	$(GURDS) layouts
+
+build: netlists benches layouts
+
+signoff: build
+	signoff run signoff/frontend.toml; status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+unit: venv
+	$(VENV)/bin/pytest -v
+
+# Unit tests first, then the whole sign-off on what was just built
+test: unit
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

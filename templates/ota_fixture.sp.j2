@@ -1,0 +1,38 @@
+* supplies and references
+vdd vdd 0 {vdd}
+vss vss 0 0
+vcm vcm 0 0.6
+ib vdd ibias dc 10u
+
+xdut inp inn outp outn cmfb vbn ibias vdd vss ota
+
+* Ideal common-mode loop on the control input. The clamp keeps the operating
+* point search away from the dead state with both outputs at a rail.
+bcm cmdrive 0 v = max(0, min(v(vdd), v(vbn) + 1000*(0.5*(v(outp)+v(outn)) - v(vcm))))
+lcm cmdrive cmfb 1e9
+ccm cmfb 0 1p
+
+* Differential DC path: the inputs follow the output difference at vcm
+bfp fbp 0 v = v(vcm) - 0.5*(v(outp)-v(outn)-{{ vod_target | default(0) }})
+bfn fbn 0 v = v(vcm) + 0.5*(v(outp)-v(outn)-{{ vod_target | default(0) }})
+lfp fbp inp 1e9
+lfn fbn inn 1e9
+
+* AC drive
+vac acp 0 dc 0 ac 0.5
+eac acn 0 acp 0 -1
+cacp acp inp 1
+cacn acn inn 1
+
+* Load of the integrator: Ci to the summing node, which sees {{ summing_ff }} fF to vcm
+cip outp sump {{ ota_load.ci_ff }}f
+csp sump vcm {{ summing_ff }}f
+lsp sump vcm 1e9
+cin outn sumn {{ ota_load.ci_ff }}f
+csn sumn vcm {{ summing_ff }}f
+lsn sumn vcm 1e9
+{%- if output_ff %}
+* integrator 2 samples the output
+cop outp vcm {{ output_ff }}f
+con outn vcm {{ output_ff }}f
+{%- endif %}

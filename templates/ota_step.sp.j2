@@ -1,0 +1,52 @@
+* ota_step: the ota integrating a full-scale charge packet in the phase-2 connection
+vdd vdd 0 {vdd}
+vss vss 0 0
+vcm vcm 0 0.6
+ib vdd ibias dc 10u
+
+xdut inp inn outp outn cmfb vbn ibias vdd vss ota
+
+* Common-mode loop with the unity gain of a switched-capacitor CMFB. The
+* inductor loop of ota_ac would hold the control input still through the step.
+bcm cmdrive 0 v = v(vbn) + 0.5*(v(outp)+v(outn)) - v(vcm)
+rcm cmdrive cmfb 1k
+ccm cmfb 0 10f
+
+* Integrator: Ci in feedback, Cs driven by a step of {{ step_v }} V per side
+cip outp inn {{ ota_load.ci_ff }}f
+cin outn inp {{ ota_load.ci_ff }}f
+* DC path that fixes the input common mode at vcm, as the switches do
+bfp fbp 0 v = v(vcm) - 0.5*(v(outp)-v(outn))
+bfn fbn 0 v = v(vcm) + 0.5*(v(outp)-v(outn))
+rfp fbp inp 1e9
+rfn fbn inn 1e9
+csp dp inn {{ ota_load.cs_ff }}f
+csn dn inp {{ ota_load.cs_ff }}f
+cpp inn 0 {{ wiring_ff }}f
+cpn inp 0 {{ wiring_ff }}f
+clp outp 0 {{ wiring_ff }}f
+cln outn 0 {{ wiring_ff }}f
+vdp dp 0 pulse(0.6 {{ 0.6 + step_v }} 5n 100p 100p 200n 400n)
+vdn dn 0 pulse(0.6 {{ 0.6 - step_v }} 5n 100p 100p 200n 400n)
+
+.control
+op
+let supply_current_ua = -1e6*i(vdd)
+print supply_current_ua
+tran 10p 110n
+let vod = v(outp) - v(outn)
+let t0 = 5.05e-9
+meas tran vod_start find vod at=5.05n
+meas tran vod_final find vod at=105.05n
+let dev = abs(vod - vod_final)
+meas tran dev_max max dev from=15.05n to=16.55n
+let error_pct = 100*dev_max/abs(vod_final - vod_start)
+print error_pct
+let slope = deriv(v(outp))
+meas tran slew_fall min slope from=5n to=15n
+let slope_n = deriv(v(outn))
+meas tran slew_rise max slope_n from=5n to=15n
+let slew_v_per_us = min(abs(slew_fall), abs(slew_rise))/1e6
+print slew_v_per_us
+.endc
+.end
