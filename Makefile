@@ -6,7 +6,7 @@ GURDS := $(VENV)/bin/gurds
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlists benches layouts build signoff unit test clean
+.PHONY: all venv netlists benches layouts build signoff unit test characterize clean
 
 all: signoff
 
@@ -32,6 +32,9 @@ build: netlists benches layouts
 signoff: build
 	signoff run signoff/frontend.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+characterize: netlists
+	$(VENV)/bin/python -m gurds.characterize --doc docs/ota.md
 
 unit: venv
 	$(VENV)/bin/pytest -v

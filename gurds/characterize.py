@@ -8,7 +8,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from gurds import ROOT, sizing, spice
+from gurds import ROOT, hand, sizing, spice
 from gurds.netlist import environment
 
 LIMITS = ROOT / "signoff/frontend.limits.toml"
@@ -30,12 +30,7 @@ def corners(path=LIMITS):
 
 def deck(template, corner, netlist, **values):
     body = environment().get_template(template).render(**values)
-    body = body.replace("{vdd}", str(corner["vdd"]))
-    process = corner["process"]
-    cap = corner.get("cap", "typ")
-    header = (f"* {template} at {corner['name']}\n" + spice.kit_header(process, cap)
-              + f".include {Path(netlist).resolve()}\n.temp {corner['temp']}\n")
-    return header + body
+    return spice.at_corner(body, corner, netlist, template)
 
 
 def phase_margin(log, beta):
@@ -60,6 +55,14 @@ def phase_margin(log, beta):
     raise CharacterizeError(f"the loop gain at beta {beta} never crosses 0 dB")
 
 
+DEVICES = {"m0": "n", "m1a": "n", "m2a": "n", "m3a": "p", "m4a": "p", "m6a": "p",
+           "m7a": "n", "mza": "p", "mzc": "n", "mb1": "n", "mb2": "n"}
+PARAMETERS = ("ids", "gm", "gds", "vds", "vdss", "cgg")
+OPERATING_POINT = "\n".join(
+    f"let op_{device}_{parameter} = abs(@n.xdut.x{device}.nsg13_lv_{kind}mos[{parameter}])\n"
+    f"print op_{device}_{parameter}"
+    for device, kind in DEVICES.items() for parameter in PARAMETERS)
+
 AC_CONTROL = """
 .control
 op
@@ -67,11 +70,27 @@ let supply_current_ua = -1e6*i(vdd)
 print supply_current_ua
 let cin_ff = 1e15*abs(@n.xdut.xm1a.nsg13_lv_nmos[cgg])
 print cin_ff
+""" + OPERATING_POINT + """
 ac dec 40 10 10g
 let adiff = v(outp) - v(outn)
 let gdb = db(adiff)
 let ph = 180/pi*cph(adiff)
 meas ac dc_gain_db find gdb at=10
+print gdb ph
+.endc
+.end
+"""
+
+
+CM_SENSE_FF = 100.0
+CM_CONTROL = """
+.control
+op
+ac dec 40 10 10g
+let loop = -v(sense)
+let gdb = db(loop)
+let ph = 180/pi*cph(loop)
+meas ac cm_dc_gain_db find gdb at=10
 print gdb ph
 .endc
 .end
@@ -93,6 +112,7 @@ def run_corner(corner, netlist, data, folder):
     beta1 = load["ci_ff"] / (load["ci_ff"] + cin)
     result.update(supply_current_ua=figures["supply_current_ua"], dc_gain_db=figures["dc_gain_db"],
                   cin_ff=cin, beta_phase2=beta2, beta_phase1=beta1)
+    operating_point = {k[3:]: v for k, v in figures.items() if k.startswith("op_")}
     crossing, margin = phase_margin(log, beta2)
     result.update(crossing_phase2_mhz=crossing / 1e6, pm_phase2_deg=margin)
     crossing, margin = phase_margin(log, 1.0)
@@ -104,16 +124,25 @@ def run_corner(corner, netlist, data, folder):
     crossing, margin = phase_margin(log, beta1)
     result.update(crossing_phase1_mhz=crossing / 1e6, pm_phase1_deg=margin)
 
-    # Gain at both ends of the output swing
-    for sign, name in ((1, "swing_high"), (-1, "swing_low")):
-        text = deck("ota_fixture.sp.j2", corner, netlist, ota_load=load, summing_ff=load["cs_ff"],
-                    output_ff=0, vod_target=sign * SWING_V).replace(".end\n", "") + AC_CONTROL
-        result[f"gain_{name}_db"] = spice.parse_figures(spice.run(text, base / name))["dc_gain_db"]
+    # Common-mode loop through a capacitive sense loaded by the sink gates
+    gates = 2e15 * operating_point["m7a_cgg"]
+    text = deck("ota_fixture.sp.j2", corner, netlist, ota_load=load, summing_ff=cin,
+                output_ff=load["cs_ff"] + WIRING_FF, cm_sense_ff=CM_SENSE_FF,
+                cm_gate_ff=gates).replace(".end\n", "") + CM_CONTROL
+    log = spice.run(text, base / "common_mode")
+    crossing, margin = phase_margin(log, 1.0)
+    result.update(cm_dc_gain_db=spice.parse_figures(log)["cm_dc_gain_db"],
+                  cm_crossing_mhz=crossing / 1e6, cm_pm_deg=margin)
+
+    # Gain with one output at each end of the swing
+    text = deck("ota_fixture.sp.j2", corner, netlist, ota_load=load, summing_ff=load["cs_ff"],
+                output_ff=0, vod_target=SWING_V).replace(".end\n", "") + AC_CONTROL
+    result["gain_at_swing_db"] = spice.parse_figures(spice.run(text, base / "swing"))["dc_gain_db"]
 
     text = deck("ota_step.sp.j2", corner, netlist, ota_load=load, wiring_ff=WIRING_FF, step_v=0.5)
     figures = spice.parse_figures(spice.run(text, base / "step"))
     result.update(settling_error_pct=figures["error_pct"], slew_v_per_us=figures["slew_v_per_us"])
-    return result
+    return result, operating_point
 
 
 def characterize(netlist, data, folder):
@@ -122,8 +151,7 @@ def characterize(netlist, data, folder):
         raise CharacterizeError(f"{netlist}: no such netlist")
     with ThreadPoolExecutor(3) as pool:
         jobs = [pool.submit(run_corner, c, netlist, data, folder) for c in corners()]
-        results = [job.result() for job in jobs]
-    return results
+        return [job.result() for job in jobs]
 
 
 def table(results):
@@ -135,21 +163,80 @@ def table(results):
     return "\n".join(lines)
 
 
+ROWS = [
+    ("Supply current (uA)", "supply_current_ua", "supply_current_ua"),
+    ("DC gain (dB)", "dc_gain_db", "dc_gain_db"),
+    ("First stage gain (dB)", "first_stage_db", None),
+    ("Second stage gain (dB)", "second_stage_db", None),
+    ("GBW (MHz)", "gbw_mhz", "unity_gain_mhz"),
+    ("Input capacitance with wiring (fF)", None, "cin_ff"),
+    ("Feedback factor, phase 2", None, "beta_phase2"),
+    ("Feedback factor, phase 1", None, "beta_phase1"),
+    ("Loop crossing, phase 2 (MHz)", "crossing_phase2_mhz", "crossing_phase2_mhz"),
+    ("Phase margin, phase 2 (deg)", "pm_phase2_deg", "pm_phase2_deg"),
+    ("Loop crossing, phase 1 (MHz)", "crossing_phase1_mhz", "crossing_phase1_mhz"),
+    ("Phase margin, phase 1 (deg)", "pm_phase1_deg", "pm_phase1_deg"),
+    ("Common-mode loop gain, 100 fF sense (dB)", None, "cm_dc_gain_db"),
+    ("Common-mode loop crossing (MHz)", None, "cm_crossing_mhz"),
+    ("Common-mode loop phase margin (deg)", None, "cm_pm_deg"),
+    ("Slew rate (V/us)", "slew_v_per_us", "slew_v_per_us"),
+    ("Settling error at 10 ns (%)", "settling_error_pct", "settling_error_pct"),
+    ("Output headroom above vcm (V)", "swing_high_v", None),
+    ("Output headroom below vcm (V)", "swing_low_v", None),
+    ("Gain with the outputs at vcm +-0.25 V (dB)", None, "gain_at_swing_db"),
+]
+BEGIN = "<!-- figures: written by python -m gurds.characterize --doc docs/ota.md -->"
+END = "<!-- end of figures -->"
+
+
+def doc_table(results, hands, netlist):
+    def cell(table, key):
+        return "" if key is None else f"{table[key]:.4g}"
+
+    heads = [f"{r['corner']} {kind}" for r in results for kind in ("hand", "sim")]
+    lines = [BEGIN, "",
+             f"Simulated on {Path(netlist).name} (schematic) by `make characterize`.", "",
+             "| Figure | " + " | ".join(heads) + " |", "|---|" + "---|" * len(heads)]
+    for label, hand_key, sim_key in ROWS:
+        cells = [cell(source, key) for h, r in zip(hands, results)
+                 for source, key in ((h, hand_key), (r, sim_key))]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(lines + ["", END])
+
+
+def update_doc(path, block):
+    text = Path(path).read_text()
+    if BEGIN not in text or END not in text:
+        raise CharacterizeError(f"{path}: the figures markers are missing")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    Path(path).write_text(head + block + tail)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gurds.characterize")
     parser.add_argument("--netlist", default=ROOT / "build/netlist/ota.spice")
     parser.add_argument("--sizing", default=ROOT / "designs/frontend/sizing.toml")
     parser.add_argument("--out", default=ROOT / "build/characterize/ota")
+    parser.add_argument("--doc", help="rewrite the figures block of this document")
     args = parser.parse_args(argv)
     try:
-        results = characterize(args.netlist, sizing.load(args.sizing), args.out)
+        data = sizing.load(args.sizing)
+        runs = characterize(args.netlist, data, args.out)
+        results = [result for result, _ in runs]
+        hands = [hand.figures(point, data, result) for result, point in runs]
     except (CharacterizeError, spice.SpiceError, sizing.SizingError, KeyError) as error:
         print(f"characterize: {error}", file=sys.stderr)
         return 1
     Path(args.out).mkdir(parents=True, exist_ok=True)
-    (Path(args.out) / "ota.json").write_text(json.dumps(results, indent=1))
+    (Path(args.out) / "ota.json").write_text(json.dumps({"simulated": results, "hand": hands}, indent=1))
     print(f"netlist: {args.netlist}")
     print(table(results))
+    print("hand calculation")
+    print(table(hands))
+    if args.doc:
+        update_doc(args.doc, doc_table(results, hands, args.netlist))
+        print(f"figures written to {args.doc}")
     return 0
 
 

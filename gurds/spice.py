@@ -60,6 +60,13 @@ def kit_header(process="tt", cap="typ"):
             f".lib cornerCAP.lib cap_{cap}\n")
 
 
+def at_corner(body, corner, netlist, title):
+    """Give a testbench body its models, netlist, supply and temperature."""
+    header = (f"* {title} at {corner['name']}\n" + kit_header(corner["process"], corner.get("cap", "typ"))
+              + f".include {Path(netlist).resolve()}\n.temp {corner['temp']}\n")
+    return header + body.replace("{vdd}", str(corner["vdd"]))
+
+
 def run(deck, folder, timeout=600):
     """Run one deck in its own folder with one thread and return its log."""
     folder = Path(folder)

@@ -9,8 +9,20 @@ xdut inp inn outp outn cmfb vbn ibias vdd vss ota
 * Ideal common-mode loop on the control input. The clamp keeps the operating
 * point search away from the dead state with both outputs at a rail.
 bcm cmdrive 0 v = max(0, min(v(vdd), v(vbn) + 1000*(0.5*(v(outp)+v(outn)) - v(vcm))))
+{%- if cm_sense_ff is defined %}
+lcm cmdrive cmhold 1e9
+ccm cmhold 0 1
+vcmprobe cmfb cmhold dc 0 ac 1
+
+* Capacitive sense of a switched-capacitor CMFB, loaded as the cmfb node is
+csensep outp sense {{ cm_sense_ff }}f
+csensen outn sense {{ cm_sense_ff }}f
+cgates sense 0 {{ cm_gate_ff }}f
+lsense sense vbn 1e9
+{%- else %}
 lcm cmdrive cmfb 1e9
 ccm cmfb 0 1p
+{%- endif %}
 
 * Differential DC path: the inputs follow the output difference at vcm
 bfp fbp 0 v = v(vcm) - 0.5*(v(outp)-v(outn)-{{ vod_target | default(0) }})
@@ -19,7 +31,7 @@ lfp fbp inp 1e9
 lfn fbn inn 1e9
 
 * AC drive
-vac acp 0 dc 0 ac 0.5
+vac acp 0 dc 0 ac {{ 0 if cm_sense_ff is defined else 0.5 }}
 eac acn 0 acp 0 -1
 cacp acp inp 1
 cacn acn inn 1

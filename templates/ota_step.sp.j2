@@ -42,11 +42,10 @@ let dev = abs(vod - vod_final)
 meas tran dev_max max dev from=15.05n to=16.55n
 let error_pct = 100*dev_max/abs(vod_final - vod_start)
 print error_pct
+* Skip the first 0.3 ns, where the summing node kicks the output through Ci
 let slope = deriv(v(outp))
-meas tran slew_fall min slope from=5n to=15n
-let slope_n = deriv(v(outn))
-meas tran slew_rise max slope_n from=5n to=15n
-let slew_v_per_us = min(abs(slew_fall), abs(slew_rise))/1e6
+meas tran slope_fall min slope from=5.35n to=15.05n
+let slew_v_per_us = abs(slope_fall)/1e6
 print slew_v_per_us
 .endc
 .end

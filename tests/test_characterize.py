@@ -1,0 +1,138 @@
+"""Characterisation and hand calculation tests"""
+
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from gurds import ROOT, characterize, hand, sizing
+
+SIZING = sizing.load(ROOT / "designs/frontend/sizing.toml")
+
+
+def ac_log(gain, p1, p2, points=400):
+    """An ngspice-style print of gain in dB and phase in degrees for two poles."""
+    lines = ["Index   frequency       gdb             ph"]
+    for index, f in enumerate(np.logspace(1, 10, points)):
+        value = gain / ((1 + 1j * f / p1) * (1 + 1j * f / p2))
+        lines.append(f"{index}\t{f:.6e}\t{20 * math.log10(abs(value)):.6e}\t{math.degrees(cmath.phase(value)):.6e}")
+    return "\n".join(lines)
+
+
+def exact_two_pole(gain, p1, p2, beta):
+    crossing = next(f for f in np.logspace(1, 10, 200000)
+                    if beta * gain / abs((1 + 1j * f / p1) * (1 + 1j * f / p2)) < 1)
+    return crossing, 180 - math.degrees(math.atan(crossing / p1) + math.atan(crossing / p2))
+
+
+@pytest.mark.parametrize("beta", [0.6, 0.9, 1.0])
+def test_phase_margin_of_two_poles(beta):
+    log = ac_log(1000, 1e5, 2e8)
+    crossing, margin = characterize.phase_margin(log, beta)
+    expected_crossing, expected_margin = exact_two_pole(1000, 1e5, 2e8, beta)
+    print(f"beta {beta}: {crossing / 1e6:.1f} MHz {margin:.2f} deg, exact {expected_margin:.2f} deg")
+    assert crossing == pytest.approx(expected_crossing, rel=0.01)
+    assert margin == pytest.approx(expected_margin, abs=0.3)
+
+
+def test_larger_beta_gives_less_margin():
+    log = ac_log(1000, 1e5, 2e8)
+    assert characterize.phase_margin(log, 0.9)[1] < characterize.phase_margin(log, 0.6)[1]
+
+
+def test_no_crossing_fails():
+    with pytest.raises(characterize.CharacterizeError, match="never crosses"):
+        characterize.phase_margin(ac_log(1000, 1e5, 2e8), 1e-4)
+
+
+def test_garbled_log_fails():
+    with pytest.raises(characterize.CharacterizeError, match="no AC rows"):
+        characterize.phase_margin("Index frequency gdb ph\n0 1.0e1 x y\n", 0.6)
+
+
+def operating_point(**changes):
+    op = {"m1a_gm": 415e-6, "m1a_gds": 37e-6, "m2a_gm": 393e-6, "m2a_gds": 32e-6,
+          "m3a_gds": 4e-6, "m4a_gds": 4e-6, "m3a_cgg": 3.6e-15, "m6a_gm": 1.85e-3,
+          "m6a_gds": 45e-6, "m6a_cgg": 45e-15, "m7a_gds": 54e-6, "mza_gds": 94e-6,
+          "mzc_gds": 462e-6, "m0_ids": 43e-6, "m7a_ids": 136e-6}
+    op.update(changes)
+    return op
+
+
+def direct_loop(op, beta, load_ff):
+    """The same loop as hand.loop, evaluated as a complex transfer function."""
+    cc = hand.miller_cap_ff(SIZING) * 1e-15
+    c1 = op["m6a_cgg"] + 2 * op["m3a_cgg"] + 10e-15
+    cl = load_ff * 1e-15
+    rz = 1 / (op["mza_gds"] + op["mzc_gds"])
+    gm6 = op["m6a_gm"]
+    gbw = op["m1a_gm"] / (2 * math.pi * cc)
+    p2 = gm6 / (2 * math.pi * (cl + c1 + cl * c1 / cc))
+    p3 = 1 / (2 * math.pi * rz * c1)
+    z = 1 / (2 * math.pi * cc * (rz - 1 / gm6))
+
+    def loop_gain(f):
+        s = 1j * f
+        return beta * gbw / s * (1 + s / z) / ((1 + s / p2) * (1 + s / p3))
+
+    crossing = next(f for f in np.logspace(6, 11, 200000) if abs(loop_gain(f)) < 1)
+    return crossing, 180 + math.degrees(cmath.phase(loop_gain(crossing)))
+
+
+@pytest.mark.parametrize("rz_conductance", [556e-6, 3e-3])
+def test_hand_loop_against_direct_evaluation(rz_conductance):
+    # 556 uS puts the zero in the left half plane, 3 mS in the right one
+    op = operating_point(mzc_gds=rz_conductance - 94e-6)
+    crossing, margin, _, _ = hand.loop(op, SIZING, 0.93, 406)
+    expected_crossing, expected_margin = direct_loop(op, 0.93, 406)
+    print(f"hand {margin:.2f} deg, direct {expected_margin:.2f} deg")
+    assert crossing == pytest.approx(expected_crossing, rel=1e-3)
+    assert margin == pytest.approx(expected_margin, abs=0.1)
+
+
+def test_hand_loop_at_one_point():
+    # Typical corner of docs/ota.md: 270 MHz and 75.8 degrees at the phase-1 factor
+    crossing, margin, gbw, p2 = hand.loop(operating_point(), SIZING, 0.9255, 406.1)
+    assert gbw / 1e6 == pytest.approx(305.8, abs=0.5)
+    assert crossing / 1e6 == pytest.approx(270, abs=3)
+    assert margin == pytest.approx(75.8, abs=0.5)
+
+
+def test_slew_takes_the_first_stage_when_it_is_slower():
+    op = operating_point(m0_ids=43e-6, m7a_ids=136e-6)
+    assert hand.slew_rate(op, SIZING, 267) == pytest.approx(43e-6 / 216e-15 / 1e6)
+
+
+def test_slew_takes_the_sinks_when_they_are_slower():
+    op = operating_point(m0_ids=136e-6, m7a_ids=43e-6)
+    assert hand.slew_rate(op, SIZING, 267) == pytest.approx(43e-6 / 483e-15 / 1e6)
+
+
+def test_stage_gains_at_one_point():
+    first, second = hand.stage_gains(operating_point())
+    assert first == pytest.approx(415 / (4 + 4 + 37 * 32 / 393), rel=1e-6)
+    assert second == pytest.approx(1850 / (45 + 54), rel=1e-6)
+
+
+def test_corners_come_from_the_limits():
+    assert [c["name"] for c in characterize.corners()] == ["typical", "slow_hot", "fast_cold"]
+
+
+def test_missing_corners_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "analog"\n')
+    with pytest.raises(characterize.CharacterizeError, match="no \\[\\[corner\\]\\]"):
+        characterize.corners(path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(characterize.CharacterizeError, match="no such netlist"):
+        characterize.characterize(tmp_path / "absent.spice", SIZING, tmp_path)
+
+
+def test_doc_without_markers_fails(tmp_path):
+    path = tmp_path / "doc.md"
+    path.write_text("# no figures here\n")
+    with pytest.raises(characterize.CharacterizeError, match="markers"):
+        characterize.update_doc(path, "block")

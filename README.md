@@ -1,0 +1,43 @@
+# GURDS
+
+GURDS sizes the switched-capacitor front end of a second-order delta-sigma modulator on IHP SG13G2 with the 1.2 V devices, and proves the sizing in ngspice and in layout. You give it an SNDR target, and it returns the smallest-area sizing of the first integrator and of the 3-bit quantizer comparators, draws the first integrator, and hands the result to sign-off.
+
+This release holds the first cell of the first integrator, the two-stage OTA (cell ota), from its hand sizing through schematic, layout, extraction and sign-off. The behavioural model, the sizer and the other cells follow. What is not built or not met yet is listed in signoff/pending.
+
+## Set-up on a fresh clone
+
+Run the main job, which builds the netlists, testbenches and layouts of the ota and runs the sign-off:
+
+    make
+
+Run the tests, which run the unit tests, then build everything from source and run the whole sign-off:
+
+    make test
+
+Both create the virtual environment .venv with Python 3.11 and the packages of pyproject.toml on their first run. `make characterize` simulates the ota's schematic at the three corners and rewrites the figures table of docs/ota.md.
+
+## What you need on the machine
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 | the gurds package, with numpy, scipy, optuna, jinja2, matplotlib and pytest from PyPI |
+| ngspice | every testbench, with the kit's .spiceinit, cornerMOSlv.lib and cornerCAP.lib |
+| Magic | drawing the layouts from the kit's device generators, and extraction |
+| Netgen, KLayout | LVS and the kit's DRC deck, run by signoff |
+| signoff | the sign-off of the project |
+| the ihp-sg13g2 kit | under PDK_ROOT (default /opt/pdk) |
+
+`signoff` is a tool that this project needs and does not contain. It runs the kit's DRC and LVS, extracts the layouts, runs the testbenches on the extracted netlists at the corners of signoff/frontend.limits.toml, and holds every figure against the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| gurds/ | the Python package |
+| templates/ | Jinja2 templates of cell schematics and testbenches |
+| designs/frontend/sizing.toml | the sizing |
+| benches/ | testbenches that signoff runs, rendered from templates/ |
+| signoff/ | frontend.toml, the locked frontend.limits.toml and the pending list |
+| tests/ | pytest tests, with tests/cases for inputs written here, tests/fixtures for files taken from elsewhere and tests/faults for deliberate test patches |
+| docs/ | the ota's design notes and the review table |
+| build/ | everything generated, never committed |

@@ -1,0 +1,144 @@
+# OTA of the first integrator
+
+The ota is a fully differential two-stage Miller amplifier. An NMOS input pair with NMOS cascodes drives PMOS loads, and a PMOS common-source second stage drives the outputs against NMOS sinks. The sinks are driven by the control input cmfb, which the switched-capacitor CMFB of the integrator sets. A transmission gate in series with each Miller capacitor acts as the nulling resistor. The bias is derived from the 10 uA reference current at ibias.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| inp, inn | input | differential input, common mode 0.6 V |
+| outp, outn | output | differential output, common mode held at vcm by the CMFB |
+| cmfb | input | gate of the output sinks; a higher voltage lowers the output common mode |
+| vbn | output | gate voltage of the NMOS mirrors, the reference level for the CMFB |
+| ibias | input | 10 uA into the cell; the node sits at the cascode gate voltage (0.77 V to 0.88 V) |
+| vdd, vss | supply | 1.08 V to 1.32 V, and ground |
+
+A rising inp raises outp, so the integrator closes its feedback from outp to inn through Ci.
+
+## Circuit
+
+| Devices | Group | Function |
+|---|---|---|
+| mb1 | bias | diode that sets vbn from ibias |
+| mb2 | cascode_bias | diode stacked on mb1, so ibias sits at the cascode gate voltage |
+| m0 | tail | tail current source, 4.3 times ibias |
+| m1a, m1b | input | input pair |
+| m2a, m2b | cascode | cascodes of the input pair, gate at ibias |
+| m3a, m3b, m4a, m4b | load | split PMOS loads of the first stage |
+| m6a, m6b | output | second-stage PMOS, a mirror of the loads |
+| m7a, m7b | sink | second-stage NMOS sinks, gate at cmfb |
+| mza, mzc, mzb, mzd | null_p, null_n | always-on transmission gates, the nulling resistors |
+| xcca, xccb | cc_w_um, cc_l_um | Miller capacitors, cap_cmim, bottom plate on the output |
+
+The input pair is NMOS because the input common mode is 0.6 V and the supply falls to 1.08 V at slow_hot. A PMOS pair would need its tail source above 1.05 V there.
+
+The NMOS devices of the kit have an intrinsic gain of only about 25, even at 1 um length. A simple first stage would therefore give less than 30 dB, so the input pair is cascoded. The cascode gate is the ibias node itself. The reference current flows through mb2 and mb1 in series, so this node sits one mb2 gate voltage above vbn.
+
+Each first-stage load is split into two halves. The half with its gate on its own drain is a diode for the common mode, and the half with its gate on the other side cancels that diode for the difference. The first stage thus defines its own output common mode at one PMOS gate voltage below vdd, while its differential gain is set by the output conductances alone. The second-stage PMOS devices have the same length as the loads and see the same gate voltage, so their current is 12.5 times the load current.
+
+The CMFB acts on the sinks of the second stage. A switched-capacitor CMFB senses the output common mode with positive sign, and a rising cmfb pulls both outputs down, so the loop has negative feedback. A CMFB on the first stage would see two inversions and positive feedback. The common-mode loop runs through the second stage only, and the Miller capacitors do not load it because the first-stage outputs are low-impedance for the common mode.
+
+The nulling resistor is an NMOS with its gate at vdd in parallel with a PMOS with its gate at vss. The NMOS carries most of the conductance. Its resistance falls as the first-stage output rises at fast_cold, where the PMOS also conducts more, so the resistance moves only between about 1.7 kOhm and 1.9 kOhm over the corners. It is larger than 1/gm6 (0.5 kOhm), so the zero lies in the left half plane near 600 MHz and adds phase at the loop crossing.
+
+## Sizing
+
+The sizing is in designs/frontend/sizing.toml. Widths are the total of all fingers.
+
+| Group | Type | W (um) | L (um) | nf | Current (uA) |
+|---|---|---|---|---|---|
+| bias | nmos | 4 | 1 | 2 | 10 |
+| cascode_bias | nmos | 1.6 | 0.5 | 1 | 10 |
+| tail | nmos | 16 | 1 | 4 | 40 |
+| input | nmos | 16 | 0.5 | 4 | 20 each |
+| cascode | nmos | 8 | 0.2 | 4 | 20 each |
+| load | pmos | 4 | 0.2 | 2 | 10 each |
+| output | pmos | 50 | 0.2 | 10 | 125 each |
+| sink | nmos | 50 | 1 | 10 | 125 each |
+| null_p | pmos | 1 | 0.2 | 1 | 0 |
+| null_n | nmos | 8 | 0.2 | 2 | 0 |
+
+The Miller capacitors are 12 um by 12 um of cap_cmim, 216 fF at 1.5 fF/um2. The design supply current is 10 + 40 + 2 x 125 = 300 uA, below the 380 uA that the ota may take of the 500 uA of the whole integrator.
+
+## Load and feedback factors
+
+Each half circuit of the integrator has Cs = 7 units and Ci = 14 units of 32 um2, or 336 fF and 672 fF. The input capacitance Cin of the ota (gate of one input device) plus 20 fF of wiring is about 54 fF.
+
+| Phase | Connection | Feedback factor | Load at each output |
+|---|---|---|---|
+| 2 | Cs and Ci on the summing node | Ci / (Ci + Cs + Cin) = 0.63 | Ci in series with Cs + Cin, plus wiring, 267 fF |
+| 1 | Ci alone in feedback, integrator 2 samples the output | Ci / (Ci + Cin) = 0.93 | Cs of integrator 2, Ci in series with Cin, and wiring, 406 fF |
+
+## Hand calculation
+
+The hand figures use the small-signal parameters of each device at the operating point of the corner and the equations below. The values quoted in this section are those at the typical corner.
+
+DC gain. The first stage sees the two load halves and the cascoded input device:
+
+A1 = gm1 / (gds3 + gds4 + gds1 gds2 / gm2) = 415 uS / (3.98 + 3.98 + 3.01) uS = 37.8 (31.6 dB)
+
+A2 = gm6 / (gds6 + gds7) = 1846 uS / (45.4 + 53.9) uS = 18.6 (25.4 dB)
+
+A0 = A1 A2 = 703, or 56.9 dB.
+
+GBW. With Cc = 216 fF, GBW = gm1 / (2 pi Cc) = 415 uS / (2 pi 216 fF) = 306 MHz.
+
+Phase margin. The second pole, the zero of the nulling resistor and the pole of the nulling resistor with the first-stage node capacitance C1 are
+
+p2 = gm6 / (2 pi (CL + C1 + CL C1 / Cc)), z = 1 / (2 pi Cc (Rz - 1/gm6)), p3 = 1 / (2 pi Rz C1)
+
+with C1 = Cgg6 + 2 Cgg3 + 10 fF = 62 fF and Rz = 1 / (gds of the two gate devices) = 1.80 kOhm. In phase 1 (CL = 406 fF) this gives p2 = 503 MHz, z = 586 MHz in the left half plane and p3 = 1.43 GHz. The loop gain beta A crosses unity where beta GBW / f |1 + jf/z| / (|1 + jf/p2| |1 + jf/p3|) = 1, which is 270 MHz for beta = 0.93. The phase margin is
+
+PM = 90 - atan(f/p2) - atan(f/p3) + atan(f/z) = 90 - 28.2 - 10.7 + 24.7 = 75.8 degrees
+
+at the phase-1 factor, against the 65 degrees that the design keeps there. In phase 2 the load is lighter and the factor smaller, and the margin is 85.6 degrees.
+
+Slew rate. The first stage slews at I0 / Cc = 43 uA / 216 fF = 199 V/us. The sinks could slew the output at I7 / (CL + Cc) = 136 uA / 483 fF = 282 V/us, so the first stage sets the rate.
+
+Settling. A full-scale step moves each output by 0.25 V. Slewing takes 0.25 V / 199 V/us = 1.26 ns, and the linear part settles with the phase-2 crossing of 195 MHz over the remaining 8.74 ns, so the error at 10 ns is exp(-2 pi 195 MHz 8.74 ns) = 0.002 %. The single-pole form ignores the doublet of the nulling zero and p2, and the simulation below settles more slowly.
+
+Output swing. Each output must move 0.25 V either side of 0.6 V. At slow_hot the PMOS output device has Vds - Vdsat = 0.30 V of headroom at vcm and the sink 0.42 V, so both stay in saturation over the swing.
+
+Supply current. 10 uA of ibias, 40 uA of tail and 2 x 125 uA in the second stage, 300 uA.
+
+## Hand and simulated figures per corner
+
+The simulated figures come from `make characterize`, which runs four testbenches on the schematic at each corner: ota_fixture (the open-loop setup of ota_ac) with the phase-2 load and with the phase-1 load, the same with one output held 0.25 V above vcm and the other 0.25 V below, and ota_step. Phase margins are taken from the open-loop response multiplied by the feedback factor. ota_step integrates a charge packet of 0.5 V per side on Cs into Ci, which steps the differential output by the full scale of 0.5 V, and reads the settling error 10 ns to 11.5 ns after the step as the settling testbench of the integrator will. Its slew rate is the steepest slope of outp after the first 0.3 ns, where the summing node kicks the output through Ci.
+
+<!-- figures: written by python -m gurds.characterize --doc docs/ota.md -->
+
+Simulated on ota.spice (schematic) by `make characterize`.
+
+| Figure | typical hand | typical sim | slow_hot hand | slow_hot sim | fast_cold hand | fast_cold sim |
+|---|---|---|---|---|---|---|
+| Supply current (uA) | 300 | 325.7 | 300 | 309.1 | 300 | 344.1 |
+| DC gain (dB) | 56.93 | 56.81 | 55.16 | 55.33 | 58.19 | 57.84 |
+| First stage gain (dB) | 31.55 |  | 30.43 |  | 32.32 |  |
+| Second stage gain (dB) | 25.38 |  | 24.73 |  | 25.87 |  |
+| GBW (MHz) | 305.8 | 255 | 260.1 | 195.4 | 370.5 | 349.7 |
+| Input capacitance with wiring (fF) |  | 54.1 |  | 52.06 |  | 58.15 |
+| Feedback factor, phase 2 |  | 0.6327 |  | 0.6339 |  | 0.6303 |
+| Feedback factor, phase 1 |  | 0.9255 |  | 0.9281 |  | 0.9204 |
+| Loop crossing, phase 2 (MHz) | 195.1 | 154.3 | 164.6 | 120 | 239.6 | 206.1 |
+| Phase margin, phase 2 (deg) | 85.58 | 84.37 | 84.47 | 85.1 | 87.07 | 83.38 |
+| Loop crossing, phase 1 (MHz) | 269.8 | 219.5 | 227 | 171.6 | 332.8 | 291 |
+| Phase margin, phase 1 (deg) | 75.82 | 71.39 | 74.7 | 73.8 | 77.15 | 68.08 |
+| Common-mode loop gain, 100 fF sense (dB) |  | 16.53 |  | 15.65 |  | 17.12 |
+| Common-mode loop crossing (MHz) |  | 31.39 |  | 24.53 |  | 41.15 |
+| Common-mode loop phase margin (deg) |  | 114.3 |  | 115.2 |  | 114 |
+| Slew rate (V/us) | 198.8 | 515.5 | 196.2 | 468.9 | 200.9 | 557.4 |
+| Settling error at 10 ns (%) | 0.002216 | 0.006226 | 0.01202 | 0.05578 | 0.000189 | 0.008168 |
+| Output headroom above vcm (V) | 0.4414 |  | 0.3037 |  | 0.5833 |  |
+| Output headroom below vcm (V) | 0.4469 |  | 0.4221 |  | 0.4744 |  |
+| Gain with the outputs at vcm +-0.25 V (dB) |  | 56.04 |  | 53.3 |  | 57.36 |
+
+<!-- end of figures -->
+
+The hand and simulated DC gain agree within 0.4 dB. The hand GBW is 6 % to 33 % above the simulated unity-gain frequency, and the hand crossings are 14 % to 37 % high, because the model leaves out the cascode node of the first stage and the drain capacitance of the output devices. The simulated slew rate is 2.4 to 2.8 times the hand value. In ota_step, Ci drives the output while the first stage is still cut off, so the output does not slew at I0 / Cc. The hand slew figure is therefore not a prediction of this testbench, and the slew model of the prediction check has to be compared with a testbench where the Miller capacitor alone sets the slope. The simulated settling error is 3 to 43 times the hand value, because the single-pole form leaves out the doublet. At slow_hot it is 0.056 %, below the 0.1 % limit by a factor of 1.8.
+
+The common-mode loop was measured with the control input driven through a 1 F hold, and a capacitive sense of 100 fF from each output to a node loaded by the gate capacitance of both sinks (about 580 fF). This stands in for the switched-capacitor CMFB, which is not built yet. The loop has a single pole at the outputs, a gain of 16 dB and more than 110 degrees of phase margin at every corner. The sink gates load the sense node heavily, so the loop crosses at only 25 MHz to 41 MHz. The cmfb cell must size its sense capacitors against that load.
+
+The input pair runs with Vds 5 mV to 13 mV below its Vdsat at typical and fast_cold, because the cascode gate voltage that keeps the cascodes in saturation at slow_hot is low for the other corners. The gain stays above 55 dB at all three corners.
+
+## Sign-off figures
+
+`signoff run signoff/frontend.toml` runs ota_ac on the extracted netlist at the three corners. ota_ac is rendered from templates/ota_ac.sp.j2 into benches/ota_ac.sp. It holds the ota with an ideal common-mode loop through a 1 GH inductor on cmfb, 1 GH inductors in the differential DC path and the phase-2 load, and stops with an error when the output common mode is more than 30 mV from vcm.

@@ -1,0 +1,31 @@
+# Review table
+
+Each finding of the design review of the architecture (DR1 to DR13) is listed with the test or run that shows its fix holds. Where the part that carries the fix is not built yet, the row of signoff/pending that keeps it open is named instead.
+
+| Key | Finding | Shown by, or kept open by |
+|---|---|---|
+| DR1 | The sizer needs a stability constraint, and settling must be predicted with two poles | Not built: the sizer and the prediction check (gurds:sizer:area_search, gurds:verify:settling). The hand calculation of the ota in docs/ota.md already takes the phase margin at the phase-1 factor, with the second pole, the nulling zero and its pole; tests/test_characterize.py checks that calculation against a direct complex evaluation |
+| DR2 | Spectra need coherent sampling with a Hann window | Not built: gurds.spectrum (gurds:loop:fft, gurds:model:ideal_snr) |
+| DR3 | The CMFB control node needs a DC path in the AC testbenches | ota_ac holds cmfb through an ideal loop with a 1 GH inductor and stops when the output common mode is more than 30 mV from vcm. tests/test_benches.py runs it with the loop shifted by 32 mV, which must stop, and by 28 mV, which must run. The loop_gain testbench is not built yet (frontend:spec:phase_margin) |
+| DR4 | Settling is read over a window, and the input_pair_quarter fault can escape | Not built: the settling testbench (frontend:spec:settling_error, gurds:fault:input_pair_quarter). The ota's own step testbench (ota_step, `make characterize`) already reads the largest error from 10 ns to 11.5 ns |
+| DR5 | The gain_pole_swap test must not call gurds.theory for its reference | Not built: the model tests (gurds:model:finite_gain, gurds:fault:gain_pole_swap) |
+| DR6 | Phase margin must be taken in both phases | The hand calculation and `make characterize` give the margin at the phase-2 factor (0.63) and at the phase-1 factor (0.93) with integrator 2's Cs as load, per corner, in docs/ota.md. The loop-gain probe is not built yet (frontend:spec:phase_margin) |
+| DR7 | Magic clamps cap_cmim below 2 um without an error | gurds.layout stops on any size outside the generator's range. tests/test_layout.py tries sizes just outside and just inside the range |
+| DR8 | cs_sixteenth must cut the unit capacitor, so Ci follows | Not built: the fault (gurds:fault:cs_sixteenth) |
+| DR9 | integrator2 needs Ci of 3.5 units | Not built: the schematic second integrator (gurds:loop:integrator2) |
+| DR10 | The SNDR row needs 4 dB of margin at slow_hot | Not built: the budget (gurds:sizer:budget) and the loop testbench (frontend:spec:sndr_peak) |
+| DR11 | The loop testbench must fit 9 minutes a corner | Not built: the loop testbench (gurds:loop:comparator, gurds:loop:integrator2, gurds:loop:noise_injection) |
+| DR12 | The unit capacitor needs a floor of 32 um2 | designs/frontend/sizing.toml holds 32 um2 a unit, which sets the ota's load in ota_ac and `make characterize`. The sizer and cap_ratio are not built yet (gurds:sizer:requirements, gurds:stretch:cs_ci_sigma) |
+| DR13 | SFDR at 1024 points is set by the largest noise bin | Not built: the loop testbench (gurds:stretch:sfdr) |
+
+## Second review of the plan
+
+Five more cases were raised by reading the plan. Each was checked by the shortest run that shows it. The figures of cases 1, 2, 3 and 5 come from `python docs/studies/second_review.py`, a numpy model of the loop of the plan that does not use the gurds package. Case 4 comes from `make characterize`. Every case held for the plan. Each part that is not built yet carries the rule below, and the pending row of that part names it.
+
+| Case | What was run | Result | Rule for the part | Pending row |
+|---|---|---|---|---|
+| 1. DAC unit mismatch is in no budget or testbench | The loop at -3 dBFS with 16384 points, with the seven feedback units of the first DAC drawn with a sigma of 1 %/sqrt(32) per unit, averaged over both half circuits, for 100 dies | SNDR 77.9 dB without mismatch. With it, a median of 74.2 dB, 67.5 dB at the 5th percentile and 64.8 dB on the worst die, so the unit mismatch alone can break the 68 dB row | The behavioural model draws a mismatch for each DAC unit with the kit's sigma, the budget gives it a share, and the unit area or element rotation is chosen so that 68 dB holds at 3 sigma in seeded draws | gurds:model:mismatch, gurds:sizer:budget |
+| 2. A 1024-point spectrum leaves out a third of the in-band noise | White noise of known power read with the Hann window, the signal lobe and DC bins left out, 400 records | The band noise reads 2.06 dB low, so SNDR reads 2 dB high | gurds.spectrum scales the noise of the bins it leaves out by the mean density of the neighbouring noise bins, and leaves harmonics unscaled. It is tested at 1024 points with white noise of known power | gurds:loop:fft |
+| 3. The tone may put its third harmonic out of band | A 1024-point record with an HD3 of -60 dBc and no other error | SNDR 76.0 dB with 7 cycles, where HD3 falls in bin 21, and 59.9 dB with 5 cycles, where HD3 falls in bin 15 | The loop testbench applies 5 cycles in 1024 samples (195.3 kHz), so the second and third harmonics fall in bins 10 and 15 | gurds:loop:fft, frontend:spec:sndr_peak |
+| 4. The stability of the common-mode loop is never measured | The ota's common-mode loop through a 100 fF capacitive sense, loaded by the sink gates, at all three corners | In this ota the CMFB drives the second-stage sinks only, so the loop has one pole and 114 to 115 degrees of margin, crossing at 25 MHz to 41 MHz. The case still holds for the integrator, because the real CMFB is not measured anywhere | loop_gain also probes the common-mode loop through the real CMFB capacitors in both phases, and phase_margin_deg is the least of all the margins it reads. The sizer takes the same constraint | frontend:spec:phase_margin, gurds:cell:cmfb |
+| 5. The settling testbench ramps the output before the step | Eight periods of zero input into the first integrator of the plan | With code 4 held the output ends at -285.7 mV, so a 500 mV step ends at +214 mV. With codes 3 and 4 alternating it ends at 0 mV | The settling testbench alternates codes 3 and 4 over the eight periods and stops with an error when the differential output before the step is more than 10 mV from zero | frontend:spec:settling_error |
