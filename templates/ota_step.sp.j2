@@ -18,8 +18,8 @@ cin outn inp {{ ota_load.ci_ff }}f
 * DC path that fixes the input common mode at vcm, as the switches do
 bfp fbp 0 v = v(vcm) - 0.5*(v(outp)-v(outn))
 bfn fbn 0 v = v(vcm) + 0.5*(v(outp)-v(outn))
-rfp fbp inp 1e9
-rfn fbn inn 1e9
+lfp fbp inp 1e9
+lfn fbn inn 1e9
 csp dp inn {{ ota_load.cs_ff }}f
 csn dn inp {{ ota_load.cs_ff }}f
 cpp inn 0 {{ wiring_ff }}f

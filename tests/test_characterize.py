@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from gurds import ROOT, characterize, hand, sizing
+from gurds import ROOT, characterize, hand, sizing, spice
 
 SIZING = sizing.load(ROOT / "designs/frontend/sizing.toml")
 
@@ -136,3 +136,25 @@ def test_doc_without_markers_fails(tmp_path):
     path.write_text("# no figures here\n")
     with pytest.raises(characterize.CharacterizeError, match="markers"):
         characterize.update_doc(path, "block")
+
+
+def test_step_error_against_a_single_pole(tmp_path):
+    """ota_step on an ideal transconductor of 1 mS a side and 3 pF reads the error of its exponential."""
+    load = spice.integrator_load(SIZING)
+    ci, cs, wiring = load["ci_ff"], load["cs_ff"], characterize.WIRING_FF
+    beta = ci / (ci + cs + wiring)
+    output = 3000 + wiring + ci * (1 - beta)
+    tau_ns = output * 1e-15 / (beta * 2e-3) * 1e9
+
+    # Ci kicks the output the wrong way at the edge, and t0 sits halfway up that kick
+    step, final = 1.0, 1.0 * cs / ci
+    hold = 3000 + wiring
+    kick = step * cs / (cs + wiring + ci * hold / (ci + hold)) * ci / (ci + hold)
+    expected = 100 * (final + kick) / (final + kick / 2) * math.exp(-10 / tau_ns)
+
+    corner = characterize.corners()[0]
+    text = characterize.deck("ota_step.sp.j2", corner, ROOT / "tests/cases/ideal_ota.spice",
+                             ota_load=load, wiring_ff=wiring, step_v=0.5)
+    figures = spice.parse_figures(spice.run(text, tmp_path / "step"))
+    print(f"tau {tau_ns:.3f} ns: hand {expected:.4f} %, ota_step {figures['error_pct']:.4f} %")
+    assert figures["error_pct"] == pytest.approx(expected, rel=0.05)

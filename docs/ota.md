@@ -125,15 +125,15 @@ Simulated on ota.spice (schematic) by `make characterize`.
 | Common-mode loop gain, 100 fF sense (dB) |  | 16.53 |  | 15.65 |  | 17.12 |
 | Common-mode loop crossing (MHz) |  | 31.39 |  | 24.53 |  | 41.15 |
 | Common-mode loop phase margin (deg) |  | 114.3 |  | 115.2 |  | 114 |
-| Slew rate (V/us) | 198.8 | 515.5 | 196.2 | 468.9 | 200.9 | 557.4 |
-| Settling error at 10 ns (%) | 0.002216 | 0.006226 | 0.01202 | 0.05578 | 0.000189 | 0.008168 |
+| Slew rate (V/us) | 198.8 | 516.3 | 196.2 | 468.9 | 200.9 | 559.5 |
+| Settling error at 10 ns (%) | 0.002216 | 0.009238 | 0.01202 | 0.06421 | 0.000189 | 0.000615 |
 | Output headroom above vcm (V) | 0.4414 |  | 0.3037 |  | 0.5833 |  |
 | Output headroom below vcm (V) | 0.4469 |  | 0.4221 |  | 0.4744 |  |
 | Gain with the outputs at vcm +-0.25 V (dB) |  | 56.04 |  | 53.3 |  | 57.36 |
 
 <!-- end of figures -->
 
-The hand and simulated DC gain agree within 0.4 dB. The hand GBW is 6 % to 33 % above the simulated unity-gain frequency, and the hand crossings are 14 % to 37 % high, because the model leaves out the cascode node of the first stage and the drain capacitance of the output devices. The simulated slew rate is 2.4 to 2.8 times the hand value. In ota_step, Ci drives the output while the first stage is still cut off, so the output does not slew at I0 / Cc. The hand slew figure is therefore not a prediction of this testbench, and the slew model of the prediction check has to be compared with a testbench where the Miller capacitor alone sets the slope. The simulated settling error is 3 to 43 times the hand value, because the single-pole form leaves out the doublet. At slow_hot it is 0.056 %, below the 0.1 % limit by a factor of 1.8.
+The hand and simulated DC gain agree within 0.4 dB. The hand GBW is 6 % to 33 % above the simulated unity-gain frequency, and the hand crossings are 14 % to 37 % high, because the model leaves out the cascode node of the first stage and the drain capacitance of the output devices. The simulated slew rate is 2.4 to 2.8 times the hand value, and even above the 282 V/us that the sinks could give into the output load. The cause was not traced. The steepest slope of outp may still hold charge that Ci carries from the moving summing node, so the hand slew figure is not yet a prediction of this testbench. The prediction check must compare its slew model with a testbench in which the Miller capacitor alone sets the slope (gurds:verify:slew_rate). The simulated settling error is 3 to 5 times the hand value, because the single-pole form leaves out the doublet. At slow_hot it is 0.064 %, below the 0.1 % limit by a factor of only 1.6, so the switches and the wiring of integrator1 must be kept fast.
 
 The common-mode loop was measured with the control input driven through a 1 F hold, and a capacitive sense of 100 fF from each output to a node loaded by the gate capacitance of both sinks (about 580 fF). This stands in for the switched-capacitor CMFB, which is not built yet. The loop has a single pole at the outputs, a gain of 16 dB and more than 110 degrees of phase margin at every corner. The sink gates load the sense node heavily, so the loop crosses at only 25 MHz to 41 MHz. The cmfb cell must size its sense capacitors against that load.
 
