@@ -66,3 +66,14 @@ def test_unknown_kit_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(sizing.SizingError, match="no such sizing file"):
         sizing.load(tmp_path / "absent.toml")
+
+
+def test_zero_length_fails(tmp_path):
+    path = edited(tmp_path, "l_um = 0.5", "l_um = 0.0")
+    with pytest.raises(sizing.SizingError, match="positive"):
+        sizing.load(path)
+
+
+def test_smallest_positive_length_passes(tmp_path):
+    path = edited(tmp_path, "l_um = 0.5", "l_um = 0.13")
+    assert sizing.load(path)["ota"]["group"]["cascode_bias"]["l_um"] == 0.13
