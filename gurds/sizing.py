@@ -61,6 +61,11 @@ def check(data):
     extra = set(groups) - set(OTA_GROUPS)
     if extra:
         raise SizingError(f"ota.group: unknown groups {sorted(extra)}")
+
+    array = _require(data, "integrator", "sizing")
+    array["unit_um2"] = _number(_require(array, "unit_um2", "integrator"), "integrator.unit_um2")
+    for key in ("cs_units", "ci_units"):
+        array[key] = _count(_require(array, key, "integrator"), f"integrator.{key}")
     return data
 
 

@@ -22,16 +22,27 @@ def test_real_sizing_loads():
     assert data["ota"]["group"]["input"]["type"] == "nmos"
 
 
-def test_missing_key_fails(tmp_path):
-    path = edited(tmp_path, "tail_ua = ", "tail_current = ")
-    with pytest.raises(sizing.SizingError, match="missing key 'tail_ua'"):
-        sizing.load(path)
+@pytest.mark.parametrize("old, new, message", [
+    ("tail_ua = ", "tail_current = ", "missing key 'tail_ua'"),
+    ("[ota.group.input]\ntype = \"nmos\"\n", "[ota.group.input]\n", "ota.group.input: missing key 'type'"),
+    ("cc_w_um = 12.0", "cc_w_um = \"12.0\"", "ota.cc_w_um: expected a number"),
+    ("w_um = 16.0", "w_um = -16.0", "positive"),
+    ("l_um = 0.5", "l_um = 0.0", "positive"),
+    ("nf = 4", "nf = 4.5", "whole number"),
+    ("nf = 4", "nf = 0", "whole number"),
+    ("type = \"nmos\"", "type = \"nfet\"", "expected 'nmos' or 'pmos'"),
+    ('kit = "ihp-sg13g2"', 'kit = "nokit"', "unknown kit 'nokit'"),
+    ("cs_units = 7", "cs_units = 7.0", "integrator.cs_units: expected a whole number"),
+    ("unit_um2 = 32.0", "unit_area = 32.0", "integrator: missing key 'unit_um2'"),
+])
+def test_bad_sizing_fails(tmp_path, old, new, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.load(edited(tmp_path, old, new))
 
 
-def test_missing_group_key_fails(tmp_path):
-    path = edited(tmp_path, "[ota.group.input]\ntype = \"nmos\"\n", "[ota.group.input]\n")
-    with pytest.raises(sizing.SizingError, match="ota.group.input: missing key 'type'"):
-        sizing.load(path)
+def test_smallest_positive_length_passes(tmp_path):
+    path = edited(tmp_path, "l_um = 0.5", "l_um = 0.13")
+    assert sizing.load(path)["ota"]["group"]["cascode_bias"]["l_um"] == 0.13
 
 
 def test_garbled_number_fails():
@@ -39,41 +50,6 @@ def test_garbled_number_fails():
         sizing.load(CASES / "sizing_garbled.toml")
 
 
-def test_number_as_text_fails(tmp_path):
-    path = edited(tmp_path, "cc_w_um = 12.0", "cc_w_um = \"12.0\"")
-    with pytest.raises(sizing.SizingError, match="ota.cc_w_um: expected a number"):
-        sizing.load(path)
-
-
-def test_negative_width_fails(tmp_path):
-    path = edited(tmp_path, "w_um = 16.0", "w_um = -16.0")
-    with pytest.raises(sizing.SizingError, match="positive"):
-        sizing.load(path)
-
-
-def test_fractional_finger_count_fails(tmp_path):
-    path = edited(tmp_path, "nf = 4", "nf = 4.5")
-    with pytest.raises(sizing.SizingError, match="whole number"):
-        sizing.load(path)
-
-
-def test_unknown_kit_fails(tmp_path):
-    path = edited(tmp_path, 'kit = "ihp-sg13g2"', 'kit = "nokit"')
-    with pytest.raises(sizing.SizingError, match="unknown kit 'nokit'"):
-        sizing.load(path)
-
-
 def test_missing_file_fails(tmp_path):
     with pytest.raises(sizing.SizingError, match="no such sizing file"):
         sizing.load(tmp_path / "absent.toml")
-
-
-def test_zero_length_fails(tmp_path):
-    path = edited(tmp_path, "l_um = 0.5", "l_um = 0.0")
-    with pytest.raises(sizing.SizingError, match="positive"):
-        sizing.load(path)
-
-
-def test_smallest_positive_length_passes(tmp_path):
-    path = edited(tmp_path, "l_um = 0.5", "l_um = 0.13")
-    assert sizing.load(path)["ota"]["group"]["cascode_bias"]["l_um"] == 0.13
