@@ -68,9 +68,7 @@ AC_CONTROL = """
 op
 let supply_current_ua = -1e6*i(vdd)
 print supply_current_ua
-let cin_ff = 1e15*abs(@n.xdut.xm1a.nsg13_lv_nmos[cgg])
-print cin_ff
-""" + OPERATING_POINT + """
+{probes}
 ac dec 40 10 10g
 let adiff = v(outp) - v(outn)
 let gdb = db(adiff)
@@ -80,7 +78,9 @@ print gdb ph
 .endc
 .end
 """
-
+PROBES = OPERATING_POINT + """
+let cin_ff = 1e15*op_m1a_cgg
+print cin_ff"""
 
 CM_SENSE_FF = 100.0
 CM_CONTROL = """
@@ -97,47 +97,57 @@ print gdb ph
 """
 
 
-def run_corner(corner, netlist, data, folder):
+def fixture(corner, netlist, load, control, **values):
+    text = deck("ota_fixture.sp.j2", corner, netlist, ota_load=load, **values)
+    return text.replace(".end\n", "") + control
+
+
+def run_corner(corner, netlist, data, folder, schematic=None):
+    """Run every testbench at one corner. An extracted netlist takes its input
+    and sink gate capacitances from the schematic's result, because its devices
+    are renumbered and cannot be probed by name."""
     load = spice.integrator_load(data)
     base = folder / corner["name"]
     result = {"corner": corner["name"]}
+    control = AC_CONTROL.replace("{probes}", PROBES if schematic is None else "")
 
-    # Input capacitance sets both feedback factors
-    text = deck("ota_fixture.sp.j2", corner, netlist, ota_load=load,
-                summing_ff=load["cs_ff"], output_ff=0).replace(".end\n", "") + AC_CONTROL
-    log = spice.run(text, base / "phase2")
+    # Phase-2 load, which also gives the operating point
+    log = spice.run(fixture(corner, netlist, load, control, summing_ff=load["cs_ff"], output_ff=0),
+                    base / "phase2")
     figures = spice.parse_figures(log)
-    cin = figures["cin_ff"] + WIRING_FF
+    if schematic is None:
+        operating_point = {k[3:]: v for k, v in figures.items() if k.startswith("op_")}
+        cin = figures["cin_ff"] + WIRING_FF
+    else:
+        operating_point = schematic[1]
+        cin = schematic[0]["cin_ff"]
     beta2 = load["ci_ff"] / (load["ci_ff"] + load["cs_ff"] + cin)
     beta1 = load["ci_ff"] / (load["ci_ff"] + cin)
     result.update(supply_current_ua=figures["supply_current_ua"], dc_gain_db=figures["dc_gain_db"],
                   cin_ff=cin, beta_phase2=beta2, beta_phase1=beta1)
-    operating_point = {k[3:]: v for k, v in figures.items() if k.startswith("op_")}
     crossing, margin = phase_margin(log, beta2)
     result.update(crossing_phase2_mhz=crossing / 1e6, pm_phase2_deg=margin)
-    crossing, margin = phase_margin(log, 1.0)
-    result.update(unity_gain_mhz=crossing / 1e6)
+    result["unity_gain_mhz"] = phase_margin(log, 1.0)[0] / 1e6
 
-    text = deck("ota_fixture.sp.j2", corner, netlist, ota_load=load,
-                summing_ff=cin, output_ff=load["cs_ff"] + WIRING_FF).replace(".end\n", "") + AC_CONTROL
-    log = spice.run(text, base / "phase1")
+    # Phase-1 load, with integrator 2 sampling the output
+    log = spice.run(fixture(corner, netlist, load, control, summing_ff=cin,
+                            output_ff=load["cs_ff"] + WIRING_FF), base / "phase1")
     crossing, margin = phase_margin(log, beta1)
     result.update(crossing_phase1_mhz=crossing / 1e6, pm_phase1_deg=margin)
 
     # Common-mode loop through a capacitive sense loaded by the sink gates
     gates = 2e15 * operating_point["m7a_cgg"]
-    text = deck("ota_fixture.sp.j2", corner, netlist, ota_load=load, summing_ff=cin,
-                output_ff=load["cs_ff"] + WIRING_FF, cm_sense_ff=CM_SENSE_FF,
-                cm_gate_ff=gates).replace(".end\n", "") + CM_CONTROL
-    log = spice.run(text, base / "common_mode")
+    log = spice.run(fixture(corner, netlist, load, CM_CONTROL, summing_ff=cin,
+                            output_ff=load["cs_ff"] + WIRING_FF, cm_sense_ff=CM_SENSE_FF,
+                            cm_gate_ff=gates), base / "common_mode")
     crossing, margin = phase_margin(log, 1.0)
     result.update(cm_dc_gain_db=spice.parse_figures(log)["cm_dc_gain_db"],
                   cm_crossing_mhz=crossing / 1e6, cm_pm_deg=margin)
 
     # Gain with one output at each end of the swing
-    text = deck("ota_fixture.sp.j2", corner, netlist, ota_load=load, summing_ff=load["cs_ff"],
-                output_ff=0, vod_target=SWING_V).replace(".end\n", "") + AC_CONTROL
-    result["gain_at_swing_db"] = spice.parse_figures(spice.run(text, base / "swing"))["dc_gain_db"]
+    log = spice.run(fixture(corner, netlist, load, control, summing_ff=load["cs_ff"], output_ff=0,
+                            vod_target=SWING_V), base / "swing")
+    result["gain_at_swing_db"] = spice.parse_figures(log)["dc_gain_db"]
 
     text = deck("ota_step.sp.j2", corner, netlist, ota_load=load, wiring_ff=WIRING_FF, step_v=0.5)
     figures = spice.parse_figures(spice.run(text, base / "step"))
@@ -145,13 +155,20 @@ def run_corner(corner, netlist, data, folder):
     return result, operating_point
 
 
-def characterize(netlist, data, folder):
+def characterize(netlist, data, folder, extracted=None):
+    """Schematic runs with their operating points, and extracted runs where a netlist is given."""
     folder = Path(folder)
-    if not Path(netlist).is_file():
-        raise CharacterizeError(f"{netlist}: no such netlist")
+    for path in (netlist, extracted):
+        if path is not None and not Path(path).is_file():
+            raise CharacterizeError(f"{path}: no such netlist")
     with ThreadPoolExecutor(3) as pool:
-        jobs = [pool.submit(run_corner, c, netlist, data, folder) for c in corners()]
-        return [job.result() for job in jobs]
+        jobs = [pool.submit(run_corner, c, netlist, data, folder / "schematic") for c in corners()]
+        schematic = [job.result() for job in jobs]
+        if extracted is None:
+            return schematic, None
+        jobs = [pool.submit(run_corner, c, extracted, data, folder / "extracted", point)
+                for c, point in zip(corners(), schematic)]
+        return schematic, [job.result()[0] for job in jobs]
 
 
 def table(results):
@@ -189,18 +206,25 @@ BEGIN = "<!-- figures: written by python -m gurds.characterize --doc docs/ota.md
 END = "<!-- end of figures -->"
 
 
-def doc_table(results, hands, netlist):
-    def cell(table, key):
-        return "" if key is None else f"{table[key]:.4g}"
-
-    heads = [f"{r['corner']} {kind}" for r in results for kind in ("hand", "sim")]
-    lines = [BEGIN, "",
-             f"Simulated on {Path(netlist).name} (schematic) by `make characterize`.", "",
+def doc_table(hands, schematic, extracted, netlist, extracted_netlist):
+    """The figures block of docs/ota.md: hand, schematic and, where run, extracted per corner."""
+    kinds = [("hand", hands, 0), ("schematic", schematic, 1)]
+    if extracted:
+        kinds.append(("extracted", extracted, 1))
+    heads = [f"{corner['corner']} {name}" for index, corner in enumerate(schematic)
+             for name, _, _ in kinds]
+    source = f"the schematic {Path(netlist).name}"
+    if extracted:
+        source += f" and the extracted {Path(extracted_netlist).name}"
+    lines = [BEGIN, "", f"Simulated on {source} by `make characterize`.", "",
              "| Figure | " + " | ".join(heads) + " |", "|---|" + "---|" * len(heads)]
-    for label, hand_key, sim_key in ROWS:
-        cells = [cell(source, key) for h, r in zip(hands, results)
-                 for source, key in ((h, hand_key), (r, sim_key))]
-        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    for row in ROWS:
+        cells = []
+        for index in range(len(schematic)):
+            for _, table_rows, column in kinds:
+                key = row[1 + column]
+                cells.append("" if key is None else f"{table_rows[index][key]:.4g}")
+        lines.append(f"| {row[0]} | " + " | ".join(cells) + " |")
     return "\n".join(lines + ["", END])
 
 
@@ -216,26 +240,29 @@ def update_doc(path, block):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gurds.characterize")
     parser.add_argument("--netlist", default=ROOT / "build/netlist/ota.spice")
+    parser.add_argument("--extracted", help="also run the extracted netlist of signoff extract")
     parser.add_argument("--sizing", default=ROOT / "designs/frontend/sizing.toml")
     parser.add_argument("--out", default=ROOT / "build/characterize/ota")
     parser.add_argument("--doc", help="rewrite the figures block of this document")
     args = parser.parse_args(argv)
     try:
         data = sizing.load(args.sizing)
-        runs = characterize(args.netlist, data, args.out)
-        results = [result for result, _ in runs]
+        runs, extracted = characterize(args.netlist, data, args.out, args.extracted)
+        schematic = [result for result, _ in runs]
         hands = [hand.figures(point, data, result) for result, point in runs]
     except (CharacterizeError, spice.SpiceError, sizing.SizingError, KeyError) as error:
         print(f"characterize: {error}", file=sys.stderr)
         return 1
+
     Path(args.out).mkdir(parents=True, exist_ok=True)
-    (Path(args.out) / "ota.json").write_text(json.dumps({"simulated": results, "hand": hands}, indent=1))
-    print(f"netlist: {args.netlist}")
-    print(table(results))
-    print("hand calculation")
-    print(table(hands))
+    record = {"hand": hands, "schematic": schematic, "extracted": extracted}
+    (Path(args.out) / "ota.json").write_text(json.dumps(record, indent=1))
+    for name, rows in record.items():
+        if rows:
+            print(f"{name}:")
+            print(table(rows))
     if args.doc:
-        update_doc(args.doc, doc_table(results, hands, args.netlist))
+        update_doc(args.doc, doc_table(hands, schematic, extracted, args.netlist, args.extracted))
         print(f"figures written to {args.doc}")
     return 0
 

@@ -106,9 +106,9 @@ The simulated figures come from `make characterize`, which runs four testbenches
 
 <!-- figures: written by python -m gurds.characterize --doc docs/ota.md -->
 
-Simulated on ota.spice (schematic) by `make characterize`.
+Simulated on the schematic ota.spice by `make characterize`.
 
-| Figure | typical hand | typical sim | slow_hot hand | slow_hot sim | fast_cold hand | fast_cold sim |
+| Figure | typical hand | typical schematic | slow_hot hand | slow_hot schematic | fast_cold hand | fast_cold schematic |
 |---|---|---|---|---|---|---|
 | Supply current (uA) | 300 | 325.7 | 300 | 309.1 | 300 | 344.1 |
 | DC gain (dB) | 56.93 | 56.81 | 55.16 | 55.33 | 58.19 | 57.84 |
