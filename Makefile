@@ -33,8 +33,9 @@ signoff: build
 	signoff run signoff/frontend.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-characterize: netlists
-	$(VENV)/bin/python -m gurds.characterize --doc docs/ota.md
+characterize: netlists layouts
+	signoff extract signoff/frontend.toml ota
+	$(VENV)/bin/python -m gurds.characterize --extracted build/extracted/ota.spice --doc docs/ota.md
 
 unit: venv
 	$(VENV)/bin/pytest -v

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from gurds import ROOT, netlist, sizing, spice
+from gurds import ROOT, layout, netlist, sizing, spice
 
 DEFAULT_SIZING = ROOT / "designs/frontend/sizing.toml"
 CELLS = ("ota",)
@@ -20,7 +20,6 @@ def build_benches(data):
 
 
 def build_layouts(data):
-    from gurds import layout
     for cell in CELLS:
         print(f"layout {layout.build(cell, data)}")
 
@@ -39,7 +38,7 @@ def main(argv=None):
         steps = list(STEPS) if args.step == "all" else [args.step]
         for step in steps:
             STEPS[step](data)
-    except (sizing.SizingError, netlist.NetlistError, spice.SpiceError) as error:
+    except (sizing.SizingError, netlist.NetlistError, spice.SpiceError, layout.LayoutError) as error:
         print(f"gurds: {error}", file=sys.stderr)
         return 1
     return 0

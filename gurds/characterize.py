@@ -15,6 +15,11 @@ LIMITS = ROOT / "signoff/frontend.limits.toml"
 WIRING_FF = 20.0
 SWING_V = 0.5
 
+# The extracted netlist holds only added capacitance, so its step must end
+# where the schematic's does. A larger shift is charge that the solver lost on
+# the floating summing nodes, and that run's settling error is not kept.
+FINAL_SHIFT_MV = 0.1
+
 
 class CharacterizeError(RuntimeError):
     pass
@@ -151,8 +156,29 @@ def run_corner(corner, netlist, data, folder, schematic=None):
 
     text = deck("ota_step.sp.j2", corner, netlist, ota_load=load, wiring_ff=WIRING_FF, step_v=0.5)
     figures = spice.parse_figures(spice.run(text, base / "step"))
-    result.update(settling_error_pct=figures["error_pct"], slew_v_per_us=figures["slew_v_per_us"])
+    result.update(settling_error_pct=figures["error_pct"], slew_v_per_us=figures["slew_v_per_us"],
+                  step_final_v=figures["vod_final"])
+    if schematic is not None:
+        judge_final(result, schematic[0]["step_final_v"])
     return result, operating_point
+
+
+def judge_final(result, schematic_final):
+    """Drop the settling error of an extracted step that ends away from the schematic's."""
+    for value in (result["step_final_v"], schematic_final):
+        if not isinstance(value, float) or not math.isfinite(value):
+            raise CharacterizeError(f"step final value {value!r} is not a number")
+    shift = 1e3 * abs(result["step_final_v"] - schematic_final)
+    result["step_final_shift_mv"] = shift
+    if shift > FINAL_SHIFT_MV:
+        result["settling_error_pct"] = None
+    return result
+
+
+def unresolved(results):
+    """Corner and figure of every result that was dropped."""
+    return [(result["corner"], key) for result in results or [] for key, value in result.items()
+            if value is None]
 
 
 def characterize(netlist, data, folder, extracted=None):
@@ -171,12 +197,16 @@ def characterize(netlist, data, folder, extracted=None):
         return schematic, [job.result()[0] for job in jobs]
 
 
+def cell(value):
+    return "unresolved" if value is None else f"{value:.4g}"
+
+
 def table(results):
     keys = [k for k in results[0] if k != "corner"]
     lines = ["| figure | " + " | ".join(r["corner"] for r in results) + " |",
              "|---|" + "---|" * len(results)]
     for key in keys:
-        lines.append(f"| {key} | " + " | ".join(f"{r[key]:.4g}" for r in results) + " |")
+        lines.append(f"| {key} | " + " | ".join(cell(r.get(key)) for r in results) + " |")
     return "\n".join(lines)
 
 
@@ -198,10 +228,15 @@ ROWS = [
     ("Common-mode loop phase margin (deg)", None, "cm_pm_deg"),
     ("Slew rate (V/us)", "slew_v_per_us", "slew_v_per_us"),
     ("Settling error at 10 ns (%)", "settling_error_pct", "settling_error_pct"),
+    ("End of the step, shift from the schematic (mV)", None, "step_final_shift_mv"),
     ("Output headroom above vcm (V)", "swing_high_v", None),
     ("Output headroom below vcm (V)", "swing_low_v", None),
     ("Gain with the outputs at vcm +-0.25 V (dB)", None, "gain_at_swing_db"),
 ]
+# Inputs of the extracted runs, taken from the schematic's, and the one
+# figure that only an extracted run has
+SCHEMATIC_ONLY = {"cin_ff", "beta_phase2", "beta_phase1"}
+EXTRACTED_ONLY = {"step_final_shift_mv"}
 BEGIN = "<!-- figures: written by python -m gurds.characterize --doc docs/ota.md -->"
 END = "<!-- end of figures -->"
 
@@ -221,9 +256,12 @@ def doc_table(hands, schematic, extracted, netlist, extracted_netlist):
     for row in ROWS:
         cells = []
         for index in range(len(schematic)):
-            for _, table_rows, column in kinds:
+            for name, table_rows, column in kinds:
                 key = row[1 + column]
-                cells.append("" if key is None else f"{table_rows[index][key]:.4g}")
+                if key is None or key in (SCHEMATIC_ONLY if name == "extracted" else EXTRACTED_ONLY):
+                    cells.append("")
+                else:
+                    cells.append(cell(table_rows[index][key]))
         lines.append(f"| {row[0]} | " + " | ".join(cells) + " |")
     return "\n".join(lines + ["", END])
 
@@ -264,7 +302,11 @@ def main(argv=None):
     if args.doc:
         update_doc(args.doc, doc_table(hands, schematic, extracted, args.netlist, args.extracted))
         print(f"figures written to {args.doc}")
-    return 0
+    dropped = unresolved(extracted)
+    for corner, key in dropped:
+        print(f"characterize: {key} of the extracted netlist at {corner} is unresolved, because its step "
+              f"ends more than {FINAL_SHIFT_MV} mV from the schematic's", file=sys.stderr)
+    return 1 if dropped else 0
 
 
 if __name__ == "__main__":

@@ -77,7 +77,8 @@ def run(deck, folder, timeout=600):
     init = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     if not init.is_file():
         raise SpiceError(f"the kit's .spiceinit is missing at {init}")
-    shutil.copy(init, folder / ".spiceinit")
+    # The kit's set-up, and one thread: ngspice otherwise loads devices on two
+    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
     (folder / "deck.sp").write_text(deck)
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")

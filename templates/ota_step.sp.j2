@@ -8,7 +8,11 @@ xdut inp inn outp outn cmfb vbn ibias vdd vss ota
 
 * Common-mode loop with the unity gain of a switched-capacitor CMFB. The
 * inductor loop of ota_ac would hold the control input still through the step.
-bcm cmdrive 0 v = v(vbn) + 0.5*(v(outp)+v(outn)) - v(vcm)
+* Its reference is the bias vbn held at its operating point (set in .control):
+* a source that read vbn itself would close an ideal loop through the bias
+* network, and with the extracted netlist that loop runs away within 2 ns.
+vref ref 0 dc 0
+bcm cmdrive 0 v = v(ref) + 0.5*(v(outp)+v(outn)) - v(vcm)
 rcm cmdrive cmfb 1k
 ccm cmfb 0 10f
 
@@ -29,10 +33,16 @@ cln outn 0 {{ wiring_ff }}f
 vdp dp 0 pulse(0.6 {{ 0.6 + step_v }} 5n 100p 100p 200n 400n)
 vdn dn 0 pulse(0.6 {{ 0.6 - step_v }} 5n 100p 100p 200n 400n)
 
+* The summing nodes float through the step, so any charge that the solver
+* loses stays in the output. The default charge tolerance of 10 fC is coarse
+* beside the fF capacitances of an extracted netlist.
+.option chgtol=1e-16 abstol=1e-14
+
 .control
 op
-let supply_current_ua = -1e6*i(vdd)
-print supply_current_ua
+let vbn_op = v(vbn)
+alter vref dc = $&vbn_op
+print vbn_op
 tran 10p 110n
 let vod = v(outp) - v(outn)
 let t0 = 5.05e-9
@@ -42,6 +52,7 @@ let dev = abs(vod - vod_final)
 meas tran dev_max max dev from=15.05n to=16.55n
 let error_pct = 100*dev_max/abs(vod_final - vod_start)
 print error_pct
+print vod_final
 * Skip the first 0.3 ns, where the summing node kicks the output through Ci
 let slope = deriv(v(outp))
 meas tran slope_fall min slope from=5.35n to=15.05n

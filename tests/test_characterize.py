@@ -138,6 +138,31 @@ def test_doc_without_markers_fails(tmp_path):
         characterize.update_doc(path, "block")
 
 
+@pytest.mark.parametrize("extracted, schematic, kept", [
+    (-0.49889, -0.49880, True),
+    (-0.49880, -0.49889, True),
+    (-0.49891, -0.49880, False),
+    (-0.49880, -0.49891, False),
+])
+def test_step_end_shift_decides_the_settling_figure(extracted, schematic, kept):
+    result = characterize.judge_final({"corner": "typical", "step_final_v": extracted,
+                                       "settling_error_pct": 0.01}, schematic)
+    print(f"shift {result['step_final_shift_mv']:.3f} mV, kept {kept}")
+    assert (result["settling_error_pct"] == 0.01) == kept
+    assert characterize.unresolved([result]) == ([] if kept else [("typical", "settling_error_pct")])
+
+
+@pytest.mark.parametrize("extracted, schematic", [(None, -0.5), (-0.5, float("nan")), ("-0.5", -0.5)])
+def test_missing_or_garbled_step_end_fails(extracted, schematic):
+    with pytest.raises(characterize.CharacterizeError, match="not a number"):
+        characterize.judge_final({"step_final_v": extracted, "settling_error_pct": 0.01}, schematic)
+
+
+def test_unresolved_figure_is_printed_as_such():
+    rows = [{"corner": "typical", "settling_error_pct": None}]
+    assert "unresolved" in characterize.table(rows)
+
+
 def test_step_error_against_a_single_pole(tmp_path):
     """ota_step on an ideal transconductor of 1 mS a side and 3 pF reads the error of its exponential."""
     load = spice.integrator_load(SIZING)

@@ -1,0 +1,107 @@
+"""Layout writer tests"""
+
+import copy
+import re
+import shutil
+
+import pytest
+
+from gurds import ROOT, layout, netlist, sizing
+
+SIZING = sizing.load(ROOT / "designs/frontend/sizing.toml")
+
+
+def resized(**changes):
+    data = copy.deepcopy(SIZING)
+    for key, value in changes.items():
+        if key.startswith("cc_"):
+            data["ota"][key] = value
+        else:
+            group, name = key.split("__")
+            data["ota"]["group"][group][name] = value
+    return data
+
+
+@pytest.mark.parametrize("model, w_um, l_um", [
+    ("cap_cmim", 1.99, 12.0),
+    ("cap_cmim", 12.0, 1.99),
+    ("cap_cmim", 30.01, 12.0),
+    ("sg13_lv_nmos", 2.0, 0.12),
+    ("sg13_lv_pmos", 2.0, 0.12),
+    ("sg13_lv_nmos", 0.14, 1.0),
+    ("sg13_lv_pmos", 29.01, 0.2),
+])
+def test_size_outside_the_generator_refused(model, w_um, l_um):
+    with pytest.raises(layout.LayoutError, match="outside .* the range of Magic's sg13g2::"):
+        layout.check_size(model, w_um, l_um)
+
+
+@pytest.mark.parametrize("model, w_um, l_um", [
+    ("cap_cmim", 2.0, 2.0),
+    ("cap_cmim", 30.0, 30.0),
+    ("sg13_lv_nmos", 0.15, 0.13),
+    ("sg13_lv_pmos", 2.0, 0.13),
+    ("sg13_lv_nmos", 29.0, 29.0),
+])
+def test_size_inside_the_generator_passes(model, w_um, l_um):
+    assert layout.check_size(model, w_um, l_um) == (round(w_um * 1000), round(l_um * 1000))
+
+
+def test_size_off_the_grid_refused():
+    with pytest.raises(layout.LayoutError, match="off the 10 nm grid"):
+        layout.check_size("sg13_lv_nmos", 3.333, 0.2)
+
+
+@pytest.mark.parametrize("changes, name", [
+    ({"cc_w_um": 1.99}, "xcca"),
+    ({"input__l_um": 0.12}, "xm1a"),
+    ({"output__w_um": 1.4, "output__nf": 10}, "xm6a"),
+])
+def test_writer_stops_before_magic_on_a_clamped_size(tmp_path, changes, name):
+    with pytest.raises(layout.LayoutError, match=f"{name}: .* outside"):
+        layout.write_tcl("ota", resized(**changes), tmp_path / "ota.tcl")
+    assert not (tmp_path / "ota.tcl").exists()
+
+
+def test_script_labels_every_port_on_metal(tmp_path):
+    script, gds = layout.write_tcl("ota", SIZING, tmp_path / "ota.tcl", tmp_path / "ota.gds")
+    text = script.read_text()
+    for port in netlist.CELL_PORTS["ota"]:
+        assert re.search(rf"^pin {port} m\d ", text, re.M), port
+    assert f"gds write {gds}" in text
+
+
+def test_devices_come_from_the_kit_generators(tmp_path):
+    script, _ = layout.write_tcl("ota", SIZING, tmp_path / "ota.tcl", tmp_path / "ota.gds")
+    text = script.read_text()
+    generators = set(re.findall(r"magic::gencell_makecell sg13g2::(\w+)", text))
+    assert generators == {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"}
+    assert "gds read" not in text and "getcell sg13" not in text
+
+
+def test_dummies_are_shorted_to_a_rail():
+    devices, capacitors = layout.schematic("ota", SIZING)
+    for tier in layout.ota_plan(devices, capacitors).tiers:
+        for row in tier.rows:
+            for index, finger in enumerate(row.fingers):
+                if not finger.device:
+                    ends = {finger.gate, row.contacts[index], row.contacts[index + 1]}
+                    assert ends in ({"vss"}, {"vdd"}), (tier.name, ends)
+
+
+def test_every_finger_is_drawn():
+    devices, capacitors = layout.schematic("ota", SIZING)
+    drawn = {}
+    for tier in layout.ota_plan(devices, capacitors).tiers:
+        for row in tier.rows:
+            for finger in row.fingers:
+                if finger.device:
+                    drawn[finger.device] = drawn.get(finger.device, 0) + 1
+    assert drawn == {name: device.fingers for name, device in devices.items()}
+
+
+def test_magic_writes_the_gds(tmp_path):
+    assert shutil.which("magic"), "Magic is not on PATH"
+    script, gds = layout.write_tcl("ota", SIZING, tmp_path / "ota.tcl", tmp_path / "ota.gds")
+    assert layout.run_magic(script, gds) == gds
+    assert gds.stat().st_size > 10000

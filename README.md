@@ -14,7 +14,7 @@ Run the tests, which run the unit tests, then build everything from source and r
 
     make test
 
-Both create the virtual environment .venv with Python 3.11 and the packages of pyproject.toml on their first run. `make characterize` simulates the ota's schematic at the three corners and rewrites the figures table of docs/ota.md.
+Both create the virtual environment .venv with Python 3.11 and the packages of pyproject.toml on their first run. `make characterize` extracts the ota, simulates its schematic and its extracted netlist at the three corners, and rewrites the figures table of docs/ota.md. It ends with an error when a figure of the extracted netlist is unresolved, and names it.
 
 ## What you need on the machine
 

@@ -102,43 +102,82 @@ Supply current. 10 uA of ibias, 40 uA of tail and 2 x 125 uA in the second stage
 
 ## Hand and simulated figures per corner
 
-The simulated figures come from `make characterize`, which runs four testbenches on the schematic at each corner: ota_fixture (the open-loop setup of ota_ac) with the phase-2 load and with the phase-1 load, the same with one output held 0.25 V above vcm and the other 0.25 V below, and ota_step. Phase margins are taken from the open-loop response multiplied by the feedback factor. ota_step integrates a charge packet of 0.5 V per side on Cs into Ci, which steps the differential output by the full scale of 0.5 V, and reads the settling error 10 ns to 11.5 ns after the step as the settling testbench of the integrator will. Its slew rate is the steepest slope of outp after the first 0.3 ns, where the summing node kicks the output through Ci.
+The simulated figures come from `make characterize`. It runs five testbenches at each corner, first on the schematic and then on the netlist that `signoff extract` writes from the layout: ota_fixture (the open-loop setup of ota_ac) with the phase-2 load and with the phase-1 load, the same with one output held 0.25 V above vcm and the other 0.25 V below, the common-mode loop, and ota_step. Phase margins are taken from the open-loop response multiplied by the feedback factor. The extracted runs take the input capacitance and the feedback factors from the schematic run, because the extracted devices are renumbered and cannot be probed by name.
+
+ota_step integrates a charge packet of 0.5 V per side on Cs into Ci, which steps the differential output by the full scale of 0.5 V, and reads the settling error 10 ns to 11.5 ns after the step as the settling testbench of the integrator will. Its slew rate is the steepest slope of outp after the first 0.3 ns, where the summing node kicks the output through Ci. The summing nodes float through the step, so charge that the solver loses stays in the output. The extraction adds only capacitance, so the extracted step must end where the schematic's does. Where it ends more than 0.1 mV away, its settling error is shown as unresolved and `make characterize` ends with an error.
 
 <!-- figures: written by python -m gurds.characterize --doc docs/ota.md -->
 
-Simulated on the schematic ota.spice by `make characterize`.
+Simulated on the schematic ota.spice and the extracted ota.spice by `make characterize`.
 
-| Figure | typical hand | typical schematic | slow_hot hand | slow_hot schematic | fast_cold hand | fast_cold schematic |
-|---|---|---|---|---|---|---|
-| Supply current (uA) | 300 | 325.7 | 300 | 309.1 | 300 | 344.1 |
-| DC gain (dB) | 56.93 | 56.81 | 55.16 | 55.33 | 58.19 | 57.84 |
-| First stage gain (dB) | 31.55 |  | 30.43 |  | 32.32 |  |
-| Second stage gain (dB) | 25.38 |  | 24.73 |  | 25.87 |  |
-| GBW (MHz) | 305.8 | 255 | 260.1 | 195.4 | 370.5 | 349.7 |
-| Input capacitance with wiring (fF) |  | 54.1 |  | 52.06 |  | 58.15 |
-| Feedback factor, phase 2 |  | 0.6327 |  | 0.6339 |  | 0.6303 |
-| Feedback factor, phase 1 |  | 0.9255 |  | 0.9281 |  | 0.9204 |
-| Loop crossing, phase 2 (MHz) | 195.1 | 154.3 | 164.6 | 120 | 239.6 | 206.1 |
-| Phase margin, phase 2 (deg) | 85.58 | 84.37 | 84.47 | 85.1 | 87.07 | 83.38 |
-| Loop crossing, phase 1 (MHz) | 269.8 | 219.5 | 227 | 171.6 | 332.8 | 291 |
-| Phase margin, phase 1 (deg) | 75.82 | 71.39 | 74.7 | 73.8 | 77.15 | 68.08 |
-| Common-mode loop gain, 100 fF sense (dB) |  | 16.53 |  | 15.65 |  | 17.12 |
-| Common-mode loop crossing (MHz) |  | 31.39 |  | 24.53 |  | 41.15 |
-| Common-mode loop phase margin (deg) |  | 114.3 |  | 115.2 |  | 114 |
-| Slew rate (V/us) | 198.8 | 516.3 | 196.2 | 468.9 | 200.9 | 559.5 |
-| Settling error at 10 ns (%) | 0.002216 | 0.009238 | 0.01202 | 0.06421 | 0.000189 | 0.000615 |
-| Output headroom above vcm (V) | 0.4414 |  | 0.3037 |  | 0.5833 |  |
-| Output headroom below vcm (V) | 0.4469 |  | 0.4221 |  | 0.4744 |  |
-| Gain with the outputs at vcm +-0.25 V (dB) |  | 56.04 |  | 53.3 |  | 57.36 |
+| Figure | typical hand | typical schematic | typical extracted | slow_hot hand | slow_hot schematic | slow_hot extracted | fast_cold hand | fast_cold schematic | fast_cold extracted |
+|---|---|---|---|---|---|---|---|---|---|
+| Supply current (uA) | 300 | 325.7 | 325.7 | 300 | 309.1 | 309.1 | 300 | 344.1 | 344.1 |
+| DC gain (dB) | 56.93 | 56.81 | 56.81 | 55.16 | 55.33 | 55.33 | 58.19 | 57.84 | 57.84 |
+| First stage gain (dB) | 31.55 |  |  | 30.43 |  |  | 32.32 |  |  |
+| Second stage gain (dB) | 25.38 |  |  | 24.73 |  |  | 25.87 |  |  |
+| GBW (MHz) | 305.8 | 255 | 252.1 | 260.1 | 195.4 | 193.4 | 370.5 | 349.7 | 344.9 |
+| Input capacitance with wiring (fF) |  | 54.1 |  |  | 52.06 |  |  | 58.15 |  |
+| Feedback factor, phase 2 |  | 0.6327 |  |  | 0.6339 |  |  | 0.6303 |  |
+| Feedback factor, phase 1 |  | 0.9255 |  |  | 0.9281 |  |  | 0.9204 |  |
+| Loop crossing, phase 2 (MHz) | 195.1 | 154.3 | 153.4 | 164.6 | 120 | 119.3 | 239.6 | 206.1 | 205 |
+| Phase margin, phase 2 (deg) | 85.58 | 84.37 | 82.47 | 84.47 | 85.1 | 83.35 | 87.07 | 83.38 | 81.36 |
+| Loop crossing, phase 1 (MHz) | 269.8 | 219.5 | 216.4 | 227 | 171.6 | 169.3 | 332.8 | 291 | 286.5 |
+| Phase margin, phase 1 (deg) | 75.82 | 71.39 | 69.17 | 74.7 | 73.8 | 71.63 | 77.15 | 68.08 | 65.92 |
+| Common-mode loop gain, 100 fF sense (dB) |  | 16.53 | 16.53 |  | 15.65 | 15.65 |  | 17.12 | 17.12 |
+| Common-mode loop crossing (MHz) |  | 31.39 | 30.83 |  | 24.53 | 24.11 |  | 41.15 | 40.37 |
+| Common-mode loop phase margin (deg) |  | 114.3 | 114 |  | 115.2 | 114.9 |  | 114 | 113.6 |
+| Slew rate (V/us) | 198.8 | 503.4 | 413.8 | 196.2 | 457.9 | 380.7 | 200.9 | 543.6 | 454.9 |
+| Settling error at 10 ns (%) | 0.002216 | 0.009118 | 0.01132 | 0.01202 | 0.0643 | 0.06185 | 0.000189 | 0.0005578 | unresolved |
+| End of the step, shift from the schematic (mV) |  |  | 0.021 |  |  | 0.036 |  |  | 0.637 |
+| Output headroom above vcm (V) | 0.4414 |  |  | 0.3037 |  |  | 0.5833 |  |  |
+| Output headroom below vcm (V) | 0.4469 |  |  | 0.4221 |  |  | 0.4744 |  |  |
+| Gain with the outputs at vcm +-0.25 V (dB) |  | 56.04 | 56.04 |  | 53.3 | 53.3 |  | 57.36 | 57.36 |
 
 <!-- end of figures -->
 
-The hand and simulated DC gain agree within 0.4 dB. The hand GBW is 6 % to 33 % above the simulated unity-gain frequency, and the hand crossings are 14 % to 37 % high, because the model leaves out the cascode node of the first stage and the drain capacitance of the output devices. The simulated slew rate is 2.4 to 2.8 times the hand value, and even above the 282 V/us that the sinks could give into the output load. The cause was not traced. The steepest slope of outp may still hold charge that Ci carries from the moving summing node, so the hand slew figure is not yet a prediction of this testbench. The prediction check must compare its slew model with a testbench in which the Miller capacitor alone sets the slope (gurds:verify:slew_rate). The simulated settling error is 3 to 5 times the hand value, because the single-pole form leaves out the doublet. At slow_hot it is 0.064 %, below the 0.1 % limit by a factor of only 1.6, so the switches and the wiring of integrator1 must be kept fast.
+The hand and simulated DC gain agree within 0.4 dB. The hand GBW is 6 % to 33 % above the simulated unity-gain frequency, and the hand crossings are 14 % to 37 % high, because the model leaves out the cascode node of the first stage and the drain capacitance of the output devices. The extracted wiring lowers the unity-gain frequency by 1 % to 2 % and the phase-1 margin by about 2.2 degrees. At fast_cold the extracted margin is 65.9 degrees, only 0.9 degrees above the 65 degrees that the design keeps at the phase-1 factor.
+
+The simulated slew rate is 1.9 to 2.7 times the hand value, and the schematic's is even above the 282 V/us that the sinks could give into the output load. The cause was not traced. The steepest slope of outp may still hold charge that Ci carries from the moving summing node, so the hand slew figure is not yet a prediction of this testbench. The prediction check must compare its slew model with a testbench in which the Miller capacitor alone sets the slope (gurds:verify:slew_rate).
+
+The simulated settling error is 3 to 5 times the hand value, because the single-pole form leaves out the doublet. At slow_hot it is 0.064 % on the schematic and 0.062 % extracted, below the 0.1 % limit by a factor of only 1.6, so the switches and the wiring of integrator1 must be kept fast. At fast_cold the extracted step ends 0.64 mV from the schematic's, so its settling error is unresolved. The transient of the extracted netlist depends on the solver settings far more than the schematic's. With the default tolerances the typical corner read anything from 0.007 % to 0.22 %, and tighter relative tolerances stopped the run with a timestep too small at ibias. The schematic reads the same error to three digits under every setting that was tried. The cause was not found, and the settling row stays open in signoff/pending.
 
 The common-mode loop was measured with the control input driven through a 1 F hold, and a capacitive sense of 100 fF from each output to a node loaded by the gate capacitance of both sinks (about 580 fF). This stands in for the switched-capacitor CMFB, which is not built yet. The loop has a single pole at the outputs, a gain of 16 dB and more than 110 degrees of phase margin at every corner. The sink gates load the sense node heavily, so the loop crosses at only 25 MHz to 41 MHz. The cmfb cell must size its sense capacitors against that load.
 
 The input pair runs with Vds 5 mV to 13 mV below its Vdsat at typical and fast_cold, because the cascode gate voltage that keeps the cascodes in saturation at slow_hot is low for the other corners. The gain stays above 55 dB at all three corners.
 
+## Layout
+
+The layout is written by gurds.layout as a Magic Tcl script (build/magic/ota.tcl), and Magic draws build/gds/ota.gds from it in batch mode with the kit's magicrc. Every device is a cell of the kit's Magic generators (sg13g2::sg13_lv_nmos, sg13g2::sg13_lv_pmos and sg13g2::cap_cmim). The writer draws the routing, the wells, the rings and the port labels itself. It refuses any size outside the range of a generator, and any width or length off the 10 nm grid, before Magic runs, because Magic would clamp such a size and only print a message.
+
+The cell is 31.5 um wide and 43.0 um high. The two Miller capacitors sit side by side at the top. Below them a single n-well holds every PMOS device, with its own n+ ring tied to vdd. The NMOS devices sit below the n-well in two columns. The second stage and its nulling gates take the left column, and the first stage and the bias take the right one. A p+ ring tied to vss runs around the whole cell. Metal2 strips rise from the contacts to Metal3 tracks along each row, Metal4 trunks join the rows vertically, and tabs of Metal5 and TopMetal1 reach the top plates of the capacitors. The ports are labelled on Metal3 over their tracks, and vdd and vss on the Metal1 of their rings.
+
+| Devices | Arrangement |
+|---|---|
+| m1a, m1b | one row of two-finger units, A B B A, common centroid, with a dummy at each end |
+| m3a, m4a, m3b, m4b | one row, 3a 4a 3b 4b 4b 3b 4a 3a, drains shared in pairs, common centroid |
+| m6a, m6b | one row of two-finger units, A B B A A B B A A B, with dummies |
+| m7a, m7b | two rows of two-finger units, checkerboard over the rows, with dummies |
+| m2a, m2b, m0, mb1, mb2 | one row each in the right column, with dummies on m0 and mb1 |
+| mza to mzd | one row each, the PMOS halves beside the output row and the NMOS halves below the n-well |
+
+The 14 dummy fingers have gate, source, drain and bulk on their rail, so LVS drops them. The output and sink arrays have five units of each device, an odd count, so their centroids coincide only along the row. An even count of units would make them exact.
+
 ## Sign-off figures
 
-`signoff run signoff/frontend.toml` runs ota_ac on the extracted netlist at the three corners. ota_ac is rendered from templates/ota_ac.sp.j2 into benches/ota_ac.sp. It holds the ota with an ideal common-mode loop through a 1 GH inductor on cmfb, 1 GH inductors in the differential DC path and the phase-2 load, and stops with an error when the output common mode is more than 30 mV from vcm.
+`signoff run signoff/frontend.toml` checks the layout in DRC and LVS, extracts its wiring capacitance, and runs ota_ac on the extracted netlist at the three corners. ota_ac is rendered from templates/ota_ac.sp.j2 into benches/ota_ac.sp. It holds the ota with an ideal common-mode loop through a 1 GH inductor on cmfb, 1 GH inductors in the differential DC path and the phase-2 load, and stops with an error when the output common mode is more than 30 mV from vcm. The figures below are from that run, read from its report and the logs of its ota_ac runs.
+
+| Figure | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| DC gain (dB), at least 50 | 56.81 | 55.33 | 57.84 |
+| GBW (MHz) | 252.1 | 193.4 | 345.0 |
+| Output common mode (V) | 0.59998 | 0.59998 | 0.59999 |
+
+| Figure | Value |
+|---|---|
+| Area of the ota (um2) | 1351.5 |
+| Wiring capacitance (fF) | 164.6 |
+| DRC | no violation |
+| LVS | 21 devices and 9 ports match |
+
+The verdict is SIGNOFF OPEN, because the rows of the loop, loop_gain and settling testbenches wait for blocks that are not built yet. They are listed in signoff/pending. Only a last line of SIGNOFF PASS is signed off.
