@@ -8,9 +8,8 @@ xdut inp inn outp outn cmfb vbn ibias vdd vss ota
 
 * Common-mode loop with the unity gain of a switched-capacitor CMFB. The
 * inductor loop of ota_ac would hold the control input still through the step.
-* Its reference is the bias vbn held at its operating point (set in .control):
-* a source that read vbn itself would close an ideal loop through the bias
-* network, and with the extracted netlist that loop runs away within 2 ns.
+* Its reference is vbn at the operating point (set in .control), held through
+* the run as the sampled reference of such a CMFB is.
 vref ref 0 dc 0
 bcm cmdrive 0 v = v(ref) + 0.5*(v(outp)+v(outn)) - v(vcm)
 rcm cmdrive cmfb 1k
@@ -19,11 +18,15 @@ ccm cmfb 0 10f
 * Integrator: Ci in feedback, Cs driven by a step of {{ step_v }} V per side
 cip outp inn {{ ota_load.ci_ff }}f
 cin outn inp {{ ota_load.ci_ff }}f
-* DC path that fixes the input common mode at vcm, as the switches do
+* DC path that fixes the input common mode at vcm, as the switches do. It
+* opens 1 ns into the run, so the summing nodes float through the step. A 1 GH
+* inductor in its place lost charge on them with the extracted netlist.
 bfp fbp 0 v = v(vcm) - 0.5*(v(outp)-v(outn))
 bfn fbn 0 v = v(vcm) + 0.5*(v(outp)-v(outn))
-lfp fbp inp 1e9
-lfn fbn inn 1e9
+vsw swctl 0 pulse(1 0 1n 10p 10p 1 2)
+sfp fbp inp swctl 0 dcpath
+sfn fbn inn swctl 0 dcpath
+.model dcpath sw vt=0.5 vh=0 ron=1k roff=1e15
 csp dp inn {{ ota_load.cs_ff }}f
 csn dn inp {{ ota_load.cs_ff }}f
 cpp inn 0 {{ wiring_ff }}f
@@ -32,11 +35,6 @@ clp outp 0 {{ wiring_ff }}f
 cln outn 0 {{ wiring_ff }}f
 vdp dp 0 pulse(0.6 {{ 0.6 + step_v }} 5n 100p 100p 200n 400n)
 vdn dn 0 pulse(0.6 {{ 0.6 - step_v }} 5n 100p 100p 200n 400n)
-
-* The summing nodes float through the step, so any charge that the solver
-* loses stays in the output. The default charge tolerance of 10 fC is coarse
-* beside the fF capacitances of an extracted netlist.
-.option chgtol=1e-16 abstol=1e-14
 
 .control
 op

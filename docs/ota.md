@@ -127,9 +127,9 @@ Simulated on the schematic ota.spice and the extracted ota.spice by `make charac
 | Common-mode loop gain, 100 fF sense (dB) |  | 16.53 | 16.53 |  | 15.65 | 15.65 |  | 17.12 | 17.12 |
 | Common-mode loop crossing (MHz) |  | 31.39 | 30.83 |  | 24.53 | 24.11 |  | 41.15 | 40.37 |
 | Common-mode loop phase margin (deg) |  | 114.3 | 114 |  | 115.2 | 114.9 |  | 114 | 113.6 |
-| Slew rate (V/us) | 198.8 | 503.4 | 413.8 | 196.2 | 457.9 | 380.7 | 200.9 | 543.6 | 454.9 |
-| Settling error at 10 ns (%) | 0.002216 | 0.009118 | 0.01132 | 0.01202 | 0.0643 | 0.06185 | 0.000189 | 0.0005578 | unresolved |
-| End of the step, shift from the schematic (mV) |  |  | 0.021 |  |  | 0.036 |  |  | 0.637 |
+| Slew rate (V/us) | 198.8 | 503.3 | 413.8 | 196.2 | 457.9 | 380.8 | 200.9 | 543.6 | 454.6 |
+| Settling error at 10 ns (%) | 0.002216 | 0.00912 | 0.007522 | 0.01202 | 0.06431 | 0.05867 | 0.000189 | 0.0005503 | 0.0003095 |
+| End of the step, shift from the schematic (mV) |  |  | 0.012 |  |  | 0.024 |  |  | 0.014 |
 | Output headroom above vcm (V) | 0.4414 |  |  | 0.3037 |  |  | 0.5833 |  |  |
 | Output headroom below vcm (V) | 0.4469 |  |  | 0.4221 |  |  | 0.4744 |  |  |
 | Gain with the outputs at vcm +-0.25 V (dB) |  | 56.04 | 56.04 |  | 53.3 | 53.3 |  | 57.36 | 57.36 |
@@ -140,7 +140,9 @@ The hand and simulated DC gain agree within 0.4 dB. The hand GBW is 6 % to 33 % 
 
 The simulated slew rate is 1.9 to 2.7 times the hand value, and the schematic's is even above the 282 V/us that the sinks could give into the output load. The cause was not traced. The steepest slope of outp may still hold charge that Ci carries from the moving summing node, so the hand slew figure is not yet a prediction of this testbench. The prediction check must compare its slew model with a testbench in which the Miller capacitor alone sets the slope (gurds:verify:slew_rate).
 
-The simulated settling error is 3 to 5 times the hand value, because the single-pole form leaves out the doublet. At slow_hot it is 0.064 % on the schematic and 0.062 % extracted, below the 0.1 % limit by a factor of only 1.6, so the switches and the wiring of integrator1 must be kept fast. At fast_cold the extracted step ends 0.64 mV from the schematic's, so its settling error is unresolved. The transient of the extracted netlist depends on the solver settings far more than the schematic's. With the default tolerances the typical corner read anything from 0.007 % to 0.22 %, and tighter relative tolerances stopped the run with a timestep too small at ibias. The schematic reads the same error to three digits under every setting that was tried. The cause was not found, and the settling row stays open in signoff/pending.
+The simulated settling error is 1.6 to 5.4 times the hand value, because the single-pole form leaves out the doublet. At slow_hot it is 0.064 % on the schematic and 0.059 % extracted, below the 0.1 % limit by a factor of only 1.6 to 1.7, so the switches and the wiring of integrator1 must be kept fast.
+
+The summing nodes of ota_step are held at vcm by ideal switches that open 1 ns into the run. An earlier version held them through 1 GH inductors, as ota_ac does. With the extracted netlist that version lost charge on the floating nodes, and its result moved with the solver settings, from 0.007 % to 0.22 % at typical, while the schematic read the same error to three digits under every setting. A 1 GOhm resistor in place of the inductor also removed the loss, so the inductor's badly scaled branch equation is the likely cause, but this was not proven. With the switches, the extracted steps end within 0.03 mV of the schematic's at every corner.
 
 The common-mode loop was measured with the control input driven through a 1 F hold, and a capacitive sense of 100 fF from each output to a node loaded by the gate capacitance of both sinks (about 580 fF). This stands in for the switched-capacitor CMFB, which is not built yet. The loop has a single pole at the outputs, a gain of 16 dB and more than 110 degrees of phase margin at every corner. The sink gates load the sense node heavily, so the loop crosses at only 25 MHz to 41 MHz. The cmfb cell must size its sense capacitors against that load.
 
