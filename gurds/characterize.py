@@ -157,7 +157,7 @@ def run_corner(corner, netlist, data, folder, schematic=None):
     text = deck("ota_step.sp.j2", corner, netlist, ota_load=load, wiring_ff=WIRING_FF, step_v=0.5)
     figures = spice.parse_figures(spice.run(text, base / "step"))
     result.update(settling_error_pct=figures["error_pct"], slew_v_per_us=figures["slew_v_per_us"],
-                  step_final_v=figures["vod_final"])
+                  miller_slew_v_per_us=figures["miller_slew_v_per_us"], step_final_v=figures["vod_final"])
     if schematic is not None:
         judge_final(result, schematic[0]["step_final_v"])
     return result, operating_point
@@ -226,7 +226,8 @@ ROWS = [
     ("Common-mode loop gain, 100 fF sense (dB)", None, "cm_dc_gain_db"),
     ("Common-mode loop crossing (MHz)", None, "cm_crossing_mhz"),
     ("Common-mode loop phase margin (deg)", None, "cm_pm_deg"),
-    ("Slew rate (V/us)", "slew_v_per_us", "slew_v_per_us"),
+    ("Slew rate across the Miller capacitor (V/us)", "slew_v_per_us", "miller_slew_v_per_us"),
+    ("Steepest output slope (V/us)", None, "slew_v_per_us"),
     ("Settling error at 10 ns (%)", "settling_error_pct", "settling_error_pct"),
     ("End of the step, shift from the schematic (mV)", None, "step_final_shift_mv"),
     ("Output headroom above vcm (V)", "swing_high_v", None),

@@ -25,7 +25,6 @@ GENERATOR_RANGE = {
 SIZE_GRID = 10
 
 MAGICRC = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
-MAGIC_MINUTES = 10
 RAILS = {"vss": "p", "vdd": "n"}
 
 # One finger as the generator draws it, in nm
@@ -1047,7 +1046,7 @@ def run_magic(script, gds, log=None):
     gds.unlink(missing_ok=True)
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)]
     result = subprocess.run(command, cwd=script.parent, stdin=subprocess.DEVNULL, capture_output=True,
-                            text=True, timeout=MAGIC_MINUTES * 60)
+                            text=True)
     log = Path(log) if log else script.with_suffix(".log")
     log.write_text(result.stdout + result.stderr)
     failed = re.search(r"^LAYOUT FAILED: .*$", result.stdout, re.M)

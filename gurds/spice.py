@@ -67,7 +67,7 @@ def at_corner(body, corner, netlist, title):
     return header + body.replace("{vdd}", str(corner["vdd"]))
 
 
-def run(deck, folder, timeout=600):
+def run(deck, folder):
     """Run one deck in its own folder with one thread and return its log."""
     folder = Path(folder)
     if folder.exists():
@@ -83,11 +83,7 @@ def run(deck, folder, timeout=600):
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     env = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SpiceError(f"ngspice ran past {timeout} s in {folder}") from error
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if done.returncode != 0 or re.search(r"^\s*Error\b|fatal error", log, re.MULTILINE | re.IGNORECASE):

@@ -56,5 +56,10 @@ let slope = deriv(v(outp))
 meas tran slope_fall min slope from=5.35n to=15.05n
 let slew_v_per_us = abs(slope_fall)/1e6
 print slew_v_per_us
+* Slewing proper: the first stage charging the Miller capacitor from outp to za
+let miller = deriv(v(outp) - v(xdut.za))
+meas tran miller_fall min miller from=5.05n to=15.05n
+let miller_slew_v_per_us = abs(miller_fall)/1e6
+print miller_slew_v_per_us
 .endc
 .end

@@ -104,7 +104,7 @@ Supply current. 10 uA of ibias, 40 uA of tail and 2 x 125 uA in the second stage
 
 The simulated figures come from `make characterize`. It runs five testbenches at each corner, first on the schematic and then on the netlist that `signoff extract` writes from the layout: ota_fixture (the open-loop setup of ota_ac) with the phase-2 load and with the phase-1 load, the same with one output held 0.25 V above vcm and the other 0.25 V below, the common-mode loop, and ota_step. Phase margins are taken from the open-loop response multiplied by the feedback factor. The extracted runs take the input capacitance and the feedback factors from the schematic run, because the extracted devices are renumbered and cannot be probed by name.
 
-ota_step integrates a charge packet of 0.5 V per side on Cs into Ci, which steps the differential output by the full scale of 0.5 V, and reads the settling error 10 ns to 11.5 ns after the step as the settling testbench of the integrator will. Its slew rate is the steepest slope of outp after the first 0.3 ns, where the summing node kicks the output through Ci. The summing nodes float through the step, so charge that the solver loses stays in the output. The extraction adds only capacitance, so the extracted step must end where the schematic's does. Where it ends more than 0.1 mV away, its settling error is shown as unresolved and `make characterize` ends with an error.
+ota_step integrates a charge packet of 0.5 V per side on Cs into Ci, which steps the differential output by the full scale of 0.5 V, and reads the settling error 10 ns to 11.5 ns after the step as the settling testbench of the integrator will. Its slew rate is the steepest slope of the voltage across the Miller capacitor, from outp to za, which is the slope that the first stage sets. It also reports the steepest slope of outp itself after the first 0.3 ns, where the summing node kicks the output through Ci. The summing nodes float through the step, so charge that the solver loses stays in the output. The extraction adds only capacitance, so the extracted step must end where the schematic's does. Where it ends more than 0.1 mV away, its settling error is shown as unresolved and `make characterize` ends with an error.
 
 <!-- figures: written by python -m gurds.characterize --doc docs/ota.md -->
 
@@ -127,7 +127,8 @@ Simulated on the schematic ota.spice and the extracted ota.spice by `make charac
 | Common-mode loop gain, 100 fF sense (dB) |  | 16.53 | 16.53 |  | 15.65 | 15.65 |  | 17.12 | 17.12 |
 | Common-mode loop crossing (MHz) |  | 31.39 | 30.83 |  | 24.53 | 24.11 |  | 41.15 | 40.37 |
 | Common-mode loop phase margin (deg) |  | 114.3 | 114 |  | 115.2 | 114.9 |  | 114 | 113.6 |
-| Slew rate (V/us) | 198.8 | 503.3 | 413.8 | 196.2 | 457.9 | 380.8 | 200.9 | 543.6 | 454.6 |
+| Slew rate across the Miller capacitor (V/us) | 198.8 | 186.3 | 167.3 | 196.2 | 173.7 | 155.2 | 200.9 | 198.4 | 179.4 |
+| Steepest output slope (V/us) |  | 503.3 | 413.8 |  | 457.9 | 380.8 |  | 543.6 | 454.6 |
 | Settling error at 10 ns (%) | 0.002216 | 0.00912 | 0.007522 | 0.01202 | 0.06431 | 0.05867 | 0.000189 | 0.0005503 | 0.0003095 |
 | End of the step, shift from the schematic (mV) |  |  | 0.012 |  |  | 0.024 |  |  | 0.014 |
 | Output headroom above vcm (V) | 0.4414 |  |  | 0.3037 |  |  | 0.5833 |  |  |
@@ -138,7 +139,7 @@ Simulated on the schematic ota.spice and the extracted ota.spice by `make charac
 
 The hand and simulated DC gain agree within 0.4 dB. The hand GBW is 6 % to 33 % above the simulated unity-gain frequency, and the hand crossings are 14 % to 37 % high, because the model leaves out the cascode node of the first stage and the drain capacitance of the output devices. The extracted wiring lowers the unity-gain frequency by 1 % to 2 % and the phase-1 margin by about 2.2 degrees. At fast_cold the extracted margin is 65.9 degrees, only 0.9 degrees above the 65 degrees that the design keeps at the phase-1 factor.
 
-The simulated slew rate is 1.9 to 2.7 times the hand value, and the schematic's is even above the 282 V/us that the sinks could give into the output load. The cause was not traced. The steepest slope of outp may still hold charge that Ci carries from the moving summing node, so the hand slew figure is not yet a prediction of this testbench. The prediction check must compare its slew model with a testbench in which the Miller capacitor alone sets the slope (gurds:verify:slew_rate).
+The slew rate across the Miller capacitor is 1 % to 12 % below the hand value I0 / Cc on the schematic, and 10 % to 21 % below it extracted, where the wiring at za takes part of the first-stage current. The steepest slope of outp is 1.9 to 2.7 times the hand value. It falls at the start of its window, 0.3 ns after the edge, where the kick through Ci and the Miller capacitor still moves za and outp together at more than 450 V/us (typical, schematic). tests/test_benches.py holds the hand slew rate against the Miller slope of ota_step at typical, within a factor of 2.
 
 The simulated settling error is 1.6 to 5.4 times the hand value, because the single-pole form leaves out the doublet. At slow_hot it is 0.064 % on the schematic and 0.059 % extracted, below the 0.1 % limit by a factor of only 1.6 to 1.7, so the switches and the wiring of integrator1 must be kept fast.
 
