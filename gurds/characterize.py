@@ -68,38 +68,31 @@ OPERATING_POINT = "\n".join(
     f"print op_{device}_{parameter}"
     for device, kind in DEVICES.items() for parameter in PARAMETERS)
 
-AC_CONTROL = """
+
+def ac_control(response, gain_name, probes=""):
+    """Operating point, then the AC response in dB and degrees and its gain at 10 Hz."""
+    return f"""
 .control
 op
-let supply_current_ua = -1e6*i(vdd)
-print supply_current_ua
 {probes}
 ac dec 40 10 10g
-let adiff = v(outp) - v(outn)
-let gdb = db(adiff)
-let ph = 180/pi*cph(adiff)
-meas ac dc_gain_db find gdb at=10
+let response = {response}
+let gdb = db(response)
+let ph = 180/pi*cph(response)
+meas ac {gain_name} find gdb at=10
 print gdb ph
 .endc
 .end
 """
+
+
+SUPPLY = """let supply_current_ua = -1e6*i(vdd)
+print supply_current_ua"""
 PROBES = OPERATING_POINT + """
 let cin_ff = 1e15*op_m1a_cgg
 print cin_ff"""
 
 CM_SENSE_FF = 100.0
-CM_CONTROL = """
-.control
-op
-ac dec 40 10 10g
-let loop = -v(sense)
-let gdb = db(loop)
-let ph = 180/pi*cph(loop)
-meas ac cm_dc_gain_db find gdb at=10
-print gdb ph
-.endc
-.end
-"""
 
 
 def fixture(corner, netlist, load, control, **values):
@@ -114,7 +107,8 @@ def run_corner(corner, netlist, data, folder, schematic=None):
     load = spice.integrator_load(data)
     base = folder / corner["name"]
     result = {"corner": corner["name"]}
-    control = AC_CONTROL.replace("{probes}", PROBES if schematic is None else "")
+    control = ac_control("v(outp) - v(outn)", "dc_gain_db",
+                         SUPPLY + ("\n" + PROBES if schematic is None else ""))
 
     # Phase-2 load, which also gives the operating point
     log = spice.run(fixture(corner, netlist, load, control, summing_ff=load["cs_ff"], output_ff=0),
@@ -142,7 +136,7 @@ def run_corner(corner, netlist, data, folder, schematic=None):
 
     # Common-mode loop through a capacitive sense loaded by the sink gates
     gates = 2e15 * operating_point["m7a_cgg"]
-    log = spice.run(fixture(corner, netlist, load, CM_CONTROL, summing_ff=cin,
+    log = spice.run(fixture(corner, netlist, load, ac_control("-v(sense)", "cm_dc_gain_db"), summing_ff=cin,
                             output_ff=load["cs_ff"] + WIRING_FF, cm_sense_ff=CM_SENSE_FF,
                             cm_gate_ff=gates), base / "common_mode")
     crossing, margin = phase_margin(log, 1.0)
