@@ -12,7 +12,6 @@ from gurds import ROOT, hand, sizing, spice
 from gurds.netlist import environment
 
 LIMITS = ROOT / "signoff/frontend.limits.toml"
-WIRING_FF = 20.0
 SWING_V = 0.5
 
 # The extracted netlist holds only added capacitance, so its step must end
@@ -116,7 +115,7 @@ def run_corner(corner, netlist, data, folder, schematic=None):
     figures = spice.parse_figures(log)
     if schematic is None:
         operating_point = {k[3:]: v for k, v in figures.items() if k.startswith("op_")}
-        cin = figures["cin_ff"] + WIRING_FF
+        cin = figures["cin_ff"] + spice.WIRING_FF
     else:
         operating_point = schematic[1]
         cin = schematic[0]["cin_ff"]
@@ -130,14 +129,14 @@ def run_corner(corner, netlist, data, folder, schematic=None):
 
     # Phase-1 load, with integrator 2 sampling the output
     log = spice.run(fixture(corner, netlist, load, control, summing_ff=cin,
-                            output_ff=load["cs_ff"] + WIRING_FF), base / "phase1")
+                            output_ff=load["cs_ff"] + spice.WIRING_FF), base / "phase1")
     crossing, margin = phase_margin(log, beta1)
     result.update(crossing_phase1_mhz=crossing / 1e6, pm_phase1_deg=margin)
 
     # Common-mode loop through a capacitive sense loaded by the sink gates
     gates = 2e15 * operating_point["m7a_cgg"]
     log = spice.run(fixture(corner, netlist, load, ac_control("-v(sense)", "cm_dc_gain_db"), summing_ff=cin,
-                            output_ff=load["cs_ff"] + WIRING_FF, cm_sense_ff=CM_SENSE_FF,
+                            output_ff=load["cs_ff"] + spice.WIRING_FF, cm_sense_ff=CM_SENSE_FF,
                             cm_gate_ff=gates), base / "common_mode")
     crossing, margin = phase_margin(log, 1.0)
     result.update(cm_dc_gain_db=spice.parse_figures(log)["cm_dc_gain_db"],
@@ -148,13 +147,24 @@ def run_corner(corner, netlist, data, folder, schematic=None):
                             vod_target=SWING_V), base / "swing")
     result["gain_at_swing_db"] = spice.parse_figures(log)["dc_gain_db"]
 
-    text = deck("ota_step.sp.j2", corner, netlist, ota_load=load, wiring_ff=WIRING_FF, step_v=0.5)
+    text = deck("ota_step.sp.j2", corner, netlist, ota_load=load, wiring_ff=spice.WIRING_FF, step_v=0.5)
     figures = spice.parse_figures(spice.run(text, base / "step"))
-    result.update(settling_error_pct=figures["error_pct"], slew_v_per_us=figures["slew_v_per_us"],
-                  miller_slew_v_per_us=figures["miller_slew_v_per_us"], step_final_v=figures["vod_final"])
+    result.update(settling_error_pct=figures["error_pct"], slew_v_per_us=slower(figures, "output"),
+                  miller_slew_v_per_us=slower(figures, "miller"), step_final_v=figures["vod_final"])
     if schematic is not None:
         judge_final(result, schematic[0]["step_final_v"])
     return result, operating_point
+
+
+def slower(figures, name):
+    """The lesser slope in V/us of the falling and the rising half of a step."""
+    slopes = []
+    for edge in ("fall", "rise"):
+        value = figures.get(f"{name}_{edge}")
+        if not isinstance(value, float) or not math.isfinite(value):
+            raise CharacterizeError(f"ota_step gave no {name}_{edge} slope")
+        slopes.append(abs(value) / 1e6)
+    return min(slopes)
 
 
 def judge_final(result, schematic_final):

@@ -4,9 +4,8 @@ import math
 
 from scipy.optimize import brentq
 
-from gurds.spice import MIM_FF_PER_UM2, integrator_load
+from gurds.spice import MIM_FF_PER_UM2, WIRING_FF, integrator_load
 
-WIRING_FF = 20.0
 STEP_V = 0.25
 WINDOW_NS = 10.0
 

@@ -10,6 +10,8 @@ from gurds import ROOT
 from gurds.netlist import environment
 
 MIM_FF_PER_UM2 = 1.5
+# Wiring on each summing node and output, until integrator1 is drawn
+WIRING_FF = 20.0
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 BENCHES = ("ota_ac",)
 

@@ -51,15 +51,16 @@ meas tran dev_max max dev from=15.05n to=16.55n
 let error_pct = 100*dev_max/abs(vod_final - vod_start)
 print error_pct
 print vod_final
-* Skip the first 0.3 ns, where the summing node kicks the output through Ci
-let slope = deriv(v(outp))
-meas tran slope_fall min slope from=5.35n to=15.05n
-let slew_v_per_us = abs(slope_fall)/1e6
-print slew_v_per_us
-* Slewing proper: the first stage charging the Miller capacitor from outp to za
-let miller = deriv(v(outp) - v(xdut.za))
-meas tran miller_fall min miller from=5.05n to=15.05n
-let miller_slew_v_per_us = abs(miller_fall)/1e6
-print miller_slew_v_per_us
+* Skip the first 0.3 ns, where the summing node kicks the outputs through Ci
+let slope_p = deriv(v(outp))
+let slope_n = deriv(v(outn))
+meas tran output_fall min slope_p from=5.35n to=15.05n
+meas tran output_rise max slope_n from=5.35n to=15.05n
+* Slewing proper: the first stage charging each Miller capacitor, outp to za and outn to zb
+let miller_p = deriv(v(outp) - v(xdut.za))
+let miller_n = deriv(v(outn) - v(xdut.zb))
+meas tran miller_fall min miller_p from=5.05n to=15.05n
+meas tran miller_rise max miller_n from=5.05n to=15.05n
+print output_fall output_rise miller_fall miller_rise
 .endc
 .end

@@ -92,9 +92,9 @@ def test_hand_gbw_within_factor_2(typical):
 def test_hand_slew_within_factor_2(tmp_path):
     cell = netlist.write_cell("ota", SIZING, tmp_path / "netlist")
     text = characterize.deck("ota_step.sp.j2", TYPICAL, cell, ota_load=spice.integrator_load(SIZING),
-                             wiring_ff=characterize.WIRING_FF, step_v=0.5)
+                             wiring_ff=spice.WIRING_FF, step_v=0.5)
     print("running ota_step at typical on the schematic")
-    simulated = spice.parse_figures(spice.run(text, tmp_path / "step"))["miller_slew_v_per_us"]
+    simulated = characterize.slower(spice.parse_figures(spice.run(text, tmp_path / "step")), "miller")
     hand = hand_figure("Slew rate across the Miller capacitor (V/us)")
     print(f"slew rate: hand {hand} V/us, ota_step {simulated:.1f} V/us")
     assert within_factor(hand, simulated)

@@ -158,6 +158,17 @@ def test_missing_or_garbled_step_end_fails(extracted, schematic):
         characterize.judge_final({"step_final_v": extracted, "settling_error_pct": 0.01}, schematic)
 
 
+@pytest.mark.parametrize("fall, rise", [(-1.9e8, 2.1e8), (-2.1e8, 1.9e8)])
+def test_slew_takes_the_slower_half(fall, rise):
+    assert characterize.slower({"miller_fall": fall, "miller_rise": rise}, "miller") == pytest.approx(190)
+
+
+@pytest.mark.parametrize("figures", [{"miller_fall": -1.9e8}, {"miller_fall": -1.9e8, "miller_rise": float("nan")}])
+def test_missing_slew_half_fails(figures):
+    with pytest.raises(characterize.CharacterizeError, match="no miller_rise slope"):
+        characterize.slower(figures, "miller")
+
+
 def test_unresolved_figure_is_printed_as_such():
     rows = [{"corner": "typical", "settling_error_pct": None}]
     assert "unresolved" in characterize.table(rows)
@@ -166,7 +177,7 @@ def test_unresolved_figure_is_printed_as_such():
 def test_step_error_against_a_single_pole(tmp_path):
     """ota_step on an ideal transconductor of 1 mS a side and 3 pF reads the error of its exponential."""
     load = spice.integrator_load(SIZING)
-    ci, cs, wiring = load["ci_ff"], load["cs_ff"], characterize.WIRING_FF
+    ci, cs, wiring = load["ci_ff"], load["cs_ff"], spice.WIRING_FF
     beta = ci / (ci + cs + wiring)
     output = 3000 + wiring + ci * (1 - beta)
     tau_ns = output * 1e-15 / (beta * 2e-3) * 1e9

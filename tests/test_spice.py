@@ -13,6 +13,7 @@ def test_figures_are_read():
 def test_a_good_deck_runs(tmp_path):
     deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n"
     assert spice.parse_figures(spice.run(deck, tmp_path / "run"))["vb"] == pytest.approx(0.75)
+    assert "set num_threads=1" in (tmp_path / "run/.spiceinit").read_text().splitlines()
 
 
 def test_a_failing_deck_raises(tmp_path):

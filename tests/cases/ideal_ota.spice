@@ -7,6 +7,7 @@ cp outp mid 3p
 cn outn mid 3p
 vref vbn vss 0.35
 rref ibias vss 50k
-* stands in for the Miller node that ota_step probes
+* stand in for the Miller nodes that ota_step probes
 rza outp za 1k
+rzb outn zb 1k
 .ends ota

@@ -38,7 +38,7 @@ Each first-stage load is split into two halves. The half with its gate on its ow
 
 The CMFB acts on the sinks of the second stage. A switched-capacitor CMFB senses the output common mode with positive sign, and a rising cmfb pulls both outputs down, so the loop has negative feedback. A CMFB on the first stage would see two inversions and positive feedback. The common-mode loop runs through the second stage only, and the Miller capacitors do not load it because the first-stage outputs are low-impedance for the common mode.
 
-The nulling resistor is an NMOS with its gate at vdd in parallel with a PMOS with its gate at vss. The NMOS carries most of the conductance. Its resistance falls as the first-stage output rises at fast_cold, where the PMOS also conducts more, so the resistance moves only between about 1.7 kOhm and 1.9 kOhm over the corners. It is larger than 1/gm6 (0.5 kOhm), so the zero lies in the left half plane near 600 MHz and adds phase at the loop crossing.
+The nulling resistor is an NMOS with its gate at vdd in parallel with a PMOS with its gate at vss. The NMOS carries most of the conductance. Its resistance falls as the first-stage output rises at fast_cold, where the PMOS also conducts more, so the resistance moves only between about 1.7 kOhm and 1.9 kOhm over the corners (operating points of `make characterize`). It is larger than 1/gm6 (0.5 kOhm), so the zero lies in the left half plane near 600 MHz and adds phase at the loop crossing.
 
 ## Sizing
 
@@ -70,7 +70,7 @@ Each half circuit of the integrator has Cs = 7 units and Ci = 14 units of 32 um2
 
 ## Hand calculation
 
-The hand figures use the small-signal parameters of each device at the operating point of the corner and the equations below. The values quoted in this section are those at the typical corner.
+The hand figures use the small-signal parameters of each device at the operating point of the corner, as the schematic runs of `make characterize` print them, and the equations below. The values quoted in this section are those at the typical corner.
 
 DC gain. The first stage sees the two load halves and the cascoded input device:
 
@@ -104,7 +104,7 @@ Supply current. 10 uA of ibias, 40 uA of tail and 2 x 125 uA in the second stage
 
 The simulated figures come from `make characterize`. It runs five testbenches at each corner, first on the schematic and then on the netlist that `signoff extract` writes from the layout: ota_fixture (the open-loop setup of ota_ac) with the phase-2 load and with the phase-1 load, the same with one output held 0.25 V above vcm and the other 0.25 V below, the common-mode loop, and ota_step. Phase margins are taken from the open-loop response multiplied by the feedback factor. The extracted runs take the input capacitance and the feedback factors from the schematic run, because the extracted devices are renumbered and cannot be probed by name.
 
-ota_step integrates a charge packet of 0.5 V per side on Cs into Ci, which steps the differential output by the full scale of 0.5 V, and reads the settling error 10 ns to 11.5 ns after the step as the settling testbench of the integrator will. Its slew rate is the steepest slope of the voltage across the Miller capacitor, from outp to za, which is the slope that the first stage sets. It also reports the steepest slope of outp itself after the first 0.3 ns, where the summing node kicks the output through Ci. The summing nodes float through the step, so charge that the solver loses stays in the output. The extraction adds only capacitance, so the extracted step must end where the schematic's does. Where it ends more than 0.1 mV away, its settling error is shown as unresolved and `make characterize` ends with an error.
+ota_step integrates a charge packet of 0.5 V per side on Cs into Ci, which steps the differential output by the full scale of 0.5 V, and reads the settling error 10 ns to 11.5 ns after the step as the settling testbench of the integrator will. Its slew rate is the steepest slope of the voltage across each Miller capacitor (outp to za, outn to zb), which is the slope that the first stage sets, and the slower half is kept. It also reports the steepest slope of each output after the first 0.3 ns, where the summing node kicks the outputs through Ci. The summing nodes float through the step, so charge that the solver loses stays in the output. The extraction adds only capacitance, so the extracted step must end where the schematic's does. Where it ends more than 0.1 mV away, its settling error is shown as unresolved and `make characterize` ends with an error.
 
 <!-- figures: written by python -m gurds.characterize --doc docs/ota.md -->
 
@@ -127,8 +127,8 @@ Simulated on the schematic ota.spice and the extracted ota.spice by `make charac
 | Common-mode loop gain, 100 fF sense (dB) |  | 16.53 | 16.53 |  | 15.65 | 15.65 |  | 17.12 | 17.12 |
 | Common-mode loop crossing (MHz) |  | 31.39 | 30.83 |  | 24.53 | 24.11 |  | 41.15 | 40.37 |
 | Common-mode loop phase margin (deg) |  | 114.3 | 114 |  | 115.2 | 114.9 |  | 114 | 113.6 |
-| Slew rate across the Miller capacitor (V/us) | 198.8 | 186.3 | 167.3 | 196.2 | 173.7 | 155.2 | 200.9 | 198.4 | 179.4 |
-| Steepest output slope (V/us) |  | 503.3 | 413.8 |  | 457.9 | 380.8 |  | 543.6 | 454.6 |
+| Slew rate across the Miller capacitor (V/us) | 198.8 | 161.7 | 149.5 | 196.2 | 143.6 | 134.2 | 200.9 | 184.3 | 169 |
+| Steepest output slope (V/us) |  | 268.9 | 279.1 |  | 301.9 | 301 |  | 230.1 | 251.4 |
 | Settling error at 10 ns (%) | 0.002216 | 0.00912 | 0.007522 | 0.01202 | 0.06431 | 0.05867 | 0.000189 | 0.0005503 | 0.0003095 |
 | End of the step, shift from the schematic (mV) |  |  | 0.012 |  |  | 0.024 |  |  | 0.014 |
 | Output headroom above vcm (V) | 0.4414 |  |  | 0.3037 |  |  | 0.5833 |  |  |
@@ -139,7 +139,7 @@ Simulated on the schematic ota.spice and the extracted ota.spice by `make charac
 
 The hand and simulated DC gain agree within 0.4 dB. The hand GBW is 6 % to 33 % above the simulated unity-gain frequency, and the hand crossings are 14 % to 37 % high, because the model leaves out the cascode node of the first stage and the drain capacitance of the output devices. The extracted wiring lowers the unity-gain frequency by 1 % to 2 % and the phase-1 margin by about 2.2 degrees. At fast_cold the extracted margin is 65.9 degrees, only 0.9 degrees above the 65 degrees that the design keeps at the phase-1 factor.
 
-The slew rate across the Miller capacitor is 1 % to 12 % below the hand value I0 / Cc on the schematic, and 10 % to 21 % below it extracted, where the wiring at za takes part of the first-stage current. The steepest slope of outp is 1.9 to 2.7 times the hand value. It falls at the start of its window, 0.3 ns after the edge, where the kick through Ci and the Miller capacitor still moves za and outp together at more than 450 V/us (typical, schematic). tests/test_benches.py holds the hand slew rate against the Miller slope of ota_step at typical, within a factor of 2.
+The slew rate is read on both halves of the step and the slower one is kept. That is the rising half (outn to zb) at every corner. Across the Miller capacitor it is 8 % to 27 % below the hand value I0 / Cc on the schematic, and 16 % to 32 % below it extracted, where the wiring at za and zb takes part of the first-stage current. The falling half reads 1 % to 12 % below I0 / Cc on the schematic, so the hand model, which gives both halves the whole tail current, is optimistic for the rising one. The steepest output slope of the slower half is 1.1 to 1.5 times the hand value. It is larger than the Miller slope, probably because the output also follows the summing node as the kick through Ci dies away. tests/test_benches.py holds the hand slew rate against the Miller slope of ota_step at typical, within a factor of 2.
 
 The simulated settling error is 1.6 to 5.4 times the hand value, because the single-pole form leaves out the doublet. At slow_hot it is 0.064 % on the schematic and 0.059 % extracted, below the 0.1 % limit by a factor of only 1.6 to 1.7, so the switches and the wiring of integrator1 must be kept fast.
 
@@ -153,7 +153,7 @@ The input pair runs with Vds 5 mV to 13 mV below its Vdsat at typical and fast_c
 
 The layout is written by gurds.layout as a Magic Tcl script (build/magic/ota.tcl), and Magic draws build/gds/ota.gds from it in batch mode with the kit's magicrc. Every device is a cell of the kit's Magic generators (sg13g2::sg13_lv_nmos, sg13g2::sg13_lv_pmos and sg13g2::cap_cmim). The writer draws the routing, the wells, the rings and the port labels itself. It refuses any size outside the range of a generator, and any width or length off the 10 nm grid, before Magic runs, because Magic would clamp such a size and only print a message.
 
-The cell is 31.5 um wide and 43.0 um high. The two Miller capacitors sit side by side at the top. Below them a single n-well holds every PMOS device, with its own n+ ring tied to vdd. The NMOS devices sit below the n-well in two columns. The second stage and its nulling gates take the left column, and the first stage and the bias take the right one. A p+ ring tied to vss runs around the whole cell. Metal2 strips rise from the contacts to Metal3 tracks along each row, Metal4 trunks join the rows vertically, and tabs of Metal5 and TopMetal1 reach the top plates of the capacitors. The ports are labelled on Metal3 over their tracks, and vdd and vss on the Metal1 of their rings.
+The cell is 31.5 um wide and 43.0 um high (the bounding box of build/gds/ota.gds as `make` draws it). The two Miller capacitors sit side by side at the top. Below them a single n-well holds every PMOS device, with its own n+ ring tied to vdd. The NMOS devices sit below the n-well in two columns. The second stage and its nulling gates take the left column, and the first stage and the bias take the right one. A p+ ring tied to vss runs around the whole cell. Metal2 strips rise from the contacts to Metal3 tracks along each row, Metal4 trunks join the rows vertically, and tabs of Metal5 and TopMetal1 reach the top plates of the capacitors. The ports are labelled on Metal3 over their tracks, and vdd and vss on the Metal1 of their rings.
 
 | Devices | Arrangement |
 |---|---|
@@ -164,7 +164,7 @@ The cell is 31.5 um wide and 43.0 um high. The two Miller capacitors sit side by
 | m2a, m2b, m0, mb1, mb2 | one row each in the right column, with dummies on m0 and mb1 |
 | mza to mzd | one row each, the PMOS halves beside the output row and the NMOS halves below the n-well |
 
-The 14 dummy fingers have gate, source, drain and bulk on their rail, so LVS drops them. The output and sink arrays have five units of each device, an odd count, so their centroids coincide only along the row. An even count of units would make them exact.
+The 14 dummy fingers (counted in the netlist of `signoff extract`) have gate, source, drain and bulk on their rail, so LVS drops them. The output and sink arrays have five units of each device, an odd count, so their centroids coincide only along the row. An even count of units would make them exact.
 
 ## Sign-off figures
 
