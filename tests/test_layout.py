@@ -105,3 +105,8 @@ def test_magic_writes_the_gds(tmp_path):
     script, gds = layout.write_tcl("ota", SIZING, tmp_path / "ota.tcl", tmp_path / "ota.gds")
     assert layout.run_magic(script, gds) == gds
     assert gds.stat().st_size > 10000
+
+
+def test_device_without_a_generator_refused():
+    with pytest.raises(layout.LayoutError, match="no Magic generator is known for nosuchdevice"):
+        layout.check_size("nosuchdevice", 2.0, 1.0)
