@@ -1,4 +1,5 @@
-* supplies and references
+* supplies and references; vicm is the input common mode and vod the differential output held at DC
+.param vicm={{ input_cm | default(0.6) }} vod={{ vod_target | default(0) }}
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcm vcm 0 0.6
@@ -24,9 +25,9 @@ lcm cmdrive cmfb 1e9
 ccm cmfb 0 1p
 {%- endif %}
 
-* Differential DC path: the inputs follow the output difference at vcm
-bfp fbp 0 v = v(vcm) - 0.5*(v(outp)-v(outn)-{{ vod_target | default(0) }})
-bfn fbn 0 v = v(vcm) + 0.5*(v(outp)-v(outn)-{{ vod_target | default(0) }})
+* Differential DC path: the inputs follow the output difference around vicm
+bfp fbp 0 v = {vicm} - 0.5*(v(outp)-v(outn)-{vod})
+bfn fbn 0 v = {vicm} + 0.5*(v(outp)-v(outn)-{vod})
 lfp fbp inp 1e9
 lfn fbn inn 1e9
 
