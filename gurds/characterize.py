@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import re
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -280,6 +281,84 @@ def update_doc(path, block):
     Path(path).write_text(head + block + tail)
 
 
+COUPLED_PAIRS = (("o1a", "o1b"), ("za", "zb"), ("outp", "outn"), ("cmfb", "outp"), ("cmfb", "outn"))
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+# Values without a suffix are in farads, as Magic writes them
+SUFFIX_FF = {"": 1e15, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "m": 1e12}
+
+
+def femtofarads(text):
+    """A capacitor value in fF, or None when it is not a plain number with an optional suffix."""
+    match = NUMBER.match(text)
+    if match is None or text[match.end():] not in SUFFIX_FF:
+        return None
+    return float(match.group()) * SUFFIX_FF[text[match.end():]]
+
+
+def coupling(path, pairs=COUPLED_PAIRS):
+    """Summed capacitance in fF between the two nets of each pair in an extracted netlist.
+
+    The pieces of a net in an RC extraction are named NET__SUFFIX and are counted as NET."""
+    if not Path(path).is_file():
+        raise CharacterizeError(f"{path}: no such netlist")
+    try:
+        lines = Path(path).read_text().splitlines()
+    except UnicodeDecodeError:
+        raise CharacterizeError(f"{path}: not a text netlist") from None
+
+    nets = set()
+    totals = {}
+    previous = ""
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        kind = words[0][0].upper()
+
+        # Read terminals of devices, resistors and capacitors
+        if kind == "X":
+            positional = [word for word in words[1:] if "=" not in word]
+            nets.update(word.split("__")[0] for word in positional[:-1])
+        elif kind == "R":
+            if len(words) < 4:
+                raise CharacterizeError(f"{path}:{number}: resistor line has fewer than 4 fields")
+            nets.update(word.split("__")[0] for word in words[1:3])
+        elif kind == "C":
+            if len(words) != 4:
+                raise CharacterizeError(f"{path}:{number}: capacitor line has {len(words)} fields, not 4")
+            value = femtofarads(words[3])
+            if value is None:
+                raise CharacterizeError(f"{path}:{number}: capacitance {words[3]!r} is not a number")
+            if value < 0:
+                raise CharacterizeError(f"{path}:{number}: capacitance {words[3]} is negative")
+            ends = frozenset(word.split("__")[0] for word in words[1:3])
+            nets.update(ends)
+            totals[ends] = totals.get(ends, 0.0) + value
+        elif kind == "+" and previous == "C":
+            # A continued capacitor line could carry a multiplier that is not read here
+            raise CharacterizeError(f"{path}:{number}: capacitor line is continued")
+        if kind != "+":
+            previous = kind
+
+    # Check the nets of every pair
+    for net in dict.fromkeys(net for pair in pairs for net in pair):
+        if net not in nets:
+            raise CharacterizeError(f"{path}: net {net} is not in the extracted netlist")
+    return {pair: totals.get(frozenset(pair), 0.0) for pair in pairs}
+
+
+def significant(value, digits=3):
+    rounded = float(f"{value:.{digits}g}")
+    places = digits - 1 - math.floor(math.log10(abs(rounded))) if rounded else 0
+    return f"{rounded:.{max(places, 0)}f}"
+
+
+def coupling_table(found):
+    lines = ["| Pair | Capacitance (fF) |", "|---|---|"]
+    lines += [f"| {first} / {second} | {significant(value)} |" for (first, second), value in found.items()]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gurds.characterize")
     parser.add_argument("--netlist", default=ROOT / "build/netlist/ota.spice")
@@ -304,6 +383,9 @@ def main(argv=None):
         if rows:
             print(f"{name}:")
             print(table(rows))
+    if args.extracted:
+        print("coupling:")
+        print(coupling_table(coupling(args.extracted)))
     if args.doc:
         update_doc(args.doc, doc_table(hands, schematic, extracted, args.netlist, args.extracted))
         print(f"figures written to {args.doc}")

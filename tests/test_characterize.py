@@ -2,6 +2,7 @@
 
 import cmath
 import math
+import re
 
 import numpy as np
 import pytest
@@ -194,3 +195,90 @@ def test_step_error_against_a_single_pole(tmp_path):
     figures = spice.parse_figures(spice.run(text, tmp_path / "step"))
     print(f"tau {tau_ns:.3f} ns: hand {expected:.4f} %, ota_step {figures['error_pct']:.4f} %")
     assert figures["error_pct"] == pytest.approx(expected, rel=0.05)
+
+
+COUPLING_C = ROOT / "tests/cases/coupling_c.spice"
+COUPLING_RC = ROOT / "tests/cases/coupling_rc.spice"
+
+
+def coupling_case(tmp_path, name, text):
+    """The c-form case with the line of one capacitor replaced, and that line's number."""
+    lines = COUPLING_C.read_text().splitlines()
+    index = next(index for index, line in enumerate(lines) if line.startswith(name + " "))
+    lines[index] = text
+    path = tmp_path / "ota.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path, index + 1
+
+
+def test_coupling_sums_both_terminal_orders():
+    found = characterize.coupling(COUPLING_C)
+    print(f"c form: {found}")
+    assert found == pytest.approx({("o1a", "o1b"): 1.5, ("za", "zb"): 0.0, ("outp", "outn"): 3.0,
+                                   ("cmfb", "outp"): 1.5, ("cmfb", "outn"): 0.0}, rel=1e-9)
+
+
+def test_coupling_merges_rc_pieces_and_skips_caps_inside_a_net():
+    # Cw3 joins two pieces of o1a, so it must not reach o1a / o1b
+    found = characterize.coupling(COUPLING_RC)
+    print(f"rc form: {found}")
+    assert found == pytest.approx({("o1a", "o1b"): 1.0, ("za", "zb"): 0.25, ("outp", "outn"): 1.0,
+                                   ("cmfb", "outp"): 0.75, ("cmfb", "outn"): 2.0}, rel=1e-9)
+
+
+@pytest.mark.parametrize("value, expected_ff", [
+    ("1.5f", 1.5), ("0.25p", 250.0), ("2e-6n", 2.0), ("4e-9u", 4.0), ("3e-12m", 3.0), ("7.5e-16", 0.75)])
+def test_coupling_reads_suffixes(tmp_path, value, expected_ff):
+    # Cw3 adds its own 0.5 fF to outp / outn
+    path, _ = coupling_case(tmp_path, "Cw2", f"Cw2 outp outn {value}")
+    found = characterize.coupling(path)[("outp", "outn")]
+    print(f"{value}: {found - 0.5:.4g} fF, by hand {expected_ff} fF")
+    assert found == pytest.approx(expected_ff + 0.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Cw2 outp outn 5.6.81e-15", "not a number"),
+    ("Cw2 outp outn nan", "not a number"),
+    ("Cw2 outp outn inf", "not a number"),
+    ("Cw2 outp outn -", "not a number"),
+    ("Cw2 outp outn 1.5x", "not a number"),
+    ("Cw2 outp outn ", "3 fields"),
+    ("Cw2 outp", "2 fields"),
+    ("Cw2 outp outn 1e-15 2e-15", "5 fields"),
+    ("Cw2 outp outn -2.5e-15", "negative"),
+])
+def test_coupling_garbled_capacitor_fails(tmp_path, text, message):
+    path, number = coupling_case(tmp_path, "Cw2", text)
+    with pytest.raises(characterize.CharacterizeError, match=f"{re.escape(f'{path}:{number}:')}.*{message}"):
+        characterize.coupling(path)
+    print(f"{text.strip()!r} refused at line {number}")
+
+
+def test_coupling_continued_capacitor_fails(tmp_path):
+    path, number = coupling_case(tmp_path, "Cw2", "Cw2 outp outn 2.5e-15\n+ m=2")
+    with pytest.raises(characterize.CharacterizeError, match=f"{re.escape(f'{path}:{number + 1}:')}.*continued"):
+        characterize.coupling(path)
+    print(f"continued capacitor refused at line {number + 1}")
+
+
+def test_coupling_missing_netlist_fails(tmp_path):
+    with pytest.raises(characterize.CharacterizeError, match="absent.spice: no such netlist"):
+        characterize.coupling(tmp_path / "absent.spice")
+    print("missing extracted netlist refused")
+
+
+def test_coupling_missing_net_fails(tmp_path):
+    path = tmp_path / "ota.spice"
+    lines = COUPLING_C.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if not line.startswith(("X2 ", "X3 "))) + "\n")
+    with pytest.raises(characterize.CharacterizeError, match="net za is not in"):
+        characterize.coupling(path)
+    print("netlist without za refused")
+
+
+def test_coupling_table_rounds_to_three_figures():
+    text = characterize.coupling_table({("o1a", "o1b"): 1.45242, ("outp", "outn"): 1234.5,
+                                        ("cmfb", "outn"): 0.0, ("za", "zb"): 0.99951})
+    print(text.splitlines()[2])
+    assert text.splitlines()[2:] == ["| o1a / o1b | 1.45 |", "| outp / outn | 1230 |",
+                                     "| cmfb / outn | 0 |", "| za / zb | 1.00 |"]
