@@ -3,10 +3,11 @@
 PYTHON ?= python3.11
 VENV := .venv
 GURDS := $(VENV)/bin/gurds
+JOBS ?= 2
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlists benches layouts build signoff unit test characterize clean
+.PHONY: all venv netlists benches layouts build signoff unit test characterize crossings clean
 
 all: signoff
 
@@ -36,6 +37,11 @@ signoff: build
 characterize: netlists layouts
 	signoff extract signoff/frontend.toml ota
 	$(VENV)/bin/python -m gurds.characterize --extracted build/extracted/ota.spice --doc docs/ota.md
+
+# Short ota testbenches at the crossings, outside CI
+crossings: netlists layouts
+	signoff extract signoff/frontend.toml ota
+	$(VENV)/bin/python -m gurds.crossings --jobs $(JOBS)
 
 unit: venv
 	$(VENV)/bin/pytest -v

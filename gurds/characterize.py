@@ -62,10 +62,26 @@ def phase_margin(log, beta):
 DEVICES = {"m0": "n", "m1a": "n", "m2a": "n", "m3a": "p", "m4a": "p", "m6a": "p",
            "m7a": "n", "mza": "p", "mzc": "n", "mb1": "n", "mb2": "n"}
 PARAMETERS = ("ids", "gm", "gds", "vds", "vdss", "cgg")
+SIGNAL_PATH = ("m0", "m1a", "m2a", "m3a", "m4a", "m6a", "m7a")
 OPERATING_POINT = "\n".join(
     f"let op_{device}_{parameter} = abs(@n.xdut.x{device}.nsg13_lv_{kind}mos[{parameter}])\n"
     f"print op_{device}_{parameter}"
     for device, kind in DEVICES.items() for parameter in PARAMETERS)
+
+
+def saturation_margin(point, devices=SIGNAL_PATH):
+    """Least Vds - Vdsat in mV over the devices, and the device that has it."""
+    margins = []
+    for device in devices:
+        values = [point.get(f"{device}_{parameter}") for parameter in ("vds", "vdss")]
+        for value in values:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise CharacterizeError(f"{device}: vds or vdss is {value!r}, not a number")
+        # Rounded to 1 nV, so that a margin of exactly 50 mV does not read as 49.999... mV
+        margins.append((round(1e3 * (values[0] - values[1]), 6), device))
+    if not margins:
+        raise CharacterizeError("no devices to take a saturation margin over")
+    return min(margins)
 
 
 def ac_control(response, gain_name, probes=""):
@@ -154,6 +170,21 @@ def run_corner(corner, netlist, data, folder, schematic=None):
     if schematic is not None:
         judge_final(result, schematic[0]["step_final_v"])
     return result, operating_point
+
+
+def phase2_at_input_cm(corner, netlist, data, folder, input_cm):
+    """DC gain and operating point of the phase-2 run with the inputs at another common mode."""
+    load = spice.integrator_load(data)
+    probes = OPERATING_POINT + "\nlet input_cm_v = 0.5*(v(inp) + v(inn))\nprint input_cm_v"
+    control = ac_control("v(outp) - v(outn)", "dc_gain_db", probes)
+    log = spice.run(fixture(corner, netlist, load, control, summing_ff=load["cs_ff"], output_ff=0,
+                            input_cm=input_cm), folder)
+    figures = spice.parse_figures(log)
+    # Check that the template took the common mode, because a dropped variable falls back to 0.6 V
+    if abs(figures["input_cm_v"] - input_cm) > 1e-3:
+        raise CharacterizeError(f"{folder}: input common mode {figures['input_cm_v']} V, not {input_cm} V")
+    point = {k[3:]: v for k, v in figures.items() if k.startswith("op_")}
+    return {"input_cm_v": figures["input_cm_v"], "dc_gain_db": figures["dc_gain_db"]}, point
 
 
 def slower(figures, name):

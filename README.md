@@ -16,6 +16,8 @@ Run the tests, which run the unit tests, then build everything from source and r
 
 Both create the virtual environment .venv with Python 3.11 and the packages of pyproject.toml on their first run. `make characterize` extracts the ota, simulates its schematic and its extracted netlist at the three corners, and rewrites the figures table of docs/ota.md. It ends with an error when a figure of the extracted netlist is unresolved, and names it.
 
+`make crossings` runs the ota's short testbenches on the schematic and the extracted netlist where the ranges of the specification cross outside its three corners, and writes docs/crossings.md and build/crossings/crossings.json. A crossing that misses a limit is reported there, and the command ends with an error only when a run stops or a figure cannot be read. JOBS (default 2) sets how many ngspice runs go at once.
+
 ## What you need on the machine
 
 | Tool | Used for |
