@@ -11,7 +11,7 @@ from gurds import ROOT
 IDEAL = re.compile(r"^\s*[rclvieghfbkm]\S*\s", re.IGNORECASE)
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"}
 CELL_PORTS = {
-    "ota": ["inp", "inn", "outp", "outn", "cmfb", "vbn", "ibias", "vdd", "vss"],
+    "ota": ["inp", "inn", "outp", "outn", "cmfb", "vbp", "ibias", "vdd", "vss"],
 }
 
 

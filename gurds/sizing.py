@@ -7,9 +7,9 @@ from pathlib import Path
 from gurds import KIT
 
 GROUP_KEYS = ("type", "w_um", "l_um", "nf", "m")
-OTA_KEYS = ("ibias_ua", "tail_ua", "load_ua", "stage2_ua", "cc_w_um", "cc_l_um")
-OTA_GROUPS = ("bias", "cascode_bias", "tail", "input", "cascode", "load",
-              "output", "sink", "null_p", "null_n")
+OTA_KEYS = ("ibias_ua", "tail_ua", "source_ua", "stage2_ua", "cc_w_um", "cc_l_um")
+OTA_GROUPS = ("bias", "bias_p", "cascode_bias", "cascode_bias_p", "tail", "input", "source", "cascode",
+              "load", "sense", "sense_mirror", "sense_load", "output", "output_load")
 
 
 class SizingError(ValueError):

@@ -1,38 +1,43 @@
-* ota: two-stage fully differential Miller OTA
+* ota: fully differential folded-cascode and common-source Miller OTA
 {%- macro fet(name, d, g, s, b, grp) -%}
 {%- set x = groups[grp] -%}
 x{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_{{ x.type }} w={{ x.w_um }}u l={{ x.l_um }}u ng={{ x.nf }} m={{ x.m }}
 {%- endmacro %}
-.subckt ota inp inn outp outn cmfb vbn ibias vdd vss
+.subckt ota inp inn outp outn cmfb vbp ibias vdd vss
 
-* bias: ibias sets vbn, and the stacked diode sets the cascode gate at ibias
-{{ fet("mb2", "ibias", "ibias", "vbn", "vss", "cascode_bias") }}
-{{ fet("mb1", "vbn", "vbn", "vss", "vss", "bias") }}
+* bias: ibias sets the NMOS mirrors, which feed the PMOS source and cascode gates
+{{ fet("mb1", "ibias", "ibias", "vss", "vss", "bias") }}
+{{ fet("mb2", "vbp", "ibias", "vss", "vss", "bias") }}
+{{ fet("mpd", "vbp", "vbp", "vdd", "vdd", "bias_p") }}
+{{ fet("mb3", "vcp", "ibias", "vss", "vss", "cascode_bias") }}
+{{ fet("mpc", "vcp", "vcp", "vdd", "vdd", "cascode_bias_p") }}
 
-* first stage
-{{ fet("m0", "tail", "vbn", "vss", "vss", "tail") }}
-{{ fet("m1a", "ca", "inp", "tail", "vss", "input") }}
-{{ fet("m1b", "cb", "inn", "tail", "vss", "input") }}
-{{ fet("m2a", "o1a", "ibias", "ca", "vss", "cascode") }}
-{{ fet("m2b", "o1b", "ibias", "cb", "vss", "cascode") }}
+* first stage: NMOS pair folded into PMOS cascodes over NMOS loads
+{{ fet("m0", "tail", "ibias", "vss", "vss", "tail") }}
+{{ fet("m1a", "fa", "inp", "tail", "vss", "input") }}
+{{ fet("m1b", "fb", "inn", "tail", "vss", "input") }}
+{{ fet("m4a", "fa", "vbp", "vdd", "vdd", "source") }}
+{{ fet("m4b", "fb", "vbp", "vdd", "vdd", "source") }}
+{{ fet("m5a", "o1a", "vcp", "fa", "vdd", "cascode") }}
+{{ fet("m5b", "o1b", "vcp", "fb", "vdd", "cascode") }}
+{{ fet("m3a", "o1a", "ng", "vss", "vss", "load") }}
+{{ fet("m3b", "o1b", "ng", "vss", "vss", "load") }}
 
-* loads: diode halves set the common mode, cross halves cancel them for the difference
-{{ fet("m3a", "o1a", "o1a", "vdd", "vdd", "load") }}
-{{ fet("m4a", "o1a", "o1b", "vdd", "vdd", "load") }}
-{{ fet("m3b", "o1b", "o1b", "vdd", "vdd", "load") }}
-{{ fet("m4b", "o1b", "o1a", "vdd", "vdd", "load") }}
+* first-stage common mode: scaled copies of the output devices sense o1a and
+* o1b, and their summed current sets the loads through ng
+{{ fet("msa", "ns", "o1a", "vss", "vss", "sense") }}
+{{ fet("msb", "ns", "o1b", "vss", "vss", "sense") }}
+{{ fet("mps", "ns", "ns", "vdd", "vdd", "sense_mirror") }}
+{{ fet("mpm", "ng", "ns", "vdd", "vdd", "sense_mirror") }}
+{{ fet("mng", "ng", "ng", "vss", "vss", "sense_load") }}
 
-* second stage, sinks driven by the CMFB
-{{ fet("m6a", "outp", "o1a", "vdd", "vdd", "output") }}
-{{ fet("m6b", "outn", "o1b", "vdd", "vdd", "output") }}
-{{ fet("m7a", "outp", "cmfb", "vss", "vss", "sink") }}
-{{ fet("m7b", "outn", "cmfb", "vss", "vss", "sink") }}
+* second stage, PMOS loads driven by the CMFB
+{{ fet("m6a", "outp", "o1a", "vss", "vss", "output") }}
+{{ fet("m6b", "outn", "o1b", "vss", "vss", "output") }}
+{{ fet("m7a", "outp", "cmfb", "vdd", "vdd", "output_load") }}
+{{ fet("m7b", "outn", "cmfb", "vdd", "vdd", "output_load") }}
 
-* Miller compensation with an always-on transmission gate as nulling resistor
-{{ fet("mza", "o1a", "vss", "za", "vdd", "null_p") }}
-{{ fet("mzc", "o1a", "vdd", "za", "vss", "null_n") }}
-{{ fet("mzb", "o1b", "vss", "zb", "vdd", "null_p") }}
-{{ fet("mzd", "o1b", "vdd", "zb", "vss", "null_n") }}
-xcca za outp cap_cmim w={{ ota.cc_w_um }}u l={{ ota.cc_l_um }}u
-xccb zb outn cap_cmim w={{ ota.cc_w_um }}u l={{ ota.cc_l_um }}u
+* Compensation into the folding nodes, so the cascodes buffer the feedback current
+xcca fa outp cap_cmim w={{ ota.cc_w_um }}u l={{ ota.cc_l_um }}u
+xccb fb outn cap_cmim w={{ ota.cc_w_um }}u l={{ ota.cc_l_um }}u
 .ends ota

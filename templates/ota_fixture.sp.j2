@@ -5,11 +5,11 @@ vss vss 0 0
 vcm vcm 0 0.6
 ib vdd ibias dc 10u
 
-xdut inp inn outp outn cmfb vbn ibias vdd vss ota
+xdut inp inn outp outn cmfb vbp ibias vdd vss ota
 
 * Ideal common-mode loop on the control input. The clamp keeps the operating
 * point search away from the dead state with both outputs at a rail.
-bcm cmdrive 0 v = max(0, min(v(vdd), v(vbn) + 1000*(0.5*(v(outp)+v(outn)) - v(vcm))))
+bcm cmdrive 0 v = max(0, min(v(vdd), v(vbp) + 1000*(0.5*(v(outp)+v(outn)) - v(vcm))))
 {%- if cm_sense_ff is defined %}
 lcm cmdrive cmhold 1e9
 ccm cmhold 0 1
@@ -19,7 +19,7 @@ vcmprobe cmfb cmhold dc 0 ac 1
 csensep outp sense {{ cm_sense_ff }}f
 csensen outn sense {{ cm_sense_ff }}f
 cgates sense 0 {{ cm_gate_ff }}f
-lsense sense vbn 1e9
+lsense sense vbp 1e9
 {%- else %}
 lcm cmdrive cmfb 1e9
 ccm cmfb 0 1p

@@ -4,11 +4,11 @@ vss vss 0 0
 vcm vcm 0 0.6
 ib vdd ibias dc 10u
 
-xdut inp inn outp outn cmfb vbn ibias vdd vss ota
+xdut inp inn outp outn cmfb vbp ibias vdd vss ota
 
 * Common-mode loop with the unity gain of a switched-capacitor CMFB. The
 * inductor loop of ota_ac would hold the control input still through the step.
-* Its reference is vbn at the operating point (set in .control), held through
+* Its reference is vbp at the operating point (set in .control), held through
 * the run as the sampled reference of such a CMFB is.
 vref ref 0 dc 0
 bcm cmdrive 0 v = v(ref) + 0.5*(v(outp)+v(outn)) - v(vcm)
@@ -38,9 +38,9 @@ vdn dn 0 pulse(0.6 {{ 0.6 - step_v }} 5n 100p 100p 200n 400n)
 
 .control
 op
-let vbn_op = v(vbn)
-alter vref dc = $&vbn_op
-print vbn_op
+let vbp_op = v(vbp)
+alter vref dc = $&vbp_op
+print vbp_op
 tran 10p 110n
 let vod = v(outp) - v(outn)
 let t0 = 5.05e-9
@@ -56,9 +56,9 @@ let slope_p = deriv(v(outp))
 let slope_n = deriv(v(outn))
 meas tran output_fall min slope_p from=5.35n to=15.05n
 meas tran output_rise max slope_n from=5.35n to=15.05n
-* Slewing proper: the first stage charging each Miller capacitor, outp to za and outn to zb
-let miller_p = deriv(v(outp) - v(xdut.za))
-let miller_n = deriv(v(outn) - v(xdut.zb))
+* Slewing proper: the first stage charging each Miller capacitor, outp to fa and outn to fb
+let miller_p = deriv(v(outp) - v(xdut.fa))
+let miller_n = deriv(v(outn) - v(xdut.fb))
 meas tran miller_fall min miller_p from=5.05n to=15.05n
 meas tran miller_rise max miller_n from=5.05n to=15.05n
 print output_fall output_rise miller_fall miller_rise
