@@ -260,6 +260,23 @@ def dummied(row, rail):
     return rows
 
 
+def dummied_shared(row):
+    """A dummy finger at each end on the row's own diffusion, with gate, source
+    and drain on the net of that end, so the outer devices see a neighbour."""
+    row.fingers.insert(0, Finger("", row.contacts[0], True))
+    row.contacts.insert(0, row.contacts[0])
+    row.fingers.append(Finger("", row.contacts[-1], True))
+    row.contacts.append(row.contacts[-1])
+    return [row]
+
+
+def mirrored(row):
+    """The same row drawn from its other end."""
+    row.fingers.reverse()
+    row.contacts.reverse()
+    return row
+
+
 def units(devices, name, size):
     fingers = devices[name].fingers
     if fingers % size:
@@ -323,6 +340,7 @@ class Tier:
     rank: int
     rows: list
     spread: bool = False
+    well: bool = False
     y: int = 0
     extra: int = 0
     levels: dict = field(default_factory=lambda: {1: 0, -1: 0})
@@ -414,67 +432,63 @@ class Plan:
 
 # OTA floorplan
 
-def ota_tiers(devices):
-    """Second stage and nulling gates on the left (S), first stage and bias on the right (F)."""
-    needed = {"xm0", "xm1a", "xm1b", "xm2a", "xm2b", "xm3a", "xm3b", "xm4a", "xm4b", "xm6a", "xm6b",
-              "xm7a", "xm7b", "xmb1", "xmb2", "xmza", "xmzb", "xmzc", "xmzd"}
-    if set(devices) != needed:
-        raise LayoutError(f"the ota plan places {sorted(needed)}, and the netlist holds {sorted(devices)}")
-    output = dummied(pair_rows(devices, "xm6a", "xm6b", {"xm6a"})[0], "vdd")
-    load = dummied(quad_row(devices, "xm3a", "xm4a", "xm3b", "xm4b", {"xm3a", "xm4b"}), "vdd")
-    null_pa = single_row(devices, "xmza", devices["xmza"].drain)
-    null_pb = single_row(devices, "xmzb", devices["xmzb"].drain)
-    null_na = single_row(devices, "xmzc", devices["xmzc"].source, top=False)
-    null_nb = single_row(devices, "xmzd", devices["xmzd"].source, top=False)
-    sink_rows = 2 if units(devices, "xm7a", 2) > 2 else 1
-    sinks = [dummied(row, "vss") for row in pair_rows(devices, "xm7a", "xm7b", {"xm7a", "xm7b"}, sink_rows)]
-    cascode_a = single_row(devices, "xm2a", devices["xm2a"].source)
-    cascode_b = single_row(devices, "xm2b", devices["xm2b"].source)
-    inputs = dummied(pair_rows(devices, "xm1a", "xm1b", {"xm1a"})[0], "vss")
-    tail = dummied(single_row(devices, "xm0", devices["xm0"].source), "vss")
-    bias = dummied(single_row(devices, "xmb1", devices["xmb1"].source), "vss")
-    cascode_bias = single_row(devices, "xmb2", devices["xmb2"].drain)
+OTA_DEVICES = {"xmb1", "xmb2", "xmb3", "xmpd", "xmpc", "xm0", "xm1a", "xm1b", "xm4a", "xm4b", "xm5a", "xm5b",
+               "xm3a", "xm3b", "xmsa", "xmsb", "xmps", "xmpm", "xmng", "xm6a", "xm6b", "xm7a", "xm7b"}
 
-    tiers = [Tier("pmos", 2, [null_pa, *output, null_pb, *load], spread=True),
-             Tier("null", 3, [null_na, null_nb], spread=True)]
-    tiers += [Tier(f"sink{index + 1}", 4 + index, rows) for index, rows in enumerate(sinks)]
-    tiers += [Tier("cascode", 3, [cascode_b, cascode_a]),
-              Tier("input", 4, inputs),
-              Tier("tail", 5, tail),
-              Tier("bias", 6, [*bias, cascode_bias])]
-    second = {id(row) for row in (null_pa, *output, null_pb, null_na, null_nb, *sum(sinks, []))}
+
+def ota_tiers(devices):
+    """Tiers from the top: PMOS in the n-well, then the NMOS rows. Every tier is
+    centred on the cell's axis, and the a half mirrors the b half."""
+    if set(devices) != OTA_DEVICES:
+        raise LayoutError(f"the ota plan places {sorted(OTA_DEVICES)}, and the netlist holds {sorted(devices)}")
+
+    # PMOS
+    output_load = dummied(pair_rows(devices, "xm7a", "xm7b", {"xm7a", "xm7b"})[0], "vdd")
+    source = dummied(pair_rows(devices, "xm4a", "xm4b", {"xm4a", "xm4b"})[0], "vdd")
+    bias_p = single_row(devices, "xmpd", "vdd")
+    cascode_a = dummied_shared(single_row(devices, "xm5a", devices["xm5a"].source))
+    cascode_b = [mirrored(row) for row in dummied_shared(single_row(devices, "xm5b", devices["xm5b"].source))]
+    sense_p = chain(devices, ["xmps", "xmpm"], "ns", {"xmps", "xmpm"})
+    cascode_p = single_row(devices, "xmpc", "vdd")
+
+    # NMOS
+    output = dummied(pair_rows(devices, "xm6a", "xm6b", {"xm6a"})[0], "vss")
+    load = dummied(pair_rows(devices, "xm3a", "xm3b", {"xm3a", "xm3b"})[0], "vss")
+    sense = chain(devices, ["xmsa", "xmsb"], "vss", {"xmsa"})
+    sense_load = single_row(devices, "xmng", "vss")
+    inputs = dummied_shared(pair_rows(devices, "xm1a", "xm1b", {"xm1a"})[0])
+    mirror = chain(devices, ["xmb1"] * devices["xmb1"].fingers + ["xm0"] * devices["xm0"].fingers
+                   + ["xmb2"] * devices["xmb2"].fingers, devices["xmb1"].drain, {"xmb1", "xm0", "xmb2"})
+    cascode_n = single_row(devices, "xmb3", "vss")
+
+    tiers = [Tier("output_load", 2, output_load, well=True),
+             Tier("source", 3, [bias_p, *source, cascode_p], well=True),
+             Tier("cascode", 4, [*cascode_a, sense_p, *cascode_b], well=True),
+             Tier("output", 5, output),
+             Tier("load", 6, [sense, *load, sense_load]),
+             Tier("input", 7, inputs),
+             Tier("tail", 8, [*dummied(mirror, "vss"), cascode_n])]
     for tier in tiers:
         for row in tier.rows:
-            row.column = "S" if id(row) in second else "F"
+            row.column = "S"
     return tiers
 
 
 def place_columns(tiers, capacitors):
-    """The x of every row; returns the frame of the two columns."""
-    def packed(tier, column):
-        rows = [row for row in tier.rows if row.column == column]
-        return rows, sum(row.span for row in rows) + sum(row.gap for row in rows[:-1])
+    """The x of every row, each tier centred; returns the frame, one column wide."""
+    def packed(tier):
+        return sum(row.span for row in tier.rows) + sum(row.gap for row in tier.rows[:-1])
 
-    widths = {column: max(packed(tier, column)[1] for tier in tiers) for column in "SF"}
     caps = sum(part.width + 2 * CAP_MARGIN for part in capacitors) + CAP_GAP
-    right = max(widths["S"] + COLUMN_GAP + widths["F"], caps)
-    frame = {"S": (0, widths["S"]), "F": (right - widths["F"], right), "right": right}
+    right = max(max(packed(tier) for tier in tiers), caps)
+    right += right % 20
+    frame = {"S": (0, right), "F": (0, right), "right": right}
     for tier in tiers:
-        for column in "SF":
-            rows, width = packed(tier, column)
-            low, high = frame[column]
-            gaps = [row.gap for row in rows[:-1]]
-            wide = [index for index, gap in enumerate(gaps) if gap == ROW_GAP]
-            if tier.spread and wide:
-                more = (high - low - width) // len(wide)
-                for index in wide:
-                    gaps[index] += more - more % 10
-                width = sum(row.span for row in rows) + sum(gaps)
-            x = low + (high - low - width) // 2
-            x -= x % 10
-            for row, gap in zip(rows, [*gaps, 0]):
-                row.x = x + CONTACT_END
-                x += row.span + gap
+        x = (right - packed(tier)) // 2
+        x -= x % 10
+        for row in tier.rows:
+            row.x = x + CONTACT_END
+            x += row.span + row.gap
     return frame
 
 
@@ -516,12 +530,12 @@ def reach_rings(lines, frame):
     """Rail lines run out to their ring: vdd in the n-well, vss on its column's side."""
     for line in lines:
         ring = RAILS.get(line.net)
-        if ring is None or (ring == "n" and line.tier.name != "pmos"):
+        if ring is None or (ring == "n" and not line.tier.well):
             continue
         if ring == "n":
             sides = ("left", "right")
         else:
-            sides = tuple(sorted({{"S": "left", "F": "right"}[row.column] for row in line.rows}))
+            sides = ("left", "right")
         line.reach = tuple(f"{ring}_{side}" for side in sides)
         for key in line.reach:
             line.low, line.high = min(line.low, frame[key]), max(line.high, frame[key])
@@ -786,19 +800,18 @@ def ota_plan(devices, capacitors):
     for line in bridges:
         line.y = max(cap.metal5[1] for cap in caps) + BRIDGE_START + line.slot
     nwell_top = min(cap.metal5[1] for cap in caps) - CAP_TO_WELL
-    pmos = tiers[0]
     frame["n_top"] = nwell_top - WELL_OVER_TAP - RING // 2
-    pmos.y = frame["n_top"] - RING // 2 - TIER_TO_RING - pmos.extent(1)
-    frame["n_bottom"] = pmos.extent(-1) - TIER_TO_RING - RING // 2
+    y = frame["n_top"] - RING // 2 - TIER_TO_RING
+    for tier in (tier for tier in tiers if tier.well):
+        tier.y = y - tier.extent(1)
+        y = tier.extent(-1) - TIER_GAP
+    frame["n_bottom"] = y + TIER_GAP - TIER_TO_RING - RING // 2
     nwell_bottom = frame["n_bottom"] - RING // 2 - WELL_OVER_TAP
-    bottoms = []
-    for column in "SF":
-        y = nwell_bottom - WELL_TO_NMOS
-        for tier in tiers[1:]:
-            if tier.column == column:
-                tier.y = y - tier.extent(1)
-                y = tier.extent(-1) - TIER_GAP
-        bottoms.append(y + TIER_GAP)
+    y = nwell_bottom - WELL_TO_NMOS
+    for tier in (tier for tier in tiers if not tier.well):
+        tier.y = y - tier.extent(1)
+        y = tier.extent(-1) - TIER_GAP
+    bottoms = [y + TIER_GAP]
     frame["p_top"] = RING_INSIDE + RING // 2
     frame["p_bottom"] = min(bottoms) - RING_INSIDE - RING // 2
     frame["nwell"] = (frame["n_left"] - RING // 2 - WELL_OVER_TAP, nwell_bottom,
