@@ -341,6 +341,7 @@ class Tier:
     rows: list
     spread: bool = False
     well: bool = False
+    centre: int = None
     y: int = 0
     extra: int = 0
     levels: dict = field(default_factory=lambda: {1: 0, -1: 0})
@@ -454,7 +455,8 @@ def ota_tiers(devices):
     # NMOS
     output = dummied(pair_rows(devices, "xm6a", "xm6b", {"xm6a"})[0], "vss")
     load = dummied(pair_rows(devices, "xm3a", "xm3b", {"xm3a", "xm3b"})[0], "vss")
-    sense = chain(devices, ["xmsa", "xmsb"], "vss", {"xmsa"})
+    sense_a = single_row(devices, "xmsa", "vss")
+    sense_b = mirrored(single_row(devices, "xmsb", "vss"))
     sense_load = single_row(devices, "xmng", "vss")
     inputs = dummied_shared(pair_rows(devices, "xm1a", "xm1b", {"xm1a"})[0])
     mirror = chain(devices, ["xmb1"] * devices["xmb1"].fingers + ["xm0"] * devices["xm0"].fingers
@@ -462,10 +464,10 @@ def ota_tiers(devices):
     cascode_n = single_row(devices, "xmb3", "vss")
 
     tiers = [Tier("output_load", 2, output_load, well=True),
-             Tier("source", 3, [bias_p, *source, cascode_p], well=True),
-             Tier("cascode", 4, [*cascode_a, sense_p, *cascode_b], well=True),
-             Tier("output", 5, output),
-             Tier("load", 6, [sense, *load, sense_load]),
+             Tier("source", 3, [bias_p, *source, cascode_p], well=True, centre=1),
+             Tier("cascode", 4, [*cascode_a, sense_p, *cascode_b], well=True, centre=1),
+             Tier("output", 5, [sense_a, *output, sense_b], centre=1),
+             Tier("load", 6, [*load, sense_load], centre=0),
              Tier("input", 7, inputs),
              Tier("tail", 8, [*dummied(mirror, "vss"), cascode_n])]
     for tier in tiers:
@@ -475,16 +477,32 @@ def ota_tiers(devices):
 
 
 def place_columns(tiers, capacitors):
-    """The x of every row, each tier centred; returns the frame, one column wide."""
-    def packed(tier):
-        return sum(row.span for row in tier.rows) + sum(row.gap for row in tier.rows[:-1])
+    """The x of every row; returns the frame, one column wide. A tier with a
+    centre row has that row on the cell's axis and the others packed outwards
+    from it, so a pair row sits on the axis whatever lies beside it."""
+    def spans(rows):
+        return sum(row.span for row in rows) + sum(row.gap for row in rows)
+
+    def halves(tier):
+        if tier.centre is None:
+            whole = spans(tier.rows) - tier.rows[-1].gap
+            return whole // 2, whole - whole // 2
+        middle = tier.rows[tier.centre]
+        return (middle.span // 2 + spans(tier.rows[:tier.centre]),
+                middle.span - middle.span // 2 + spans(tier.rows[tier.centre + 1:]) - tier.rows[-1].gap
+                + (middle.gap if tier.centre < len(tier.rows) - 1 else 0))
 
     caps = sum(part.width + 2 * CAP_MARGIN for part in capacitors) + CAP_GAP
-    right = max(max(packed(tier) for tier in tiers), caps)
-    right += right % 20
+    half = max(max(max(halves(tier)) for tier in tiers), (caps + 1) // 2)
+    half += 10 - half % 10
+    right = 2 * half
     frame = {"S": (0, right), "F": (0, right), "right": right}
     for tier in tiers:
-        x = (right - packed(tier)) // 2
+        left, _ = halves(tier)
+        x = half - left
+        if tier.centre is not None:
+            middle = tier.rows[tier.centre]
+            x = half - middle.span // 2 - spans(tier.rows[:tier.centre])
         x -= x % 10
         for row in tier.rows:
             row.x = x + CONTACT_END

@@ -79,14 +79,81 @@ def test_devices_come_from_the_kit_generators(tmp_path):
     assert "gds read" not in text and "getcell sg13" not in text
 
 
-def test_dummies_are_shorted_to_a_rail():
+def plan():
     devices, capacitors = layout.schematic("ota", SIZING)
-    for tier in layout.ota_plan(devices, capacitors).tiers:
+    return devices, layout.ota_plan(devices, capacitors)
+
+
+def test_dummies_have_every_terminal_on_one_net():
+    _, drawn = plan()
+    for tier in drawn.tiers:
         for row in tier.rows:
             for index, finger in enumerate(row.fingers):
                 if not finger.device:
                     ends = {finger.gate, row.contacts[index], row.contacts[index + 1]}
-                    assert ends in ({"vss"}, {"vdd"}), (tier.name, ends)
+                    print(f"{tier.name}: dummy on {sorted(ends)}")
+                    assert len(ends) == 1, (tier.name, ends)
+                    if tier.name not in ("input", "cascode"):
+                        assert ends <= {"vss", "vdd"}, (tier.name, ends)
+
+
+@pytest.mark.parametrize("device", ["xm1a", "xm1b", "xm5a", "xm5b"])
+def test_input_and_cascode_dummies_share_the_diffusion(device):
+    _, drawn = plan()
+    row = next(row for tier in drawn.tiers for row in tier.rows
+               if any(finger.device == device for finger in row.fingers))
+    print(f"{device}: row of {len(row.fingers)} fingers from {row.contacts[0]} to {row.contacts[-1]}")
+    assert not row.fingers[0].device and not row.fingers[-1].device
+    assert row.contacts[0] == row.contacts[1] and row.contacts[-1] == row.contacts[-2]
+
+
+def centroids(drawn):
+    found = {}
+    for tier in drawn.tiers:
+        for row in tier.rows:
+            for index, finger in enumerate(row.fingers):
+                if finger.device:
+                    found.setdefault(finger.device, []).append((row.gate_x(index), tier.y))
+    return {name: (sum(x for x, _ in places) / len(places), places[0][1]) for name, places in found.items()}
+
+
+def test_halves_are_mirror_images():
+    _, drawn = plan()
+    axis = drawn.frame["right"] / 2
+    found = centroids(drawn)
+    pairs = [name for name in found if name.endswith("a") and name[:-1] + "b" in found]
+    assert len(pairs) == 7, pairs
+    for name in pairs:
+        (xa, ya), (xb, yb) = found[name], found[name[:-1] + "b"]
+        print(f"{name[1:-1]}: a at {xa - axis:+.0f} nm, b at {xb - axis:+.0f} nm from the axis")
+        assert ya == yb
+        assert abs((xa - axis) + (xb - axis)) <= 10
+
+
+def test_mirror_check_sees_a_shifted_half():
+    _, drawn = plan()
+    row = next(row for tier in drawn.tiers for row in tier.rows if row.fingers[0].device == "xmsb")
+    row.x += 20
+    axis = drawn.frame["right"] / 2
+    found = centroids(drawn)
+    assert abs((found["xmsa"][0] - axis) + (found["xmsb"][0] - axis)) > 10
+
+
+def test_tail_and_bias_mirror_share_a_row_and_finger_width():
+    devices, drawn = plan()
+    assert devices["xm0"].width == devices["xmb1"].width == devices["xmb2"].width
+    row = next(row for tier in drawn.tiers for row in tier.rows
+               if any(finger.device == "xm0" for finger in row.fingers))
+    assert {finger.device for finger in row.fingers} >= {"xm0", "xmb1", "xmb2"}
+
+
+@pytest.mark.parametrize("first, second", [("xm6a", "xm6b"), ("xm7a", "xm7b")])
+def test_output_arrays_have_even_unit_counts(first, second):
+    devices, _ = plan()
+    for name in (first, second):
+        count = layout.units(devices, name, 2)
+        print(f"{name}: {count} units of two fingers")
+        assert count % 2 == 0
 
 
 def test_every_finger_is_drawn():
