@@ -60,10 +60,10 @@ def phase_margin(log, beta):
     raise CharacterizeError(f"the loop gain at beta {beta} never crosses 0 dB")
 
 
-DEVICES = {"m0": "n", "m1a": "n", "m2a": "n", "m3a": "p", "m4a": "p", "m6a": "p",
-           "m7a": "n", "mza": "p", "mzc": "n", "mb1": "n", "mb2": "n"}
+DEVICES = {"m0": "n", "m1a": "n", "m4a": "p", "m5a": "p", "m3a": "n", "m6a": "n", "m7a": "p",
+           "msa": "n", "mpm": "p", "mng": "n", "mb1": "n", "mb2": "n", "mb3": "n", "mpd": "p", "mpc": "p"}
 PARAMETERS = ("ids", "gm", "gds", "vds", "vdss", "cgg")
-SIGNAL_PATH = ("m0", "m1a", "m2a", "m3a", "m4a", "m6a", "m7a")
+SIGNAL_PATH = ("m0", "m1a", "m4a", "m5a", "m3a", "m6a", "m7a")
 OPERATING_POINT = "\n".join(
     f"let op_{device}_{parameter} = abs(@n.xdut.x{device}.nsg13_lv_{kind}mos[{parameter}])\n"
     f"print op_{device}_{parameter}"
@@ -167,7 +167,7 @@ def run_corner(corner, netlist, data, folder, schematic=None):
     text = deck("ota_step.sp.j2", corner, netlist, ota_load=load, wiring_ff=spice.WIRING_FF, step_v=0.5)
     figures = spice.parse_figures(spice.run(text, base / "step"))
     result.update(settling_error_pct=figures["error_pct"], slew_v_per_us=slower(figures, "output"),
-                  miller_slew_v_per_us=slower(figures, "miller"), step_final_v=figures["vod_final"])
+                  compensation_slew_v_per_us=slower(figures, "miller"), step_final_v=figures["vod_final"])
     if schematic is not None:
         judge_final(result, schematic[0]["step_final_v"])
     return result, operating_point
@@ -249,6 +249,7 @@ def table(results):
 ROWS = [
     ("Supply current (uA)", "supply_current_ua", "supply_current_ua"),
     ("DC gain (dB)", "dc_gain_db", "dc_gain_db"),
+    ("DC gain shift per 1 % of one load's gds (dB)", "load_mismatch_db_per_pct", None),
     ("First stage gain (dB)", "first_stage_db", None),
     ("Second stage gain (dB)", "second_stage_db", None),
     ("GBW (MHz)", "gbw_mhz", "unity_gain_mhz"),
@@ -262,7 +263,7 @@ ROWS = [
     ("Common-mode loop gain, 100 fF sense (dB)", None, "cm_dc_gain_db"),
     ("Common-mode loop crossing (MHz)", None, "cm_crossing_mhz"),
     ("Common-mode loop phase margin (deg)", None, "cm_pm_deg"),
-    ("Slew rate across the Miller capacitor (V/us)", "slew_v_per_us", "miller_slew_v_per_us"),
+    ("Slew rate across the compensation capacitor, outp to fa (V/us)", "slew_v_per_us", "compensation_slew_v_per_us"),
     ("Steepest output slope (V/us)", None, "slew_v_per_us"),
     ("Settling error at 10 ns (%)", "settling_error_pct", "settling_error_pct"),
     ("End of the step, shift from the schematic (mV)", None, "step_final_shift_mv"),
@@ -312,7 +313,7 @@ def update_doc(path, block):
     Path(path).write_text(head + block + tail)
 
 
-COUPLED_PAIRS = (("o1a", "o1b"), ("za", "zb"), ("outp", "outn"), ("cmfb", "outp"), ("cmfb", "outn"))
+COUPLED_PAIRS = (("o1a", "o1b"), ("fa", "fb"), ("outp", "outn"), ("cmfb", "outp"), ("cmfb", "outn"))
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 # Values without a suffix are in farads, as Magic writes them
 SUFFIX_FF = {"": 1e15, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "m": 1e12}
@@ -403,7 +404,7 @@ def main(argv=None):
         runs, extracted = characterize(args.netlist, data, args.out, args.extracted)
         schematic = [result for result, _ in runs]
         hands = [hand.figures(point, data, result) for result, point in runs]
-    except (CharacterizeError, spice.SpiceError, sizing.SizingError, KeyError) as error:
+    except (CharacterizeError, spice.SpiceError, sizing.SizingError, hand.HandError, KeyError) as error:
         print(f"characterize: {error}", file=sys.stderr)
         return 1
 

@@ -1,11 +1,10 @@
 """Testbench tests"""
 
-import re
 import subprocess
 
 import pytest
 
-from gurds import ROOT, characterize, netlist, sizing, spice
+from gurds import ROOT, characterize, hand, netlist, sizing, spice
 
 SIZING = sizing.load(ROOT / "designs/frontend/sizing.toml")
 TYPICAL = next(c for c in characterize.corners() if c["name"] == "typical")
@@ -64,40 +63,45 @@ def test_common_mode_28mv_off_runs(tmp_path):
     assert 0.026 < figures["out_cm_v"] - 0.6 < 0.03
 
 
-def hand_figure(label):
-    """The typical hand value of one row of the table in docs/ota.md."""
-    text = (ROOT / "docs/ota.md").read_text()
-    match = re.search(r"^\| " + re.escape(label) + r" \| ([-0-9.]+) \|", text, re.MULTILINE)
-    assert match, f"docs/ota.md has no row '{label}' with a typical hand value"
-    return float(match.group(1))
+@pytest.fixture(scope="module")
+def characterized(tmp_path_factory):
+    """Schematic figures at typical and the hand figures from their operating point."""
+    folder = tmp_path_factory.mktemp("characterize")
+    cell = netlist.write_cell("ota", SIZING, folder / "netlist")
+    print("running characterize at typical on the schematic")
+    result, point = characterize.run_corner(TYPICAL, cell, SIZING, folder)
+    return hand.figures(point, SIZING, result), result
 
 
 def within_factor(hand, simulated, factor=2.0):
     return 1 / factor <= hand / simulated <= factor
 
 
-def test_hand_gain_within_factor_2(typical):
-    hand = 10 ** (hand_figure("DC gain (dB)") / 20)
-    simulated = 10 ** (typical["dc_gain_db"] / 20)
-    print(f"DC gain: hand {hand:.0f}, ota_ac {simulated:.0f}")
-    assert within_factor(hand, simulated)
+def test_hand_gain_within_factor_2(characterized):
+    figures, result = characterized
+    estimate, simulated = 10 ** (figures["dc_gain_db"] / 20), 10 ** (result["dc_gain_db"] / 20)
+    print(f"DC gain: hand {estimate:.0f}, schematic {simulated:.0f}")
+    assert within_factor(estimate, simulated)
 
 
-def test_hand_gbw_within_factor_2(typical):
-    hand = hand_figure("GBW (MHz)")
-    print(f"GBW: hand {hand} MHz, ota_ac {typical['gbw_mhz']:.1f} MHz")
-    assert within_factor(hand, typical["gbw_mhz"])
+def test_hand_gbw_within_factor_2(characterized):
+    figures, result = characterized
+    print(f"GBW: hand {figures['gbw_mhz']:.1f} MHz, schematic unity gain {result['unity_gain_mhz']:.1f} MHz")
+    assert within_factor(figures["gbw_mhz"], result["unity_gain_mhz"])
 
 
-def test_hand_slew_within_factor_2(tmp_path):
-    cell = netlist.write_cell("ota", SIZING, tmp_path / "netlist")
-    text = characterize.deck("ota_step.sp.j2", TYPICAL, cell, ota_load=spice.integrator_load(SIZING),
-                             wiring_ff=spice.WIRING_FF, step_v=0.5)
-    print("running ota_step at typical on the schematic")
-    simulated = characterize.slower(spice.parse_figures(spice.run(text, tmp_path / "step")), "miller")
-    hand = hand_figure("Slew rate across the Miller capacitor (V/us)")
-    print(f"slew rate: hand {hand} V/us, ota_step {simulated:.1f} V/us")
-    assert within_factor(hand, simulated)
+def test_hand_slew_within_factor_2(characterized):
+    figures, result = characterized
+    print(f"slew rate: hand {figures['slew_v_per_us']:.1f} V/us, "
+          f"schematic {result['compensation_slew_v_per_us']:.1f} V/us across the compensation capacitor")
+    assert within_factor(figures["slew_v_per_us"], result["compensation_slew_v_per_us"])
+
+
+def test_hand_settling_within_factor_2(characterized):
+    figures, result = characterized
+    print(f"settling error at 10 ns: hand {figures['settling_error_pct']:.3g} %, "
+          f"schematic {result['settling_error_pct']:.3g} %")
+    assert within_factor(figures["settling_error_pct"], result["settling_error_pct"])
 
 
 @pytest.mark.parametrize("hand, simulated, inside", [

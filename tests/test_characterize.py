@@ -6,6 +6,7 @@ import re
 
 import numpy as np
 import pytest
+from scipy.integrate import solve_ivp
 
 from gurds import ROOT, characterize, hand, sizing, spice
 
@@ -52,68 +53,261 @@ def test_garbled_log_fails():
         characterize.phase_margin("Index frequency gdb ph\n0 1.0e1 x y\n", 0.6)
 
 
+# Entries of the typical operating point that the hand model reads
+TYPICAL_POINT = {
+    "m1a_gm": 421.0e-6, "m1a_gds": 16.32e-6, "m1a_cgg": 29.38e-15,
+    "m4a_ids": 47.49e-6, "m4a_gds": 14.61e-6, "m4a_cgg": 59.59e-15,
+    "m5a_gm": 439.9e-6, "m5a_gds": 11.87e-6, "m5a_cgg": 13.23e-15,
+    "m3a_ids": 28.01e-6, "m3a_gds": 7.926e-6,
+    "m6a_gm": 1.394e-3, "m6a_gds": 62.52e-6, "m6a_cgg": 20.32e-15,
+    "m6a_vds": 0.6000, "m6a_vdss": 0.1505,
+    "m7a_ids": 107.8e-6, "m7a_gds": 12.96e-6, "m7a_vds": 0.5999, "m7a_vdss": 0.1832,
+    "msa_ids": 4.230e-6, "msa_cgg": 1.000e-15, "mpm_ids": 8.617e-6,
+    "mb2_ids": 11.76e-6, "mb3_ids": 4.983e-6,
+}
+TYPICAL_RESULT = {"corner": "typical", "cin_ff": 49.38, "beta_phase2": 0.6355, "beta_phase1": 0.9315}
+CC_F = 12.7 * 12.7 * 1.5e-15
+CI_FF, CS_FF = 14 * 48.0, 7 * 48.0
+
+
 def operating_point(**changes):
-    op = {"m1a_gm": 415e-6, "m1a_gds": 37e-6, "m2a_gm": 393e-6, "m2a_gds": 32e-6,
-          "m3a_gds": 4e-6, "m4a_gds": 4e-6, "m3a_cgg": 3.6e-15, "m6a_gm": 1.85e-3,
-          "m6a_gds": 45e-6, "m6a_cgg": 45e-15, "m7a_gds": 54e-6, "mza_gds": 94e-6,
-          "mzc_gds": 462e-6, "m0_ids": 43e-6, "m7a_ids": 136e-6}
+    op = dict(TYPICAL_POINT)
     op.update(changes)
     return op
 
 
 def direct_loop(op, beta, load_ff):
-    """The same loop as hand.loop, evaluated as a complex transfer function."""
-    cc = hand.miller_cap_ff(SIZING) * 1e-15
-    c1 = op["m6a_cgg"] + 2 * op["m3a_cgg"] + 10e-15
+    """The loop of hand.loop written out as a complex transfer function and scanned for its crossing."""
+    c1 = op["m6a_cgg"] + op["msa_cgg"] + 10e-15
+    cf = op["m1a_cgg"] + op["m4a_cgg"] + op["m5a_cgg"]
     cl = load_ff * 1e-15
-    rz = 1 / (op["mza_gds"] + op["mzc_gds"])
-    gm6 = op["m6a_gm"]
-    gbw = op["m1a_gm"] / (2 * math.pi * cc)
-    p2 = gm6 / (2 * math.pi * (cl + c1 + cl * c1 / cc))
-    p3 = 1 / (2 * math.pi * rz * c1)
-    z = 1 / (2 * math.pi * cc * (rz - 1 / gm6))
+    gbw = op["m1a_gm"] / (2 * math.pi * CC_F)
+    p2 = op["m6a_gm"] * CC_F / (2 * math.pi * c1 * (cl + CC_F))
+    pf = op["m5a_gm"] / (2 * math.pi * cf)
 
     def loop_gain(f):
         s = 1j * f
-        return beta * gbw / s * (1 + s / z) / ((1 + s / p2) * (1 + s / p3))
+        return beta * gbw / s / ((1 + s / p2) * (1 + s / pf))
 
     crossing = next(f for f in np.logspace(6, 11, 200000) if abs(loop_gain(f)) < 1)
     return crossing, 180 + math.degrees(cmath.phase(loop_gain(crossing)))
 
 
-@pytest.mark.parametrize("rz_conductance", [556e-6, 3e-3])
-def test_hand_loop_against_direct_evaluation(rz_conductance):
-    # 556 uS puts the zero in the left half plane, 3 mS in the right one
-    op = operating_point(mzc_gds=rz_conductance - 94e-6)
-    crossing, margin, _, _ = hand.loop(op, SIZING, 0.93, 406)
-    expected_crossing, expected_margin = direct_loop(op, 0.93, 406)
-    print(f"hand {margin:.2f} deg, direct {expected_margin:.2f} deg")
+@pytest.mark.parametrize("beta, load_ff", [(0.9315, 402.0), (0.6355, 264.9)])
+def test_hand_loop_against_direct_evaluation(beta, load_ff):
+    crossing, margin, _, _ = hand.loop(operating_point(), SIZING, beta, load_ff)
+    expected_crossing, expected_margin = direct_loop(operating_point(), beta, load_ff)
+    print(f"beta {beta}: hand {crossing / 1e6:.2f} MHz {margin:.2f} deg, "
+          f"direct {expected_crossing / 1e6:.2f} MHz {expected_margin:.2f} deg")
     assert crossing == pytest.approx(expected_crossing, rel=1e-3)
     assert margin == pytest.approx(expected_margin, abs=0.1)
 
 
+def test_compensation_cap_from_the_sizing():
+    assert hand.compensation_cap_ff(SIZING) * 1e-15 == pytest.approx(CC_F)
+
+
 def test_hand_loop_at_one_point():
-    # Typical corner of docs/ota.md: 270 MHz and 75.8 degrees at the phase-1 factor
-    crossing, margin, gbw, p2 = hand.loop(operating_point(), SIZING, 0.9255, 406.1)
-    assert gbw / 1e6 == pytest.approx(305.8, abs=0.5)
-    assert crossing / 1e6 == pytest.approx(270, abs=3)
-    assert margin == pytest.approx(75.8, abs=0.5)
-
-
-def test_slew_takes_the_first_stage_when_it_is_slower():
-    op = operating_point(m0_ids=43e-6, m7a_ids=136e-6)
-    assert hand.slew_rate(op, SIZING, 267) == pytest.approx(43e-6 / 216e-15 / 1e6)
-
-
-def test_slew_takes_the_sinks_when_they_are_slower():
-    op = operating_point(m0_ids=136e-6, m7a_ids=43e-6)
-    assert hand.slew_rate(op, SIZING, 267) == pytest.approx(43e-6 / 483e-15 / 1e6)
+    # GBW 277.0 MHz, p2 2661 MHz and pf 685.0 MHz at the phase-1 load
+    crossing, margin, gbw, p2 = hand.loop(operating_point(), SIZING, 0.9315, 402.0)
+    print(f"gbw {gbw / 1e6:.1f} MHz, p2 {p2 / 1e6:.0f} MHz, {crossing / 1e6:.1f} MHz, {margin:.2f} deg")
+    assert gbw / 1e6 == pytest.approx(277.0, abs=0.2)
+    assert p2 / 1e6 == pytest.approx(2661, abs=2)
+    assert crossing / 1e6 == pytest.approx(242.2, abs=0.3)
+    assert margin == pytest.approx(65.32, abs=0.05)
 
 
 def test_stage_gains_at_one_point():
     first, second = hand.stage_gains(operating_point())
-    assert first == pytest.approx(415 / (4 + 4 + 37 * 32 / 393), rel=1e-6)
-    assert second == pytest.approx(1850 / (45 + 54), rel=1e-6)
+    assert first == pytest.approx(421.0 / (7.926 + 11.87 * (16.32 + 14.61) / 439.9), rel=1e-6)
+    assert second == pytest.approx(1394 / (62.52 + 12.96), rel=1e-6)
+
+
+# Phase loads and feedback factors
+
+def test_phase_loads_at_one_point():
+    phase2, phase1 = hand.phase_loads(SIZING, 49.38)
+    assert phase2 == pytest.approx(CI_FF * (CS_FF + 49.38) / (CI_FF + CS_FF + 49.38) + 20, rel=1e-9)
+    assert phase1 == pytest.approx(CS_FF + 20 + CI_FF * 49.38 / (CI_FF + 49.38), rel=1e-9)
+
+
+PHASE1_MARGIN_DEG = 65.32
+PHASE1_TOLERANCE_DEG = 0.05
+
+
+def test_phase1_margin_of_the_figures():
+    found = hand.figures(operating_point(), SIZING, TYPICAL_RESULT)["pm_phase1_deg"]
+    print(f"phase 1: {found:.3f} deg")
+    assert found == pytest.approx(PHASE1_MARGIN_DEG, abs=PHASE1_TOLERANCE_DEG)
+
+
+def test_dropped_phase1_wiring_is_seen():
+    _, phase1 = hand.phase_loads(SIZING, TYPICAL_RESULT["cin_ff"])
+    without = hand.loop(operating_point(), SIZING, TYPICAL_RESULT["beta_phase1"], phase1 - spice.WIRING_FF)[1]
+    print(f"phase 1 without its wiring: {without:.3f} deg")
+    assert abs(without - PHASE1_MARGIN_DEG) > PHASE1_TOLERANCE_DEG
+
+
+def test_phase2_factor_in_phase1_is_seen():
+    _, phase1 = hand.phase_loads(SIZING, TYPICAL_RESULT["cin_ff"])
+    swapped = hand.loop(operating_point(), SIZING, TYPICAL_RESULT["beta_phase2"], phase1)[1]
+    print(f"phase 1 at the phase-2 factor: {swapped:.3f} deg")
+    assert abs(swapped - PHASE1_MARGIN_DEG) > PHASE1_TOLERANCE_DEG
+
+
+# Slew
+
+def test_slew_takes_the_spare_source_current_when_it_is_smaller():
+    op = operating_point(m4a_ids=47.5e-6, m3a_ids=28e-6, m7a_ids=1e-3)
+    assert hand.slew_rate(op, SIZING, 265) == pytest.approx(19.5e-6 / CC_F / 1e6)
+
+
+def test_slew_takes_the_load_current_when_it_is_smaller():
+    op = operating_point(m4a_ids=47.5e-6, m3a_ids=19.5e-6, m7a_ids=1e-3)
+    assert hand.slew_rate(op, SIZING, 265) == pytest.approx(19.5e-6 / CC_F / 1e6)
+    op = operating_point(m4a_ids=47.5e-6, m3a_ids=19.0e-6, m7a_ids=1e-3)
+    assert hand.slew_rate(op, SIZING, 265) == pytest.approx(19.0e-6 / CC_F / 1e6)
+
+
+def test_slew_takes_the_output_when_it_is_slower():
+    op = operating_point(m4a_ids=47.5e-6, m3a_ids=28e-6, m7a_ids=9e-6)
+    assert hand.slew_rate(op, SIZING, 265) == pytest.approx(9e-6 / (265e-15 + CC_F) / 1e6)
+
+
+@pytest.mark.parametrize("source, refused", [(28.0e-6, True), (28.01e-6, False)])
+def test_source_no_larger_than_the_load_fails(source, refused):
+    op = operating_point(m4a_ids=source, m3a_ids=28.0e-6)
+    if refused:
+        with pytest.raises(hand.HandError, match="no more than the load"):
+            hand.slew_rate(op, SIZING, 265)
+    else:
+        assert hand.slew_rate(op, SIZING, 265) > 0
+
+
+# Settling
+
+def ode_step_error(crossing, pole, seconds):
+    """Error of the same closed loop, integrated as y'' + pole y' + crossing pole (y - 1) = 0."""
+    done = solve_ivp(lambda t, y: [y[1], crossing * pole * (1 - y[0]) - pole * y[1]],
+                     (0, seconds), [0.0, 0.0], rtol=1e-10, atol=1e-13)
+    return 1 - done.y[0, -1]
+
+
+@pytest.mark.parametrize("pole", [1.2e9, 4e9, 2e10])
+def test_step_error_against_integration(pole):
+    # Damping 0.55, exactly 1 and 2.2 around a crossing of 1 Grad/s
+    found = hand.step_error(1e9, pole, 3e-9)
+    expected = ode_step_error(1e9, pole, 3e-9)
+    print(f"pole {pole:.2g}: closed form {found:.6g}, integrated {expected:.6g}")
+    assert found == pytest.approx(expected, rel=1e-5, abs=1e-9)
+
+
+def test_step_error_of_a_far_pole_is_the_single_pole_one():
+    assert hand.step_error(1e9, 1e14, 5e-9) == pytest.approx(math.exp(-5), rel=1e-4)
+
+
+def test_settling_at_one_point():
+    # 80.5 V/us slews to 75 mV in 2.2 ns, and the last 7.8 ns are linear
+    slew = hand.slew_rate(operating_point(), SIZING, 264.9)
+    gbw, p2, _ = hand.poles(operating_point(), SIZING, 264.9)
+    crossing = 2 * math.pi * 0.6355 * gbw
+    linear_v = slew * 1e6 / crossing
+    linear_s = 10e-9 - (0.25 - linear_v) / (slew * 1e6)
+    expected = 100 * linear_v / 0.25 * hand.step_error(crossing, 2 * math.pi * p2, linear_s)
+    found = hand.settling_error_pct(slew, gbw, p2, 0.6355)
+    print(f"slew {slew:.1f} V/us, linear from {1e3 * linear_v:.1f} mV for {1e9 * linear_s:.2f} ns: {found:.3g} %")
+    assert found == pytest.approx(expected, rel=1e-9)
+    assert found == pytest.approx(0.0034, rel=0.05)
+
+
+def test_halved_settling_exponent_is_seen():
+    # The hand settling error is held to a factor of 2 of the schematic's
+    slew = hand.slew_rate(operating_point(), SIZING, 264.9)
+    gbw, p2, _ = hand.poles(operating_point(), SIZING, 264.9)
+    crossing = 2 * math.pi * 0.6355 * gbw
+    linear_v = slew * 1e6 / crossing
+    linear_s = 10e-9 - (0.25 - linear_v) / (slew * 1e6)
+    full = hand.step_error(crossing, 2 * math.pi * p2, linear_s)
+    halved = hand.step_error(crossing / 2, math.pi * p2, linear_s)
+    print(f"error {full:.3g}, with the exponent halved {halved:.3g}")
+    assert halved / full > 2
+
+
+def test_no_time_left_after_slewing_is_full_error():
+    assert hand.settling_error_pct(20.0, 277e6, 3.4e9, 0.6355) == 100.0
+
+
+# Sensitivity to load mismatch
+
+def test_load_mismatch_at_one_point():
+    conductance = 7.926 + 11.87 * (16.32 + 14.61) / 439.9
+    expected = 20 / math.log(10) * 0.01 * 7.926 / conductance
+    found = hand.load_mismatch_db_per_pct(operating_point())
+    print(f"{found:.4f} dB per percent of gds3")
+    assert found == pytest.approx(expected, rel=1e-6)
+    assert found == pytest.approx(0.0786, abs=0.0005)
+
+
+def test_load_mismatch_against_a_changed_load():
+    op = operating_point()
+    before = 20 * math.log10(hand.stage_gains(op)[0])
+    after = 20 * math.log10(hand.stage_gains(operating_point(m3a_gds=1.001 * op["m3a_gds"]))[0])
+    # A tenth of a percent keeps the change linear
+    assert (before - after) * 10 == pytest.approx(hand.load_mismatch_db_per_pct(op), rel=1e-3)
+
+
+def test_cross_coupled_mismatch_of_the_previous_design():
+    found = hand.cross_coupled_mismatch_db_per_pct()
+    print(f"cross-coupled loads: {found:.3f} dB per percent")
+    assert found == pytest.approx(20 / math.log(10) * 0.01 * 146 / 11, rel=1e-9)
+    assert found > 10 * hand.load_mismatch_db_per_pct(operating_point())
+
+
+def test_figures_carry_both_mismatch_figures():
+    found = hand.figures(operating_point(), SIZING, TYPICAL_RESULT)
+    assert found["load_mismatch_db_per_pct"] == pytest.approx(0.0786, abs=0.0005)
+    assert found["cross_coupled_mismatch_db_per_pct"] == pytest.approx(1.153, abs=0.001)
+
+
+# Supply current and the figures table
+
+def test_supply_current_at_one_point():
+    expected = 10 + 2 * 42.5 + 2 * 110 + 11.76 + 4.983 + 2 * 4.230 + 8.617
+    assert hand.supply_current_ua(operating_point(), SIZING) == pytest.approx(expected, rel=1e-9)
+
+
+def test_rows_name_hand_and_simulated_figures():
+    found = hand.figures(operating_point(), SIZING, TYPICAL_RESULT)
+    for label, hand_key, _ in characterize.ROWS:
+        assert hand_key is None or hand_key in found, f"{label}: hand figure {hand_key} is missing"
+    print(f"{len(characterize.ROWS)} rows checked")
+
+
+def test_probes_cover_the_hand_model():
+    probed = {f"{device}_{parameter}" for device in characterize.DEVICES for parameter in characterize.PARAMETERS}
+    assert set(TYPICAL_POINT) <= probed
+    assert characterize.SIGNAL_PATH == ("m0", "m1a", "m4a", "m5a", "m3a", "m6a", "m7a")
+
+
+@pytest.mark.parametrize("key", sorted(TYPICAL_POINT))
+def test_missing_operating_point_entry_fails(key):
+    op = operating_point()
+    del op[key]
+    with pytest.raises(hand.HandError, match=f"has no {key}"):
+        hand.figures(op, SIZING, TYPICAL_RESULT)
+
+
+@pytest.mark.parametrize("garbled", [float("nan"), "4e-6", None, True])
+def test_garbled_operating_point_entry_fails(garbled):
+    with pytest.raises(hand.HandError, match="m5a_gm is .* not a number"):
+        hand.figures(operating_point(m5a_gm=garbled), SIZING, TYPICAL_RESULT)
+
+
+@pytest.mark.parametrize("key", ["cin_ff", "beta_phase2", "beta_phase1"])
+def test_missing_simulated_input_fails(key):
+    simulated = {k: v for k, v in TYPICAL_RESULT.items() if k != key}
+    with pytest.raises(hand.HandError, match=f"has no {key}"):
+        hand.figures(operating_point(), SIZING, simulated)
 
 
 def test_corners_come_from_the_limits():
@@ -214,7 +408,7 @@ def coupling_case(tmp_path, name, text):
 def test_coupling_sums_both_terminal_orders():
     found = characterize.coupling(COUPLING_C)
     print(f"c form: {found}")
-    assert found == pytest.approx({("o1a", "o1b"): 1.5, ("za", "zb"): 0.0, ("outp", "outn"): 3.0,
+    assert found == pytest.approx({("o1a", "o1b"): 1.5, ("fa", "fb"): 0.0, ("outp", "outn"): 3.0,
                                    ("cmfb", "outp"): 1.5, ("cmfb", "outn"): 0.0}, rel=1e-9)
 
 
@@ -222,7 +416,7 @@ def test_coupling_merges_rc_pieces_and_skips_caps_inside_a_net():
     # Cw3 joins two pieces of o1a, so it must not reach o1a / o1b
     found = characterize.coupling(COUPLING_RC)
     print(f"rc form: {found}")
-    assert found == pytest.approx({("o1a", "o1b"): 1.0, ("za", "zb"): 0.25, ("outp", "outn"): 1.0,
+    assert found == pytest.approx({("o1a", "o1b"): 1.0, ("fa", "fb"): 0.25, ("outp", "outn"): 1.0,
                                    ("cmfb", "outp"): 0.75, ("cmfb", "outn"): 2.0}, rel=1e-9)
 
 
@@ -271,14 +465,14 @@ def test_coupling_missing_net_fails(tmp_path):
     path = tmp_path / "ota.spice"
     lines = COUPLING_C.read_text().splitlines()
     path.write_text("\n".join(line for line in lines if not line.startswith(("X2 ", "X3 "))) + "\n")
-    with pytest.raises(characterize.CharacterizeError, match="net za is not in"):
+    with pytest.raises(characterize.CharacterizeError, match="net fa is not in"):
         characterize.coupling(path)
-    print("netlist without za refused")
+    print("netlist without fa refused")
 
 
 def test_coupling_table_rounds_to_three_figures():
     text = characterize.coupling_table({("o1a", "o1b"): 1.45242, ("outp", "outn"): 1234.5,
-                                        ("cmfb", "outn"): 0.0, ("za", "zb"): 0.99951})
+                                        ("cmfb", "outn"): 0.0, ("fa", "fb"): 0.99951})
     print(text.splitlines()[2])
     assert text.splitlines()[2:] == ["| o1a / o1b | 1.45 |", "| outp / outn | 1230 |",
-                                     "| cmfb / outn | 0 |", "| za / zb | 1.00 |"]
+                                     "| cmfb / outn | 0 |", "| fa / fb | 1.00 |"]

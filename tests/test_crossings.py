@@ -24,7 +24,7 @@ def healthy():
     return {"crossing": "sf", "corner": dict(TABLE["sf"]), "error": None,
             "schematic": dict(run), "extracted": dict(run),
             "input_cm": {"0.55": {"dc_gain_db": 55.0}, "0.65": {"dc_gain_db": 54.0}},
-            "saturation": {"0.60": {"margin_mv": 120.0, "device": "m2a"},
+            "saturation": {"0.60": {"margin_mv": 120.0, "device": "m5a"},
                            "0.55": {"margin_mv": 110.0, "device": "m1a"},
                            "0.65": {"margin_mv": 90.0, "device": "m1a"}}}
 
@@ -80,10 +80,10 @@ def test_fixture_takes_the_input_common_mode():
 
 # Saturation margin
 
-@pytest.mark.parametrize("first, second, device", [(0.30, 0.25, "m2a"), (0.25, 0.30, "m1a")])
+@pytest.mark.parametrize("first, second, device", [(0.30, 0.25, "m5a"), (0.25, 0.30, "m1a")])
 def test_least_margin_and_its_device(first, second, device):
-    point = {"m1a_vds": first, "m1a_vdss": 0.10, "m2a_vds": second, "m2a_vdss": 0.10}
-    margin, where = characterize.saturation_margin(point, ("m1a", "m2a"))
+    point = {"m1a_vds": first, "m1a_vdss": 0.10, "m5a_vds": second, "m5a_vdss": 0.10}
+    margin, where = characterize.saturation_margin(point, ("m1a", "m5a"))
     print(f"least margin {margin} mV at {where}")
     assert (margin, where) == (pytest.approx(150.0), device)
 
@@ -150,7 +150,7 @@ def test_garbled_figure_is_unresolved(value):
     ({"schematic/settling_error_pct": 0.11}, "settling_error", "schematic"),
     ({"extracted/settling_error_pct": 0.11}, "settling_error", "extracted"),
     ({"saturation/0.55/margin_mv": 49.9}, "saturation_margin", "m1a at 0.55 V input"),
-    ({"saturation/0.60/margin_mv": 49.9}, "saturation_margin", "m2a at 0.60 V input"),
+    ({"saturation/0.60/margin_mv": 49.9}, "saturation_margin", "m5a at 0.60 V input"),
 ])
 def test_worst_figure_fails_the_crossing(figures, check, where):
     record = changed(figures)

@@ -19,17 +19,17 @@ def test_every_port_present():
 def test_sizes_come_from_the_sizing():
     text = ota_text()
     group = SIZING["ota"]["group"]["input"]
-    assert f"xm1a ca inp tail vss sg13_lv_nmos w={group['w_um']}u l={group['l_um']}u ng={group['nf']}" in text
+    assert f"xm1a fa inp tail vss sg13_lv_nmos w={group['w_um']}u l={group['l_um']}u ng={group['nf']}" in text
 
 
 def test_missing_port_refused():
-    text = ota_text().replace(" cmfb vbn ibias", " vbn ibias", 1)
+    text = ota_text().replace(" cmfb vbp ibias", " vbp ibias", 1)
     with pytest.raises(netlist.NetlistError, match="ports missing.*cmfb"):
         netlist.check_cell("ota", text)
 
 
 @pytest.mark.parametrize("line", [
-    "r1 o1a za 1k",
+    "r1 o1a fa 1k",
     "c1 outp 0 1p",
     "vx vdd 0 1.2",
     "e1 a 0 b 0 10",

@@ -1,9 +1,9 @@
 * ota nets with coupling capacitors, parasitics c
-.subckt ota inp inn outp outn cmfb vbn ibias vdd vss
+.subckt ota inp inn outp outn cmfb vbp ibias vdd vss
 X0 vdd o1a outp vdd sg13_lv_pmos w=5u l=0.2u
 X1 vdd o1b outn vdd sg13_lv_pmos w=5u l=0.2u
-X2 o1a vdd za vss sg13_lv_nmos w=4u l=0.2u
-X3 o1b vdd zb vss sg13_lv_nmos w=4u l=0.2u
+X2 o1a vdd fa vss sg13_lv_nmos w=4u l=0.2u
+X3 o1b vdd fb vss sg13_lv_nmos w=4u l=0.2u
 Cw0 o1a o1b 1.2e-15
 Cw1 o1b o1a 3e-16
 Cw2 outp outn 2.5e-15
