@@ -19,16 +19,16 @@ class NetlistError(ValueError):
     pass
 
 
-def environment():
+def environment(templates=ROOT / "templates"):
     return jinja2.Environment(
-        loader=jinja2.FileSystemLoader(ROOT / "templates"),
+        loader=jinja2.FileSystemLoader(templates),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
 
 
-def render_cell(cell, sizing):
-    text = environment().get_template(f"{cell}.spice.j2").render(
+def render_cell(cell, sizing, templates=ROOT / "templates"):
+    text = environment(templates).get_template(f"{cell}.spice.j2").render(
         ota=sizing["ota"], groups=sizing["ota"]["group"])
     check_cell(cell, text)
     return text
