@@ -167,7 +167,7 @@ def run_corner(corner, netlist, data, folder, schematic=None):
     text = deck("ota_step.sp.j2", corner, netlist, ota_load=load, wiring_ff=spice.WIRING_FF, step_v=0.5)
     figures = spice.parse_figures(spice.run(text, base / "step"))
     result.update(settling_error_pct=figures["error_pct"], slew_v_per_us=slower(figures, "output"),
-                  compensation_slew_v_per_us=slower(figures, "miller"), step_final_v=figures["vod_final"])
+                  compensation_slew_v_per_us=slower(figures, "comp"), step_final_v=figures["vod_final"])
     if schematic is not None:
         judge_final(result, schematic[0]["step_final_v"])
     return result, operating_point

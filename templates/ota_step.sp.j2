@@ -56,11 +56,13 @@ let slope_p = deriv(v(outp))
 let slope_n = deriv(v(outn))
 meas tran output_fall min slope_p from=5.35n to=15.05n
 meas tran output_rise max slope_n from=5.35n to=15.05n
-* Slewing proper: the first stage charging each Miller capacitor, outp to fa and outn to fb
-let miller_p = deriv(v(outp) - v(xdut.fa))
-let miller_n = deriv(v(outn) - v(xdut.fb))
-meas tran miller_fall min miller_p from=5.05n to=15.05n
-meas tran miller_rise max miller_n from=5.05n to=15.05n
-print output_fall output_rise miller_fall miller_rise
+* Slewing proper: the first stage charging each compensation capacitor, outp
+* to fa and outn to fb. Start 0.5 ns after the step, because the charge packet
+* kicks fa and its own capacitance drives a short current spike through Cc.
+let comp_p = deriv(v(outp) - v(xdut.fa))
+let comp_n = deriv(v(outn) - v(xdut.fb))
+meas tran comp_fall min comp_p from=5.55n to=15.05n
+meas tran comp_rise max comp_n from=5.55n to=15.05n
+print output_fall output_rise comp_fall comp_rise
 .endc
 .end

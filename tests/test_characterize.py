@@ -355,13 +355,13 @@ def test_missing_or_garbled_step_end_fails(extracted, schematic):
 
 @pytest.mark.parametrize("fall, rise", [(-1.9e8, 2.1e8), (-2.1e8, 1.9e8)])
 def test_slew_takes_the_slower_half(fall, rise):
-    assert characterize.slower({"miller_fall": fall, "miller_rise": rise}, "miller") == pytest.approx(190)
+    assert characterize.slower({"comp_fall": fall, "comp_rise": rise}, "comp") == pytest.approx(190)
 
 
-@pytest.mark.parametrize("figures", [{"miller_fall": -1.9e8}, {"miller_fall": -1.9e8, "miller_rise": float("nan")}])
+@pytest.mark.parametrize("figures", [{"comp_fall": -1.9e8}, {"comp_fall": -1.9e8, "comp_rise": float("nan")}])
 def test_missing_slew_half_fails(figures):
-    with pytest.raises(characterize.CharacterizeError, match="no miller_rise slope"):
-        characterize.slower(figures, "miller")
+    with pytest.raises(characterize.CharacterizeError, match="no comp_rise slope"):
+        characterize.slower(figures, "comp")
 
 
 def test_unresolved_figure_is_printed_as_such():

@@ -25,8 +25,8 @@ def test_real_sizing_loads():
 @pytest.mark.parametrize("old, new, message", [
     ("tail_ua = ", "tail_current = ", "missing key 'tail_ua'"),
     ("[ota.group.input]\ntype = \"nmos\"\n", "[ota.group.input]\n", "ota.group.input: missing key 'type'"),
-    ("cc_w_um = 12.0", "cc_w_um = \"12.0\"", "ota.cc_w_um: expected a number"),
-    ("w_um = 16.0", "w_um = -16.0", "positive"),
+    ("cc_w_um = 12.7", "cc_w_um = \"12.7\"", "ota.cc_w_um: expected a number"),
+    ("w_um = 24.0", "w_um = -24.0", "positive"),
     ("l_um = 0.5", "l_um = 0.0", "positive"),
     ("nf = 4", "nf = 4.5", "whole number"),
     ("nf = 4", "nf = 0", "whole number"),
@@ -42,7 +42,7 @@ def test_bad_sizing_fails(tmp_path, old, new, message):
 
 def test_smallest_positive_length_passes(tmp_path):
     path = edited(tmp_path, "l_um = 0.5", "l_um = 0.13")
-    assert sizing.load(path)["ota"]["group"]["cascode_bias"]["l_um"] == 0.13
+    assert sizing.load(path)["ota"]["group"]["bias_p"]["l_um"] == 0.13
 
 
 def test_garbled_number_fails():
