@@ -38,8 +38,8 @@ def deck(template, corner, netlist, **values):
     return spice.at_corner(body, corner, netlist, template)
 
 
-def phase_margin(log, beta):
-    """Phase margin of beta times the open-loop response printed by the ac control block."""
+def ac_rows(log):
+    """Frequency, gain in dB and phase in degrees of each row that print gdb ph wrote."""
     rows = []
     for line in log.splitlines():
         words = line.split()
@@ -50,6 +50,12 @@ def phase_margin(log, beta):
                 continue
     if not rows:
         raise CharacterizeError("no AC rows in the log")
+    return rows
+
+
+def phase_margin(log, beta):
+    """Phase margin of beta times the open-loop response printed by the ac control block."""
+    rows = ac_rows(log)
     for (f1, g1, p1), (f2, g2, p2) in zip(rows, rows[1:]):
         l1, l2 = g1 + 20 * math.log10(beta), g2 + 20 * math.log10(beta)
         if l1 >= 0 > l2:
@@ -58,6 +64,18 @@ def phase_margin(log, beta):
             phase = p1 + x * (p2 - p1)
             return crossing, 180.0 + phase
     raise CharacterizeError(f"the loop gain at beta {beta} never crosses 0 dB")
+
+
+def gain_margin(log, beta):
+    """Frequency where beta times the open loop first reaches -180 degrees, and
+    how far its gain lies below 0 dB there."""
+    rows = ac_rows(log)
+    for (f1, g1, p1), (f2, g2, p2) in zip(rows, rows[1:]):
+        if p1 > -180 >= p2:
+            x = (p1 + 180) / (p1 - p2)
+            frequency = f1 * (f2 / f1) ** x
+            return frequency, -(g1 + x * (g2 - g1) + 20 * math.log10(beta))
+    raise CharacterizeError(f"the loop phase at beta {beta} never reaches -180 degrees")
 
 
 DEVICES = {"m0": "n", "m1a": "n", "m4a": "p", "m5a": "p", "m3a": "n", "m6a": "n", "m7a": "p",
@@ -141,14 +159,17 @@ def run_corner(corner, netlist, data, folder, schematic=None):
     result.update(supply_current_ua=figures["supply_current_ua"], dc_gain_db=figures["dc_gain_db"],
                   cin_ff=cin, beta_phase2=beta2, beta_phase1=beta1)
     crossing, margin = phase_margin(log, beta2)
-    result.update(crossing_phase2_mhz=crossing / 1e6, pm_phase2_deg=margin)
+    result.update(crossing_phase2_mhz=crossing / 1e6, pm_phase2_deg=margin,
+                  gm_phase2_db=gain_margin(log, beta2)[1])
     result["unity_gain_mhz"] = phase_margin(log, 1.0)[0] / 1e6
 
     # Phase-1 load, with integrator 2 sampling the output
     log = spice.run(fixture(corner, netlist, load, control, summing_ff=cin,
                             output_ff=load["cs_ff"] + spice.WIRING_FF), base / "phase1")
     crossing, margin = phase_margin(log, beta1)
-    result.update(crossing_phase1_mhz=crossing / 1e6, pm_phase1_deg=margin)
+    frequency, gain = gain_margin(log, beta1)
+    result.update(crossing_phase1_mhz=crossing / 1e6, pm_phase1_deg=margin, gm_phase1_db=gain,
+                  phase1_180_mhz=frequency / 1e6)
 
     # Common-mode loop through a capacitive sense loaded by the sink gates
     gates = 2e15 * operating_point["m7a_cgg"]
@@ -158,6 +179,15 @@ def run_corner(corner, netlist, data, folder, schematic=None):
     crossing, margin = phase_margin(log, 1.0)
     result.update(cm_dc_gain_db=spice.parse_figures(log)["cm_dc_gain_db"],
                   cm_crossing_mhz=crossing / 1e6, cm_pm_deg=margin)
+
+    # First-stage common-mode loop, broken at the load gates of the schematic
+    if schematic is None:
+        probe = first_stage_probe(Path(netlist).read_text(), base / "first_stage_cm.spice")
+        log = spice.run(fixture(corner, probe, load, ac_control("-v(xdut.ng)/v(xdut.ngx)", "cm1_dc_gain_db"),
+                                summing_ff=load["cs_ff"], output_ff=0), base / "first_stage_cm")
+        crossing, margin = phase_margin(log, 1.0)
+        result.update(cm1_dc_gain_db=spice.parse_figures(log)["cm1_dc_gain_db"],
+                      cm1_crossing_mhz=crossing / 1e6, cm1_pm_deg=margin)
 
     # Gain with one output at each end of the swing
     log = spice.run(fixture(corner, netlist, load, control, summing_ff=load["cs_ff"], output_ff=0,
@@ -171,6 +201,26 @@ def run_corner(corner, netlist, data, folder, schematic=None):
     if schematic is not None:
         judge_final(result, schematic[0]["step_final_v"])
     return result, operating_point
+
+
+# The loads' gates move to ngx, and a 0 V source with an AC drive joins ngx to
+# ng, so the loop gain is -v(ng)/v(ngx) at the injection point.
+LOAD_GATES = ("xm3a o1a ng ", "xm3b o1b ng ")
+
+
+def first_stage_probe(text, path):
+    """The schematic with a voltage injection between ng and the load gates."""
+    for line in LOAD_GATES:
+        if text.count(line) != 1:
+            raise CharacterizeError(f"the ota netlist has no single line '{line.strip()} ...' to break the "
+                                    "first-stage common-mode loop at")
+        text = text.replace(line, line.replace(" ng ", " ngx "))
+    if text.count(".ends ota") != 1:
+        raise CharacterizeError("the ota netlist has no single '.ends ota'")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text.replace(".ends ota", "vinj ngx ng dc 0 ac 1\n.ends ota"))
+    return path
 
 
 def phase2_at_input_cm(corner, netlist, data, folder, input_cm):
@@ -258,8 +308,14 @@ ROWS = [
     ("Feedback factor, phase 1", None, "beta_phase1"),
     ("Loop crossing, phase 2 (MHz)", "crossing_phase2_mhz", "crossing_phase2_mhz"),
     ("Phase margin, phase 2 (deg)", "pm_phase2_deg", "pm_phase2_deg"),
+    ("Gain margin, phase 2 (dB)", None, "gm_phase2_db"),
     ("Loop crossing, phase 1 (MHz)", "crossing_phase1_mhz", "crossing_phase1_mhz"),
     ("Phase margin, phase 1 (deg)", "pm_phase1_deg", "pm_phase1_deg"),
+    ("Gain margin, phase 1 (dB)", None, "gm_phase1_db"),
+    ("Phase -180 degrees, phase 1 (MHz)", None, "phase1_180_mhz"),
+    ("First-stage common-mode loop gain (dB)", "cm1_dc_gain_db", "cm1_dc_gain_db"),
+    ("First-stage common-mode loop crossing (MHz)", None, "cm1_crossing_mhz"),
+    ("First-stage common-mode loop phase margin (deg)", None, "cm1_pm_deg"),
     ("Common-mode loop gain, 100 fF sense (dB)", None, "cm_dc_gain_db"),
     ("Common-mode loop crossing (MHz)", None, "cm_crossing_mhz"),
     ("Common-mode loop phase margin (deg)", None, "cm_pm_deg"),
@@ -271,9 +327,10 @@ ROWS = [
     ("Output headroom below vcm (V)", "swing_low_v", None),
     ("Gain with the outputs at vcm +-0.25 V (dB)", None, "gain_at_swing_db"),
 ]
-# Inputs of the extracted runs, taken from the schematic's, and the one
-# figure that only an extracted run has
-SCHEMATIC_ONLY = {"cin_ff", "beta_phase2", "beta_phase1"}
+# Inputs of the extracted runs, taken from the schematic's, the first-stage
+# common-mode loop, which breaks a schematic line, and the one figure that
+# only an extracted run has
+SCHEMATIC_ONLY = {"cin_ff", "beta_phase2", "beta_phase1", "cm1_dc_gain_db", "cm1_crossing_mhz", "cm1_pm_deg"}
 EXTRACTED_ONLY = {"step_final_shift_mv"}
 BEGIN = "<!-- figures: written by python -m gurds.characterize --doc docs/ota.md -->"
 END = "<!-- end of figures -->"

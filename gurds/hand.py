@@ -39,6 +39,15 @@ def first_stage_conductance(op):
     return value(op, "m3a_gds") + value(op, "m5a_gds") * folded / value(op, "m5a_gm")
 
 
+def first_stage_cm_gain(op):
+    """DC gain of the first-stage common-mode loop: both sense devices, the 1:1
+    PMOS mirror into the diode mng, and the loads that it drives, into the load
+    conductance. The cascoded side is left out, because its source is held for
+    the common mode by the tail."""
+    sensed = 2 * value(op, "msa_gm") / value(op, "mng_gm")
+    return sensed * value(op, "m3a_gm") / value(op, "m3a_gds")
+
+
 def stage_gains(op):
     first = value(op, "m1a_gm") / first_stage_conductance(op)
     second = value(op, "m6a_gm") / (value(op, "m6a_gds") + value(op, "m7a_gds"))
@@ -171,4 +180,5 @@ def figures(op, data, simulated):
         "cross_coupled_mismatch_db_per_pct": cross_coupled_mismatch_db_per_pct(),
         "swing_high_v": value(op, "m7a_vds") - value(op, "m7a_vdss"),
         "swing_low_v": value(op, "m6a_vds") - value(op, "m6a_vdss"),
+        "cm1_dc_gain_db": 20 * math.log10(first_stage_cm_gain(op)),
     }

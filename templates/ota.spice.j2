@@ -1,4 +1,4 @@
-* ota: fully differential folded-cascode and common-source Miller OTA
+* ota: fully differential folded-cascode OTA with a common-source second stage
 {%- macro fet(name, d, g, s, b, grp) -%}
 {%- set x = groups[grp] -%}
 x{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_{{ x.type }} w={{ x.w_um }}u l={{ x.l_um }}u ng={{ x.nf }} m={{ x.m }}

@@ -23,7 +23,7 @@ meas ac dc_gain_real find gain_real at=10
 meas ac dc_phase_deg find gain_phase at=10
 * A regenerative first stage has the gain's magnitude but the opposite sign
 if dc_gain_real <= 0
-  echo ERROR the gain at 10 Hz is not positive, so the first stage is regenerative
+  echo ERROR the first stage is regenerative because the gain at 10 Hz is not positive
   quit 1
 end
 meas ac gbw when gain_db=0

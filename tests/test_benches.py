@@ -104,6 +104,13 @@ def test_hand_settling_within_factor_2(characterized):
     assert within_factor(figures["settling_error_pct"], result["settling_error_pct"])
 
 
+def test_hand_first_stage_cm_gain_within_factor_2(characterized):
+    figures, result = characterized
+    estimate, simulated = 10 ** (figures["cm1_dc_gain_db"] / 20), 10 ** (result["cm1_dc_gain_db"] / 20)
+    print(f"first-stage common-mode loop gain: hand {estimate:.1f}, schematic {simulated:.1f}")
+    assert within_factor(estimate, simulated)
+
+
 @pytest.mark.parametrize("hand, simulated, inside", [
     (2.0, 1.0, True), (1.0, 2.0, True), (2.01, 1.0, False), (1.0, 2.01, False)])
 def test_factor_limits(hand, simulated, inside):

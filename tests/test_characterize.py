@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from gurds import ROOT, characterize, hand, sizing, spice
+from gurds import ROOT, characterize, hand, netlist, sizing, spice
 
 SIZING = sizing.load(ROOT / "designs/frontend/sizing.toml")
 
@@ -43,6 +43,97 @@ def test_larger_beta_gives_less_margin():
     assert characterize.phase_margin(log, 0.9)[1] < characterize.phase_margin(log, 0.6)[1]
 
 
+def three_pole_log(gain, poles, points=800):
+    lines = ["Index   frequency       gdb             ph"]
+    previous = 0.0
+    for index, f in enumerate(np.logspace(1, 10, points)):
+        value = gain
+        for pole in poles:
+            value /= 1 + 1j * f / pole
+        phase = math.degrees(cmath.phase(value))
+        # Unwrap as cph does
+        while phase > previous + 180:
+            phase -= 360
+        previous = phase
+        lines.append(f"{index}\t{f:.6e}\t{20 * math.log10(abs(value)):.6e}\t{phase:.6e}")
+    return "\n".join(lines)
+
+
+def exact_gain_margin(gain, poles, beta):
+    for f in np.logspace(6, 10, 400000):
+        value = gain * beta
+        for pole in poles:
+            value /= 1 + 1j * f / pole
+        if math.degrees(np.unwrap([0, cmath.phase(value)])[-1]) <= -180 or \
+                sum(math.degrees(math.atan(f / pole)) for pole in poles) >= 180:
+            return f, -20 * math.log10(abs(value))
+    raise AssertionError("no -180 degree point")
+
+
+@pytest.mark.parametrize("beta", [0.6, 0.93])
+def test_gain_margin_of_three_poles(beta):
+    poles = (1e5, 3e8, 1e9)
+    frequency, margin = characterize.gain_margin(three_pole_log(1000, poles), beta)
+    expected_frequency, expected_margin = exact_gain_margin(1000, poles, beta)
+    print(f"beta {beta}: -180 degrees at {frequency / 1e6:.1f} MHz, gain margin {margin:.2f} dB, "
+          f"exact {expected_margin:.2f} dB")
+    assert frequency == pytest.approx(expected_frequency, rel=0.01)
+    assert margin == pytest.approx(expected_margin, abs=0.1)
+
+
+def test_larger_beta_gives_less_gain_margin():
+    log = three_pole_log(1000, (1e5, 3e8, 1e9))
+    assert characterize.gain_margin(log, 0.93)[1] < characterize.gain_margin(log, 0.6)[1]
+
+
+def test_phase_that_never_reaches_180_fails():
+    with pytest.raises(characterize.CharacterizeError, match="never reaches -180"):
+        characterize.gain_margin(ac_log(1000, 1e5, 2e8), 0.9)
+
+
+def test_garbled_log_has_no_gain_margin():
+    with pytest.raises(characterize.CharacterizeError, match="no AC rows"):
+        characterize.gain_margin("Index frequency gdb ph\n0 1.0e1 x y\n", 0.6)
+
+
+def test_first_stage_probe_breaks_the_load_gates(tmp_path):
+    text = netlist.render_cell("ota", SIZING)
+    probe = characterize.first_stage_probe(text, tmp_path / "probe.spice").read_text()
+    print("load gates moved to ngx, with vinj between ngx and ng")
+    assert "xm3a o1a ngx " in probe and "xm3b o1b ngx " in probe
+    assert "vinj ngx ng dc 0 ac 1\n.ends ota" in probe
+    assert probe.count(" ngx ") == 3 and "xmng ng ng " in probe
+
+
+@pytest.mark.parametrize("change", [("xm3a o1a ng ", "xm3a o1a g1 "), ("xm3b o1b ng ", "")])
+def test_first_stage_probe_without_its_line_fails(tmp_path, change):
+    text = netlist.render_cell("ota", SIZING).replace(*change)
+    with pytest.raises(characterize.CharacterizeError, match="no single line"):
+        characterize.first_stage_probe(text, tmp_path / "probe.spice")
+
+
+def test_first_stage_probe_with_a_doubled_line_fails(tmp_path):
+    text = netlist.render_cell("ota", SIZING)
+    line = next(line for line in text.splitlines() if line.startswith("xm3a o1a ng "))
+    with pytest.raises(characterize.CharacterizeError, match="no single line"):
+        characterize.first_stage_probe(text + line + "\n", tmp_path / "probe.spice")
+
+
+def test_first_stage_cm_gain_against_a_hand_value():
+    # 2 x 57.84 uS / 77.55 uS x 256.6 uS / 7.926 uS = 48.3
+    gain = hand.first_stage_cm_gain(operating_point())
+    print(f"first-stage common-mode loop gain {gain:.2f}")
+    assert gain == pytest.approx(2 * 57.84 / 77.55 * 256.6 / 7.926, rel=1e-9)
+    assert gain == pytest.approx(48.29, abs=0.01)
+
+
+def test_first_stage_cm_gain_without_its_sense_fails():
+    point = operating_point()
+    del point["msa_gm"]
+    with pytest.raises(hand.HandError, match="msa_gm"):
+        hand.first_stage_cm_gain(point)
+
+
 def test_no_crossing_fails():
     with pytest.raises(characterize.CharacterizeError, match="never crosses"):
         characterize.phase_margin(ac_log(1000, 1e5, 2e8), 1e-4)
@@ -62,7 +153,8 @@ TYPICAL_POINT = {
     "m6a_gm": 1.394e-3, "m6a_gds": 62.52e-6, "m6a_cgg": 20.32e-15,
     "m6a_vds": 0.6000, "m6a_vdss": 0.1505,
     "m7a_ids": 107.8e-6, "m7a_gds": 12.96e-6, "m7a_vds": 0.5999, "m7a_vdss": 0.1832,
-    "msa_ids": 4.230e-6, "msa_cgg": 1.000e-15, "mpm_ids": 8.617e-6,
+    "msa_ids": 4.230e-6, "msa_cgg": 1.000e-15, "msa_gm": 57.84e-6, "mpm_ids": 8.617e-6,
+    "mng_gm": 77.55e-6, "m3a_gm": 256.6e-6,
     "mb2_ids": 11.76e-6, "mb3_ids": 4.983e-6,
 }
 TYPICAL_RESULT = {"corner": "typical", "cin_ff": 49.38, "beta_phase2": 0.6355, "beta_phase1": 0.9315}

@@ -10,7 +10,7 @@ from gurds import ROOT, characterize, netlist, sizing, spice
 SIZING = sizing.load(ROOT / "designs/frontend/sizing.toml")
 TYPICAL = next(c for c in characterize.corners() if c["name"] == "typical")
 # The deck's echo has a comma after "positive", which ngspice drops from the log
-REGENERATIVE = "ERROR the gain at 10 Hz is not positive so the first stage is regenerative"
+REGENERATIVE = "ERROR the first stage is regenerative because the gain at 10 Hz is not positive"
 
 
 def patched_templates(folder, patch):

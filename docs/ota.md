@@ -112,28 +112,29 @@ Simulated on the schematic ota.spice and the extracted ota.spice by `make charac
 
 | Figure | typical hand | typical schematic | typical extracted | slow_hot hand | slow_hot schematic | slow_hot extracted | fast_cold hand | fast_cold schematic | fast_cold extracted |
 |---|---|---|---|---|---|---|---|---|---|
-| Supply current (uA) | 300 | 325.7 | 325.7 | 300 | 309.1 | 309.1 | 300 | 344.1 | 344.1 |
-| DC gain (dB) | 56.93 | 56.81 | 56.81 | 55.16 | 55.33 | 55.33 | 58.19 | 57.84 | 57.84 |
-| First stage gain (dB) | 31.55 |  |  | 30.43 |  |  | 32.32 |  |  |
-| Second stage gain (dB) | 25.38 |  |  | 24.73 |  |  | 25.87 |  |  |
-| GBW (MHz) | 305.8 | 255 | 252.1 | 260.1 | 195.4 | 193.4 | 370.5 | 349.7 | 344.9 |
-| Input capacitance with wiring (fF) |  | 54.1 |  |  | 52.06 |  |  | 58.15 |  |
-| Feedback factor, phase 2 |  | 0.6327 |  |  | 0.6339 |  |  | 0.6303 |  |
-| Feedback factor, phase 1 |  | 0.9255 |  |  | 0.9281 |  |  | 0.9204 |  |
-| Loop crossing, phase 2 (MHz) | 195.1 | 154.3 | 153.4 | 164.6 | 120 | 119.3 | 239.6 | 206.1 | 205 |
-| Phase margin, phase 2 (deg) | 85.58 | 84.37 | 82.47 | 84.47 | 85.1 | 83.35 | 87.07 | 83.38 | 81.36 |
-| Loop crossing, phase 1 (MHz) | 269.8 | 219.5 | 216.4 | 227 | 171.6 | 169.3 | 332.8 | 291 | 286.5 |
-| Phase margin, phase 1 (deg) | 75.82 | 71.39 | 69.17 | 74.7 | 73.8 | 71.63 | 77.15 | 68.08 | 65.92 |
-| Common-mode loop gain, 100 fF sense (dB) |  | 16.53 | 16.53 |  | 15.65 | 15.65 |  | 17.12 | 17.12 |
-| Common-mode loop crossing (MHz) |  | 31.39 | 30.83 |  | 24.53 | 24.11 |  | 41.15 | 40.37 |
-| Common-mode loop phase margin (deg) |  | 114.3 | 114 |  | 115.2 | 114.9 |  | 114 | 113.6 |
-| Slew rate across the Miller capacitor (V/us) | 198.8 | 161.7 | 149.5 | 196.2 | 143.6 | 134.2 | 200.9 | 184.3 | 169 |
-| Steepest output slope (V/us) |  | 268.9 | 279.1 |  | 301.9 | 301 |  | 230.1 | 251.4 |
-| Settling error at 10 ns (%) | 0.002216 | 0.00912 | 0.007522 | 0.01202 | 0.06431 | 0.05867 | 0.000189 | 0.0005503 | 0.0003095 |
-| End of the step, shift from the schematic (mV) |  |  | 0.012 |  |  | 0.024 |  |  | 0.014 |
-| Output headroom above vcm (V) | 0.4414 |  |  | 0.3037 |  |  | 0.5833 |  |  |
-| Output headroom below vcm (V) | 0.4469 |  |  | 0.4221 |  |  | 0.4744 |  |  |
-| Gain with the outputs at vcm +-0.25 V (dB) |  | 56.04 | 56.04 |  | 53.3 | 53.3 |  | 57.36 | 57.36 |
+| Supply current (uA) | 348.9 | 364.8 | 360 | 345.6 | 365.9 | 361.4 | 352.6 | 361.5 | 356.4 |
+| DC gain (dB) | 57.35 | 57.29 | 57.22 | 55.78 | 55.83 | 55.73 | 59.03 | 58.95 | 58.89 |
+| DC gain shift per 1 % of one load's gds (dB) | 0.07035 |  |  | 0.06367 |  |  | 0.07378 |  |  |
+| First stage gain (dB) | 33.05 |  |  | 32.53 |  |  | 33.4 |  |  |
+| Second stage gain (dB) | 24.3 |  |  | 23.24 |  |  | 25.63 |  |  |
+| GBW (MHz) | 275.6 | 277.4 | 283.8 | 230.1 | 208 | 210.7 | 348.7 | 399.1 | 417.7 |
+| Input capacitance with wiring (fF) |  | 50 |  |  | 50.37 |  |  | 51.22 |  |
+| Feedback factor, phase 2 |  | 0.6352 |  |  | 0.6349 |  |  | 0.6344 |  |
+| Feedback factor, phase 1 |  | 0.9307 |  |  | 0.9303 |  |  | 0.9292 |  |
+| Loop crossing, phase 2 (MHz) | 171.7 | 169.3 | 168.8 | 143.3 | 128.1 | 127.5 | 216.6 | 238.7 | 239.1 |
+| Phase margin, phase 2 (deg) | 77.17 | 82.21 | 81.29 | 77.31 | 83.21 | 82.43 | 76.28 | 80.21 | 78.96 |
+| Loop crossing, phase 1 (MHz) | 246.6 | 258.7 | 265.9 | 205.7 | 193.7 | 196.7 | 310.2 | 372.2 | 392.6 |
+| Phase margin, phase 1 (deg) | 71.09 | 75.18 | 72.34 | 71.38 | 77.42 | 75.32 | 69.75 | 70.42 | 65.44 |
+| Common-mode loop gain, 100 fF sense (dB) |  | 20.52 | 20.3 |  | 19.68 | 19.47 |  | 21.66 | 21.43 |
+| Common-mode loop crossing (MHz) |  | 37.5 | 35.82 |  | 29.9 | 28.61 |  | 47.79 | 45.46 |
+| Common-mode loop phase margin (deg) |  | 79.06 | 79.77 |  | 79.82 | 80.42 |  | 78.7 | 79.48 |
+| Slew rate across the compensation capacitor, outp to fa (V/us) | 80.4 | 87.64 | 105.9 | 79.15 | 83.67 | 106.6 | 81.31 | 81.97 | 77.07 |
+| Steepest output slope (V/us) |  | 266.6 | 448.9 |  | 176.5 | 454.1 |  | 268.2 | 207.5 |
+| Settling error at 10 ns (%) | 0.00426 | 0.004861 | 0.004421 | 0.01977 | 0.04037 | 0.04441 | 0.0003819 | 0.002175 | 0.002197 |
+| End of the step, shift from the schematic (mV) |  |  | 0.027 |  |  | 0.031 |  |  | 0.025 |
+| Output headroom above vcm (V) | 0.4146 |  |  | 0.266 |  |  | 0.5672 |  |  |
+| Output headroom below vcm (V) | 0.4475 |  |  | 0.4296 |  |  | 0.4691 |  |  |
+| Gain with the outputs at vcm +-0.25 V (dB) |  | 56.47 | 56.4 |  | 53.6 | 53.44 |  | 58.35 | 58.29 |
 
 <!-- end of figures -->
 
