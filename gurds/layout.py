@@ -460,7 +460,7 @@ def ota_tiers(devices):
     sense_load = single_row(devices, "xmng", "vss")
     inputs = dummied_shared(pair_rows(devices, "xm1a", "xm1b", {"xm1a"})[0])
     mirror = chain(devices, ["xmb1"] * devices["xmb1"].fingers + ["xm0"] * devices["xm0"].fingers
-                   + ["xmb2"] * devices["xmb2"].fingers, devices["xmb1"].drain, {"xmb1", "xm0", "xmb2"})
+                   + ["xmb2"] * devices["xmb2"].fingers, devices["xmb1"].source, {"xmb1", "xm0", "xmb2"})
     cascode_n = single_row(devices, "xmb3", "vss")
 
     tiers = [Tier("output_load", 2, output_load, well=True),

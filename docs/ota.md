@@ -123,14 +123,20 @@ Simulated on the schematic ota.spice and the extracted ota.spice by `make charac
 | Feedback factor, phase 1 |  | 0.9307 |  |  | 0.9303 |  |  | 0.9292 |  |
 | Loop crossing, phase 2 (MHz) | 171.7 | 169.3 | 168.8 | 143.3 | 128.1 | 127.5 | 216.6 | 238.7 | 239.1 |
 | Phase margin, phase 2 (deg) | 77.17 | 82.21 | 81.29 | 77.31 | 83.21 | 82.43 | 76.28 | 80.21 | 78.96 |
+| Gain margin, phase 2 (dB) |  | 8.503 | 7.652 |  | 9.179 | 8.438 |  | 7.722 | 6.733 |
 | Loop crossing, phase 1 (MHz) | 246.6 | 258.7 | 265.9 | 205.7 | 193.7 | 196.7 | 310.2 | 372.2 | 392.6 |
 | Phase margin, phase 1 (deg) | 71.09 | 75.18 | 72.34 | 71.38 | 77.42 | 75.32 | 69.75 | 70.42 | 65.44 |
+| Gain margin, phase 1 (dB) |  | 5.285 | 4.222 |  | 5.979 | 5.017 |  | 4.533 | 3.385 |
+| Phase -180 degrees, phase 1 (MHz) |  | 989.8 | 796.4 |  | 866.4 | 696.4 |  | 1133 | 915.1 |
+| First-stage common-mode loop gain (dB) | 34.09 | 32.46 |  | 34.47 | 32.32 |  | 33.66 | 32.36 |  |
+| First-stage common-mode loop crossing (MHz) |  | 15.13 |  |  | 11.9 |  |  | 19.76 |  |
+| First-stage common-mode loop phase margin (deg) |  | 119 |  |  | 114.5 |  |  | 125.2 |  |
 | Common-mode loop gain, 100 fF sense (dB) |  | 20.52 | 20.3 |  | 19.68 | 19.47 |  | 21.66 | 21.43 |
 | Common-mode loop crossing (MHz) |  | 37.5 | 35.82 |  | 29.9 | 28.61 |  | 47.79 | 45.46 |
 | Common-mode loop phase margin (deg) |  | 79.06 | 79.77 |  | 79.82 | 80.42 |  | 78.7 | 79.48 |
 | Slew rate across the compensation capacitor, outp to fa (V/us) | 80.4 | 87.64 | 105.9 | 79.15 | 83.67 | 106.6 | 81.31 | 81.97 | 77.07 |
 | Steepest output slope (V/us) |  | 266.6 | 448.9 |  | 176.5 | 454.1 |  | 268.2 | 207.5 |
-| Settling error at 10 ns (%) | 0.00426 | 0.004861 | 0.004421 | 0.01977 | 0.04037 | 0.04441 | 0.0003819 | 0.002175 | 0.002197 |
+| Settling error at 10 ns (%) | 0.00426 | 0.004861 | 0.004423 | 0.01977 | 0.04037 | 0.04441 | 0.0003819 | 0.002175 | 0.002199 |
 | End of the step, shift from the schematic (mV) |  |  | 0.027 |  |  | 0.031 |  |  | 0.025 |
 | Output headroom above vcm (V) | 0.4146 |  |  | 0.266 |  |  | 0.5672 |  |  |
 | Output headroom below vcm (V) | 0.4475 |  |  | 0.4296 |  |  | 0.4691 |  |  |

@@ -1,10 +1,10 @@
 # Review table
 
-Each finding of the design review of the architecture (DR1 to DR13) is listed with the test or run that shows its fix holds. Where the part that carries the fix is not built yet, the row of signoff/pending that keeps it open is named instead.
+Each finding of the design review of the architecture (DR1 to DR23) is listed with the test or run that shows its fix holds. Where the part that carries the fix is not built yet, the row of signoff/pending that keeps it open is named instead.
 
 | Key | Finding | Shown by, or kept open by |
 |---|---|---|
-| DR1 | The sizer needs a stability constraint, and settling must be predicted with two poles | Not built: the sizer and the prediction check (gurds:sizer:area_search, gurds:verify:settling). The hand calculation of the ota in docs/ota.md already takes the phase margin at the phase-1 factor, with the second pole, the nulling zero and its pole; tests/test_characterize.py checks that calculation against a direct complex evaluation |
+| DR1 | The sizer needs a stability constraint, and settling must be predicted with two poles | Not built: the sizer and the prediction check (gurds:sizer:area_search, gurds:verify:settling). The hand calculation of the ota (gurds.hand) takes the phase margin at the phase-1 factor with the output pole and the folding-node pole, and predicts settling with the slew segment and the closed-form two-pole response. tests/test_characterize.py checks the loop against a direct complex evaluation and the closed form against a numerical integration, and tests/test_benches.py holds the hand settling error within a factor of 2 of ota_step at typical |
 | DR2 | Spectra need coherent sampling with a Hann window | Not built: gurds.spectrum (gurds:loop:fft, gurds:model:ideal_snr) |
 | DR3 | The CMFB control node needs a DC path in the AC testbenches | ota_ac holds cmfb through an ideal loop with a 1 GH inductor and stops when the output common mode is more than 30 mV from vcm. tests/test_benches.py runs it with the loop shifted by 32 mV, which must stop, and by 28 mV, which must run. The loop_gain testbench is not built yet (frontend:spec:phase_margin) |
 | DR4 | Settling is read over a window, and the input_pair_quarter fault can escape | Not built: the settling testbench (frontend:spec:settling_error, gurds:fault:input_pair_quarter). The ota's own step testbench (ota_step, `make characterize`) already reads the largest error from 10 ns to 11.5 ns |
@@ -17,6 +17,16 @@ Each finding of the design review of the architecture (DR1 to DR13) is listed wi
 | DR11 | The loop testbench must fit 9 minutes a corner | Not built: the loop testbench (gurds:loop:comparator, gurds:loop:integrator2, gurds:loop:noise_injection) |
 | DR12 | The unit capacitor needs a floor of 32 um2 | designs/frontend/sizing.toml holds 32 um2 a unit, which sets the ota's load in ota_ac and `make characterize`. The sizer and cap_ratio are not built yet (gurds:sizer:requirements, gurds:stretch:cs_ci_sigma) |
 | DR13 | SFDR at 1024 points is set by the largest noise bin | Not built: the loop testbench (gurds:stretch:sfdr) |
+| DR14 | A DWA module clocked on the strobe adds a sample of delay | Not built: the DWA module and the loop testbench (gurds:loop:dwa, gurds:model:dwa) |
+| DR15 | The settling testbench ramps before its step | Not built: the settling testbench (frontend:spec:settling_error) |
+| DR16 | Nothing shows that DWA shapes the mismatch, and the pointer starts unknown | Not built: the DWA module and its model (gurds:loop:dwa, gurds:model:dwa) |
+| DR17 | Crossing rows with at = {vdd, temp} cannot hold the process and passive crossings | signoff/frontend.toml has the corners sf, fs, tt_bcs, ss_bcs and ff_wcs of its own, and the row dc_gain_own_corners runs ota_ac there. tests/test_crossings.py checks that these corners equal the crossings of gurds.crossings |
+| DR18 | Resistive extraction everywhere breaks cap_array and the loop budget | The ota is extracted with parasitics = "rc" (signoff/frontend.toml), and every ota_ac row runs on that netlist. cap_array and the loop are not built yet (gurds:cell:cap_array, frontend:spec:sndr_peak) |
+| DR19 | The first-stage gain rests on cancelling two equal conductances | The first stage is a folded cascode whose loads share one gate and are not cross-coupled (docs/ota.md, Circuit). The rows dc_gain_mismatch (30 samples at three corners) and dc_gain_output_swing hold the gain in CI |
+| DR20 | The cascode bias does not track the first-stage output | The folded cascode leaves each signal-path device at least 61 mV above Vdsat at every corner and crossing with the input common mode at 0.55 V and 0.65 V (docs/crossings.md, from `make crossings`). The rows dc_gain_input_cm, dc_gain_hot_low, dc_gain_cold_low and dc_gain_own_corners hold the gain there in CI |
+| DR21 | ota_ac cannot see a regenerative first stage | ota_ac prints the signed gain and its phase at 10 Hz and stops when the gain is not positive. tests/test_faults.py applies tests/faults/regenerative_first_stage.patch to a copy, which must stop ota_ac, and runs the design, which must pass. The same patch is the [[fault]] regenerative_first_stage of signoff/frontend.toml, which the dc_gain row must catch |
+| DR22 | A refused size leaves a stale layout beside a new netlist | Open: gurds:views:stale, taken with the tools of the ota |
+| DR23 | Six changes to the hand model and the runner pass every test | Partly mended: the hand-model tests of tests/test_benches.py compute the hand figures with gurds.hand at run time, and tests/test_characterize.py shows that a halved settling exponent, a dropped phase-1 wiring load and the phase-2 factor used in phase 1 move the result past the tests' tolerance. The rest stays open in gurds:tests:hand_model, gurds:tests:step_end_limit and gurds:tests:run_exit_code |
 
 ## Second review of the plan
 
@@ -29,3 +39,16 @@ Five more cases were raised by reading the plan. Each was checked by the shortes
 | 3. The tone may put its third harmonic out of band | A 1024-point record with an HD3 of -60 dBc and no other error | SNDR 76.0 dB with 7 cycles, where HD3 falls in bin 21, and 59.9 dB with 5 cycles, where HD3 falls in bin 15 | The loop testbench applies 5 cycles in 1024 samples (195.3 kHz), so the second and third harmonics fall in bins 10 and 15 | gurds:loop:fft, frontend:spec:sndr_peak |
 | 4. The stability of the common-mode loop is never measured | The ota's common-mode loop through a 100 fF capacitive sense, loaded by the sink gates, at all three corners | In this ota the CMFB drives the second-stage sinks only, so the loop has one pole and 114 to 115 degrees of margin, crossing at 25 MHz to 41 MHz. The case still holds for the integrator, because the real CMFB is not measured anywhere | loop_gain also probes the common-mode loop through the real CMFB capacitors in both phases, and phase_margin_deg is the least of all the margins it reads. The sizer takes the same constraint | frontend:spec:phase_margin, gurds:cell:cmfb |
 | 5. The settling testbench ramps the output before the step | Eight periods of zero input into the first integrator of the plan | With code 4 held the output ends at -285.7 mV, so a 500 mV step ends at +214 mV. With codes 3 and 4 alternating it ends at 0 mV | The settling testbench alternates codes 3 and 4 over the eight periods and stops with an error when the differential output before the step is more than 10 mV from zero | frontend:spec:settling_error |
+
+## Crossings of the specification's ranges
+
+`make crossings` runs the ota's short testbenches, on the schematic and on the extracted netlist, at seven crossings that the three corners leave out, and writes docs/crossings.md. A crossing that fails a row or keeps less than 20 % of margin is mended or listed in signoff/pending.
+
+| Crossing | Held in CI by | Open |
+|---|---|---|
+| ss, 1.08 V, -40 C, wcs passives | dc_gain_cold_low | |
+| ff, 1.08 V, 85 C, bcs passives | dc_gain_hot_low | the phase-1 margin keeps less than 20 % over 60 degrees (gurds:crossing:phase_margin) |
+| sf and fs, 1.2 V, 27 C | dc_gain_own_corners | fs: the same |
+| tt and ss transistors with bcs passives | dc_gain_own_corners | the same at both |
+| ff transistors with wcs passives | dc_gain_own_corners | |
+
