@@ -15,10 +15,12 @@ from gurds.netlist import environment
 LIMITS = ROOT / "signoff/frontend.limits.toml"
 SWING_V = 0.5
 
-# The extracted netlist holds only added capacitance, so its step must end
-# where the schematic's does. A larger shift is charge that the solver lost on
-# the floating summing nodes, and that run's settling error is not kept.
+# The summing nodes of ota_step float through the step, and charge that the
+# solver loses there stays in the output. The extracted step is therefore run
+# again with tighter tolerances, and where its end moves by more than this the
+# settling error of that run is not kept.
 FINAL_SHIFT_MV = 0.1
+TIGHT_OPTIONS = ".options reltol=1e-5 abstol=1e-14 vntol=1e-7"
 
 
 class CharacterizeError(RuntimeError):
@@ -199,8 +201,17 @@ def run_corner(corner, netlist, data, folder, schematic=None):
     result.update(settling_error_pct=figures["error_pct"], slew_v_per_us=slower(figures, "output"),
                   compensation_slew_v_per_us=slower(figures, "comp"), step_final_v=figures["vod_final"])
     if schematic is not None:
-        judge_final(result, schematic[0]["step_final_v"])
+        tight = spice.parse_figures(spice.run(tightened(text), base / "step_tight"))
+        judge_final(result, tight.get("vod_final"))
+        result["step_final_shift_mv"] = 1e3 * abs(result["step_final_v"] - schematic[0]["step_final_v"])
     return result, operating_point
+
+
+def tightened(text):
+    """The same deck with tighter solver tolerances ahead of its control block."""
+    if text.count("\n.control\n") != 1:
+        raise CharacterizeError("the step deck has no single .control line to put the tolerances before")
+    return text.replace("\n.control\n", f"\n{TIGHT_OPTIONS}\n.control\n")
 
 
 # The loads' gates move to ngx, and a 0 V source with an AC drive joins ngx to
@@ -249,13 +260,13 @@ def slower(figures, name):
     return min(slopes)
 
 
-def judge_final(result, schematic_final):
-    """Drop the settling error of an extracted step that ends away from the schematic's."""
-    for value in (result["step_final_v"], schematic_final):
+def judge_final(result, tight_final):
+    """Drop the settling error of an extracted step whose end moves with the solver's tolerances."""
+    for value in (result["step_final_v"], tight_final):
         if not isinstance(value, float) or not math.isfinite(value):
             raise CharacterizeError(f"step final value {value!r} is not a number")
-    shift = 1e3 * abs(result["step_final_v"] - schematic_final)
-    result["step_final_shift_mv"] = shift
+    shift = 1e3 * abs(result["step_final_v"] - tight_final)
+    result["step_solver_shift_mv"] = shift
     if shift > FINAL_SHIFT_MV:
         result["settling_error_pct"] = None
     return result
@@ -323,6 +334,7 @@ ROWS = [
     ("Steepest output slope (V/us)", None, "slew_v_per_us"),
     ("Settling error at 10 ns (%)", "settling_error_pct", "settling_error_pct"),
     ("End of the step, shift from the schematic (mV)", None, "step_final_shift_mv"),
+    ("End of the step, shift with tighter tolerances (mV)", None, "step_solver_shift_mv"),
     ("Output headroom above vcm (V)", "swing_high_v", None),
     ("Output headroom below vcm (V)", "swing_low_v", None),
     ("Gain with the outputs at vcm +-0.25 V (dB)", None, "gain_at_swing_db"),
@@ -331,7 +343,7 @@ ROWS = [
 # common-mode loop, which breaks a schematic line, and the one figure that
 # only an extracted run has
 SCHEMATIC_ONLY = {"cin_ff", "beta_phase2", "beta_phase1", "cm1_dc_gain_db", "cm1_crossing_mhz", "cm1_pm_deg"}
-EXTRACTED_ONLY = {"step_final_shift_mv"}
+EXTRACTED_ONLY = {"step_final_shift_mv", "step_solver_shift_mv"}
 BEGIN = "<!-- figures: written by python -m gurds.characterize --doc docs/ota.md -->"
 END = "<!-- end of figures -->"
 
@@ -481,7 +493,7 @@ def main(argv=None):
     dropped = unresolved(extracted)
     for corner, key in dropped:
         print(f"characterize: {key} of the extracted netlist at {corner} is unresolved, because its step "
-              f"ends more than {FINAL_SHIFT_MV} mV from the schematic's", file=sys.stderr)
+              f"moves more than {FINAL_SHIFT_MV} mV with tighter solver tolerances", file=sys.stderr)
     return 1 if dropped else 0
 
 

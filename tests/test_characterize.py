@@ -425,24 +425,37 @@ def test_doc_without_markers_fails(tmp_path):
         characterize.update_doc(path, "block")
 
 
-@pytest.mark.parametrize("extracted, schematic, kept", [
+@pytest.mark.parametrize("extracted, tight, kept", [
     (-0.49889, -0.49880, True),
     (-0.49880, -0.49889, True),
     (-0.49891, -0.49880, False),
     (-0.49880, -0.49891, False),
 ])
-def test_step_end_shift_decides_the_settling_figure(extracted, schematic, kept):
+def test_step_end_shift_decides_the_settling_figure(extracted, tight, kept):
     result = characterize.judge_final({"corner": "typical", "step_final_v": extracted,
-                                       "settling_error_pct": 0.01}, schematic)
-    print(f"shift {result['step_final_shift_mv']:.3f} mV, kept {kept}")
+                                       "settling_error_pct": 0.01}, tight)
+    print(f"shift {result['step_solver_shift_mv']:.3f} mV, kept {kept}")
     assert (result["settling_error_pct"] == 0.01) == kept
     assert characterize.unresolved([result]) == ([] if kept else [("typical", "settling_error_pct")])
 
 
-@pytest.mark.parametrize("extracted, schematic", [(None, -0.5), (-0.5, float("nan")), ("-0.5", -0.5)])
-def test_missing_or_garbled_step_end_fails(extracted, schematic):
+@pytest.mark.parametrize("extracted, tight", [(None, -0.5), (-0.5, float("nan")), ("-0.5", -0.5), (-0.5, None)])
+def test_missing_or_garbled_step_end_fails(extracted, tight):
     with pytest.raises(characterize.CharacterizeError, match="not a number"):
-        characterize.judge_final({"step_final_v": extracted, "settling_error_pct": 0.01}, schematic)
+        characterize.judge_final({"step_final_v": extracted, "settling_error_pct": 0.01}, tight)
+
+
+def test_tightened_deck_puts_the_tolerances_before_control():
+    deck = "* step\nvdd vdd 0 1.2\n.control\ntran 10p 110n\n.endc\n.end\n"
+    tight = characterize.tightened(deck)
+    print(tight.splitlines()[2])
+    assert tight == deck.replace("\n.control\n", f"\n{characterize.TIGHT_OPTIONS}\n.control\n")
+
+
+@pytest.mark.parametrize("deck", ["* step\nvdd vdd 0 1.2\n.end\n", "* step\n.control\n.endc\n.control\n.endc\n"])
+def test_tightened_deck_needs_one_control_block(deck):
+    with pytest.raises(characterize.CharacterizeError, match="no single .control"):
+        characterize.tightened(deck)
 
 
 @pytest.mark.parametrize("fall, rise", [(-1.9e8, 2.1e8), (-2.1e8, 1.9e8)])

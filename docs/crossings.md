@@ -8,12 +8,12 @@ Every figure is held against its limit, and the worse of schematic and extracted
 
 | Crossing | Process | vdd (V) | Temperature (C) | Passives | DC gain, schematic / extracted (dB) | DC gain at 0.55 V / 0.65 V input (dB) | Least saturation margin (mV) | Phase margin, phase 1 / phase 2, extracted (deg) | Settling error, schematic / extracted (%) | Supply current (uA) | Verdict | Design targets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_low | ss | 1.08 | -40 | wcs | 59.52 / 59.44 | 59.3 / 59.72 | 54.81 (m0 at 0.55 V input) | 74.24 / 82.15 | 0.006954 / 0.00717 | 356.8 | less than 20 % margin: saturation margin 54.81 mV (m0 at 0.55 V input) | met |
-| fast_hot_low | ff | 1.08 | 85 | bcs | 54.81 / 54.74 | 54.7 / 54.91 | 125.4 (m3a at 0.65 V input) | 66.72 / 79.04 | 0.004242 / 0.002027 | 343.1 | less than 20 % margin: phase margin 66.72 deg (extracted phase 1) | met |
-| sf | sf | 1.2 | 27 | typ | 57.45 / 57.38 | 57.3 / 57.58 | 85.78 (m0 at 0.55 V input) | 73.36 / 81.69 | 0.005797 / 0.005872 | 372.6 | met | met |
-| fs | fs | 1.2 | 27 | typ | 57.34 / 57.27 | 57.19 / 57.47 | 125 (m0 at 0.55 V input) | 71.2 / 80.88 | 0.00416 / 0.003167 | 347.4 | less than 20 % margin: phase margin 71.2 deg (extracted phase 1) | met |
-| tt_bcs | tt | 1.2 | 27 | bcs | 57.29 / 57.22 | 57.15 / 57.42 | 105.7 (m0 at 0.55 V input) | 68.9 / 80.01 | 0.002365 / 0.002129 | 360 | less than 20 % margin: phase margin 68.9 deg (extracted phase 1) | met |
-| ss_bcs | ss | 1.08 | 85 | bcs | 55.83 / 55.73 | 55.71 / 55.93 | 70.47 (m0 at 0.55 V input) | 69.97 / 80.26 | 0.009484 / 0.0085 | 361.4 | less than 20 % margin: phase margin 69.97 deg (extracted phase 1) | met |
-| ff_wcs | ff | 1.32 | -40 | wcs | 58.95 / 58.89 | 58.76 / 59.12 | 137.7 (m0 at 0.55 V input) | 72.8 / 81.56 | 0.001056 / 0.002937 | 356.4 | met | met |
+| slow_cold_low | ss | 1.08 | -40 | wcs | 59.65 / 59.57 | 59.39 / 59.88 | 61.05 (m0 at 0.55 V input) | 72.65 / 81.62 | 0.007584 / 0.003798 | 344.1 | met | met |
+| fast_hot_low | ff | 1.08 | 85 | bcs | 54.92 / 54.86 | 54.78 / 55.05 | 119.5 (m3a at 0.65 V input) | 63.2 / 78.01 | 0.003599 / unresolved | 338.3 | fails: settling error unresolved (extracted); less than 20 % margin: phase margin 63.2 deg (extracted phase 1) | misses: phase-1 margin 63.2 deg (extracted phase 1), settling error unresolved (extracted) |
+| sf | sf | 1.2 | 27 | typ | 57.45 / 57.38 | 57.27 / 57.61 | 92.74 (m0 at 0.55 V input) | 71.47 / 81.03 | 0.006024 / 0.001957 | 364.7 | less than 20 % margin: phase margin 71.47 deg (extracted phase 1) | met |
+| fs | fs | 1.2 | 27 | typ | 57.38 / 57.31 | 57.2 / 57.53 | 131.8 (m0 at 0.55 V input) | 68.84 / 80.09 | 0.004601 / 0.002653 | 341.2 | less than 20 % margin: phase margin 68.84 deg (extracted phase 1) | met |
+| tt_bcs | tt | 1.2 | 27 | bcs | 57.31 / 57.24 | 57.14 / 57.47 | 112.6 (m0 at 0.55 V input) | 66.08 / 79.13 | 0.00323 / 0.002794 | 353 | less than 20 % margin: phase margin 66.08 deg (extracted phase 1) | met |
+| ss_bcs | ss | 1.08 | 85 | bcs | 56.04 / 55.96 | 55.89 / 56.18 | 78.54 (m0 at 0.55 V input) | 67.36 / 79.45 | 0.008251 / 0.006853 | 351 | less than 20 % margin: phase margin 67.36 deg (extracted phase 1) | met |
+| ff_wcs | ff | 1.32 | -40 | wcs | 58.9 / 58.84 | 58.69 / 59.09 | 142 (m4a at 0.55 V input) | 71.04 / 80.94 | 0.001623 / 0.002226 | 352.7 | less than 20 % margin: phase margin 71.04 deg (extracted phase 1) | met |
 
-Of the 7 crossings, 0 fail, 5 keep less than 20 % of margin, and 0 miss a design target.
+Of the 7 crossings, 1 fail, 5 keep less than 20 % of margin, and 1 miss a design target.

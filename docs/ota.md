@@ -112,35 +112,35 @@ Simulated on the schematic ota.spice and the extracted ota.spice by `make charac
 
 | Figure | typical hand | typical schematic | typical extracted | slow_hot hand | slow_hot schematic | slow_hot extracted | fast_cold hand | fast_cold schematic | fast_cold extracted |
 |---|---|---|---|---|---|---|---|---|---|
-| Supply current (uA) | 348.9 | 364.8 | 360 | 345.6 | 365.9 | 361.4 | 352.6 | 361.5 | 356.4 |
-| DC gain (dB) | 57.35 | 57.29 | 57.22 | 55.78 | 55.83 | 55.73 | 59.03 | 58.95 | 58.89 |
-| DC gain shift per 1 % of one load's gds (dB) | 0.07035 |  |  | 0.06367 |  |  | 0.07378 |  |  |
-| First stage gain (dB) | 33.05 |  |  | 32.53 |  |  | 33.4 |  |  |
-| Second stage gain (dB) | 24.3 |  |  | 23.24 |  |  | 25.63 |  |  |
-| GBW (MHz) | 275.6 | 277.4 | 283.8 | 230.1 | 208 | 210.7 | 348.7 | 399.1 | 417.7 |
-| Input capacitance with wiring (fF) |  | 50 |  |  | 50.37 |  |  | 51.22 |  |
-| Feedback factor, phase 2 |  | 0.6352 |  |  | 0.6349 |  |  | 0.6344 |  |
-| Feedback factor, phase 1 |  | 0.9307 |  |  | 0.9303 |  |  | 0.9292 |  |
-| Loop crossing, phase 2 (MHz) | 171.7 | 169.3 | 168.8 | 143.3 | 128.1 | 127.5 | 216.6 | 238.7 | 239.1 |
-| Phase margin, phase 2 (deg) | 77.17 | 82.21 | 81.29 | 77.31 | 83.21 | 82.43 | 76.28 | 80.21 | 78.96 |
-| Gain margin, phase 2 (dB) |  | 8.503 | 7.652 |  | 9.179 | 8.438 |  | 7.722 | 6.733 |
-| Loop crossing, phase 1 (MHz) | 246.6 | 258.7 | 265.9 | 205.7 | 193.7 | 196.7 | 310.2 | 372.2 | 392.6 |
-| Phase margin, phase 1 (deg) | 71.09 | 75.18 | 72.34 | 71.38 | 77.42 | 75.32 | 69.75 | 70.42 | 65.44 |
-| Gain margin, phase 1 (dB) |  | 5.285 | 4.222 |  | 5.979 | 5.017 |  | 4.533 | 3.385 |
-| Phase -180 degrees, phase 1 (MHz) |  | 989.8 | 796.4 |  | 866.4 | 696.4 |  | 1133 | 915.1 |
-| First-stage common-mode loop gain (dB) | 34.09 | 32.46 |  | 34.47 | 32.32 |  | 33.66 | 32.36 |  |
-| First-stage common-mode loop crossing (MHz) |  | 15.13 |  |  | 11.9 |  |  | 19.76 |  |
-| First-stage common-mode loop phase margin (deg) |  | 119 |  |  | 114.5 |  |  | 125.2 |  |
-| Common-mode loop gain, 100 fF sense (dB) |  | 20.52 | 20.3 |  | 19.68 | 19.47 |  | 21.66 | 21.43 |
-| Common-mode loop crossing (MHz) |  | 37.5 | 35.82 |  | 29.9 | 28.61 |  | 47.79 | 45.46 |
-| Common-mode loop phase margin (deg) |  | 79.06 | 79.77 |  | 79.82 | 80.42 |  | 78.7 | 79.48 |
-| Slew rate across the compensation capacitor, outp to fa (V/us) | 80.4 | 87.64 | 105.9 | 79.15 | 83.67 | 106.6 | 81.31 | 81.97 | 77.07 |
-| Steepest output slope (V/us) |  | 266.6 | 448.9 |  | 176.5 | 454.1 |  | 268.2 | 207.5 |
-| Settling error at 10 ns (%) | 0.00426 | 0.004861 | 0.004423 | 0.01977 | 0.04037 | 0.04441 | 0.0003819 | 0.002175 | 0.002199 |
-| End of the step, shift from the schematic (mV) |  |  | 0.027 |  |  | 0.031 |  |  | 0.025 |
-| Output headroom above vcm (V) | 0.4146 |  |  | 0.266 |  |  | 0.5672 |  |  |
-| Output headroom below vcm (V) | 0.4475 |  |  | 0.4296 |  |  | 0.4691 |  |  |
-| Gain with the outputs at vcm +-0.25 V (dB) |  | 56.47 | 56.4 |  | 53.6 | 53.44 |  | 58.35 | 58.29 |
+| Supply current (uA) | 350.2 | 357.9 | 353 | 346.6 | 355.4 | 351 | 354.1 | 358 | 352.7 |
+| DC gain (dB) | 57.35 | 57.31 | 57.24 | 56.02 | 56.04 | 55.96 | 58.95 | 58.9 | 58.84 |
+| DC gain shift per 1 % of one load's gds (dB) | 0.07172 |  |  | 0.06651 |  |  | 0.07457 |  |  |
+| First stage gain (dB) | 33.05 |  |  | 32.77 |  |  | 33.32 |  |  |
+| Second stage gain (dB) | 24.3 |  |  | 23.25 |  |  | 25.63 |  |  |
+| GBW (MHz) | 277.6 | 280.2 | 288.1 | 231.6 | 210.3 | 213.8 | 351.3 | 402.2 | 424.3 |
+| Input capacitance with wiring (fF) |  | 50.04 |  |  | 50.42 |  |  | 51.26 |  |
+| Feedback factor, phase 2 |  | 0.6351 |  |  | 0.6349 |  |  | 0.6344 |  |
+| Feedback factor, phase 1 |  | 0.9307 |  |  | 0.9302 |  |  | 0.9291 |  |
+| Loop crossing, phase 2 (MHz) | 173.8 | 170.5 | 169.7 | 144.9 | 129 | 128.1 | 219.4 | 240.1 | 240.1 |
+| Phase margin, phase 2 (deg) | 78.61 | 81.44 | 80.58 | 78.67 | 82.63 | 81.9 | 77.95 | 79.21 | 78.05 |
+| Gain margin, phase 2 (dB) |  | 8.902 | 7.832 |  | 9.298 | 8.426 |  | 8.351 | 7.059 |
+| Loop crossing, phase 1 (MHz) | 250.7 | 261.1 | 270.1 | 208.9 | 195.8 | 199.8 | 315.9 | 373.5 | 397.4 |
+| Phase margin, phase 1 (deg) | 72.99 | 73.43 | 70.23 | 73.17 | 76.12 | 73.84 | 71.93 | 68.17 | 62.5 |
+| Gain margin, phase 1 (dB) |  | 5.693 | 4.377 |  | 6.098 | 4.952 |  | 5.173 | 3.692 |
+| Phase -180 degrees, phase 1 (MHz) |  | 933.4 | 742.9 |  | 809.7 | 643.8 |  | 1082 | 864.7 |
+| First-stage common-mode loop gain (dB) | 34.29 | 32.66 |  | 34.65 | 32.57 |  | 33.87 | 32.56 |  |
+| First-stage common-mode loop crossing (MHz) |  | 15.83 |  |  | 12.35 |  |  | 20.88 |  |
+| First-stage common-mode loop phase margin (deg) |  | 120.3 |  |  | 115.5 |  |  | 127 |  |
+| Common-mode loop gain, 100 fF sense (dB) |  | 20.61 | 20.38 |  | 19.79 | 19.57 |  | 21.73 | 21.49 |
+| Common-mode loop crossing (MHz) |  | 37.66 | 36.23 |  | 29.95 | 28.89 |  | 48.06 | 46.02 |
+| Common-mode loop phase margin (deg) |  | 79.48 | 79.39 |  | 80.08 | 79.94 |  | 79.2 | 79.18 |
+| Slew rate across the compensation capacitor, outp to fa (V/us) | 81.14 | 106.5 | 123 | 79.83 | 91.82 | 119.8 | 82.05 | 77 | 97.35 |
+| Steepest output slope (V/us) |  | 228.2 | 507.8 |  | 240.9 | 486.4 |  | 206.8 | 301.9 |
+| Settling error at 10 ns (%) | 0.003868 | 0.005158 | 0.002361 | 0.01837 | 0.03527 | 0.04163 | 0.0003368 | 0.002215 | 0.001837 |
+| End of the step, shift from the schematic (mV) |  |  | 0.096 |  |  | 0.098 |  |  | 0.088 |
+| Output headroom above vcm (V) | 0.4172 |  |  | 0.2696 |  |  | 0.569 |  |  |
+| Output headroom below vcm (V) | 0.4491 |  |  | 0.4317 |  |  | 0.4703 |  |  |
+| Gain with the outputs at vcm +-0.25 V (dB) |  | 56.51 | 56.44 |  | 53.95 | 53.81 |  | 58.31 | 58.25 |
 
 <!-- end of figures -->
 
