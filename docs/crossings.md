@@ -8,12 +8,12 @@ Every figure is held against its limit, and the worse of schematic and extracted
 
 | Crossing | Process | vdd (V) | Temperature (C) | Passives | DC gain, schematic / extracted (dB) | DC gain at 0.55 V / 0.65 V input (dB) | Least saturation margin (mV) | Phase margin, phase 1 / phase 2, extracted (deg) | Settling error, schematic / extracted (%) | Supply current (uA) | Verdict | Design targets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_low | ss | 1.08 | -40 | wcs | 59.65 / 59.57 | 59.39 / 59.88 | 61.05 (m0 at 0.55 V input) | 72.65 / 81.62 | 0.007584 / 0.003798 | 344.1 | met | met |
-| fast_hot_low | ff | 1.08 | 85 | bcs | 54.92 / 54.86 | 54.78 / 55.05 | 119.5 (m3a at 0.65 V input) | 63.2 / 78.01 | 0.003599 / unresolved | 338.3 | fails: settling error unresolved (extracted); less than 20 % margin: phase margin 63.2 deg (extracted phase 1) | misses: phase-1 margin 63.2 deg (extracted phase 1), settling error unresolved (extracted) |
-| sf | sf | 1.2 | 27 | typ | 57.45 / 57.38 | 57.27 / 57.61 | 92.74 (m0 at 0.55 V input) | 71.47 / 81.03 | 0.006024 / 0.001957 | 364.7 | less than 20 % margin: phase margin 71.47 deg (extracted phase 1) | met |
-| fs | fs | 1.2 | 27 | typ | 57.38 / 57.31 | 57.2 / 57.53 | 131.8 (m0 at 0.55 V input) | 68.84 / 80.09 | 0.004601 / 0.002653 | 341.2 | less than 20 % margin: phase margin 68.84 deg (extracted phase 1) | met |
-| tt_bcs | tt | 1.2 | 27 | bcs | 57.31 / 57.24 | 57.14 / 57.47 | 112.6 (m0 at 0.55 V input) | 66.08 / 79.13 | 0.00323 / 0.002794 | 353 | less than 20 % margin: phase margin 66.08 deg (extracted phase 1) | met |
-| ss_bcs | ss | 1.08 | 85 | bcs | 56.04 / 55.96 | 55.89 / 56.18 | 78.54 (m0 at 0.55 V input) | 67.36 / 79.45 | 0.008251 / 0.006853 | 351 | less than 20 % margin: phase margin 67.36 deg (extracted phase 1) | met |
-| ff_wcs | ff | 1.32 | -40 | wcs | 58.9 / 58.84 | 58.69 / 59.09 | 142 (m4a at 0.55 V input) | 71.04 / 80.94 | 0.001623 / 0.002226 | 352.7 | less than 20 % margin: phase margin 71.04 deg (extracted phase 1) | met |
+| slow_cold_low | ss | 1.08 | -40 | wcs | 59.38 / 59.29 | 59.13 / 59.6 | 61.49 (m0 at 0.55 V input) | 74.13 / 82.16 | 0.006989 / 0.003109 | 340.1 | met | met |
+| fast_hot_low | ff | 1.08 | 85 | bcs | 54.8 / 54.74 | 54.67 / 54.93 | 119.3 (m3a at 0.65 V input) | 66.51 / 79.05 | 0.003714 / 0.003131 | 336 | less than 20 % margin: phase margin 66.51 deg (extracted phase 1) | met |
+| sf | sf | 1.2 | 27 | typ | 57.32 / 57.24 | 57.14 / 57.47 | 93.42 (m0 at 0.55 V input) | 73.32 / 81.72 | 0.005218 / 0.003676 | 361.9 | met | met |
+| fs | fs | 1.2 | 27 | typ | 57.25 / 57.18 | 57.08 / 57.4 | 121.2 (m4a at 0.55 V input) | 71.02 / 80.86 | 0.003755 / 0.00431 | 338.4 | less than 20 % margin: phase margin 71.02 deg (extracted phase 1) | met |
+| tt_bcs | tt | 1.2 | 27 | bcs | 57.18 / 57.11 | 57.01 / 57.34 | 113.3 (m0 at 0.55 V input) | 68.73 / 80.01 | 0.001994 / 0.005063 | 350.3 | less than 20 % margin: phase margin 68.73 deg (extracted phase 1) | met |
+| ss_bcs | ss | 1.08 | 85 | bcs | 55.85 / 55.76 | 55.7 / 55.98 | 79.54 (m0 at 0.55 V input) | 69.88 / 80.3 | 0.00858 / 0.007463 | 348 | less than 20 % margin: phase margin 69.88 deg (extracted phase 1) | met |
+| ff_wcs | ff | 1.32 | -40 | wcs | 58.8 / 58.74 | 58.59 / 58.99 | 123.7 (m4a at 0.55 V input) | 72.78 / 81.6 | 0.001122 / 0.003519 | 349.9 | met | met |
 
-Of the 7 crossings, 1 fail, 5 keep less than 20 % of margin, and 1 miss a design target.
+Of the 7 crossings, 0 fail, 4 keep less than 20 % of margin, and 0 miss a design target.

@@ -112,35 +112,36 @@ Simulated on the schematic ota.spice and the extracted ota.spice by `make charac
 
 | Figure | typical hand | typical schematic | typical extracted | slow_hot hand | slow_hot schematic | slow_hot extracted | fast_cold hand | fast_cold schematic | fast_cold extracted |
 |---|---|---|---|---|---|---|---|---|---|
-| Supply current (uA) | 350.2 | 357.9 | 353 | 346.6 | 355.4 | 351 | 354.1 | 358 | 352.7 |
-| DC gain (dB) | 57.35 | 57.31 | 57.24 | 56.02 | 56.04 | 55.96 | 58.95 | 58.9 | 58.84 |
-| DC gain shift per 1 % of one load's gds (dB) | 0.07172 |  |  | 0.06651 |  |  | 0.07457 |  |  |
-| First stage gain (dB) | 33.05 |  |  | 32.77 |  |  | 33.32 |  |  |
-| Second stage gain (dB) | 24.3 |  |  | 23.25 |  |  | 25.63 |  |  |
-| GBW (MHz) | 277.6 | 280.2 | 288.1 | 231.6 | 210.3 | 213.8 | 351.3 | 402.2 | 424.3 |
-| Input capacitance with wiring (fF) |  | 50.04 |  |  | 50.42 |  |  | 51.26 |  |
-| Feedback factor, phase 2 |  | 0.6351 |  |  | 0.6349 |  |  | 0.6344 |  |
-| Feedback factor, phase 1 |  | 0.9307 |  |  | 0.9302 |  |  | 0.9291 |  |
-| Loop crossing, phase 2 (MHz) | 173.8 | 170.5 | 169.7 | 144.9 | 129 | 128.1 | 219.4 | 240.1 | 240.1 |
-| Phase margin, phase 2 (deg) | 78.61 | 81.44 | 80.58 | 78.67 | 82.63 | 81.9 | 77.95 | 79.21 | 78.05 |
-| Gain margin, phase 2 (dB) |  | 8.902 | 7.832 |  | 9.298 | 8.426 |  | 8.351 | 7.059 |
-| Loop crossing, phase 1 (MHz) | 250.7 | 261.1 | 270.1 | 208.9 | 195.8 | 199.8 | 315.9 | 373.5 | 397.4 |
-| Phase margin, phase 1 (deg) | 72.99 | 73.43 | 70.23 | 73.17 | 76.12 | 73.84 | 71.93 | 68.17 | 62.5 |
-| Gain margin, phase 1 (dB) |  | 5.693 | 4.377 |  | 6.098 | 4.952 |  | 5.173 | 3.692 |
-| Phase -180 degrees, phase 1 (MHz) |  | 933.4 | 742.9 |  | 809.7 | 643.8 |  | 1082 | 864.7 |
-| First-stage common-mode loop gain (dB) | 34.29 | 32.66 |  | 34.65 | 32.57 |  | 33.87 | 32.56 |  |
-| First-stage common-mode loop crossing (MHz) |  | 15.83 |  |  | 12.35 |  |  | 20.88 |  |
-| First-stage common-mode loop phase margin (deg) |  | 120.3 |  |  | 115.5 |  |  | 127 |  |
-| Common-mode loop gain, 100 fF sense (dB) |  | 20.61 | 20.38 |  | 19.79 | 19.57 |  | 21.73 | 21.49 |
-| Common-mode loop crossing (MHz) |  | 37.66 | 36.23 |  | 29.95 | 28.89 |  | 48.06 | 46.02 |
-| Common-mode loop phase margin (deg) |  | 79.48 | 79.39 |  | 80.08 | 79.94 |  | 79.2 | 79.18 |
-| Slew rate across the compensation capacitor, outp to fa (V/us) | 81.14 | 106.5 | 123 | 79.83 | 91.82 | 119.8 | 82.05 | 77 | 97.35 |
-| Steepest output slope (V/us) |  | 228.2 | 507.8 |  | 240.9 | 486.4 |  | 206.8 | 301.9 |
-| Settling error at 10 ns (%) | 0.003868 | 0.005158 | 0.002361 | 0.01837 | 0.03527 | 0.04163 | 0.0003368 | 0.002215 | 0.001837 |
+| Supply current (uA) | 350 | 355 | 350.3 | 346.4 | 352.4 | 348 | 353.9 | 355.2 | 349.9 |
+| DC gain (dB) | 57.25 | 57.18 | 57.11 | 55.84 | 55.85 | 55.76 | 58.89 | 58.8 | 58.74 |
+| DC gain shift per 1 % of one load's gds (dB) | 0.07041 |  |  | 0.06471 |  |  | 0.0735 |  |  |
+| First stage gain (dB) | 32.95 |  |  | 32.59 |  |  | 33.26 |  |  |
+| Second stage gain (dB) | 24.29 |  |  | 23.25 |  |  | 25.63 |  |  |
+| GBW (MHz) | 278.1 | 280.3 | 285.4 | 231.9 | 210.1 | 211.9 | 352 | 403.4 | 420 |
+| Input capacitance with wiring (fF) |  | 49.8 |  |  | 50.13 |  |  | 51.07 |  |
+| Feedback factor, phase 2 |  | 0.6353 |  |  | 0.6351 |  |  | 0.6345 |  |
+| Feedback factor, phase 1 |  | 0.931 |  |  | 0.9306 |  |  | 0.9294 |  |
+| Loop crossing, phase 2 (MHz) | 173.4 | 170.9 | 169.6 | 144.5 | 129.2 | 128 | 218.7 | 240.9 | 239.9 |
+| Phase margin, phase 2 (deg) | 77.2 | 82.05 | 81.3 | 77.35 | 83.12 | 82.48 | 76.3 | 80.01 | 79 |
+| Gain margin, phase 2 (dB) |  | 8.498 | 7.577 |  | 9.056 | 8.257 |  | 7.748 | 6.69 |
+| Loop crossing, phase 1 (MHz) | 249.1 | 261.4 | 267.5 | 207.5 | 195.6 | 198 | 313.3 | 375.9 | 394.9 |
+| Phase margin, phase 1 (deg) | 71.09 | 74.81 | 72.24 | 71.4 | 77.21 | 75.34 | 69.74 | 69.94 | 65.34 |
+| Gain margin, phase 1 (dB) |  | 5.294 | 4.169 |  | 5.863 | 4.858 |  | 4.572 | 3.367 |
+| Phase -180 degrees, phase 1 (MHz) |  | 981.8 | 793 |  | 857.2 | 691.2 |  | 1127 | 913.6 |
+| First-stage common-mode loop gain (dB) | 34.27 | 32.55 |  | 34.63 | 32.41 |  | 33.86 | 32.47 |  |
+| First-stage common-mode loop crossing (MHz) |  | 15.94 |  |  | 12.41 |  |  | 21.09 |  |
+| First-stage common-mode loop phase margin (deg) |  | 121.4 |  |  | 116.5 |  |  | 128.3 |  |
+| Common-mode loop gain, 100 fF sense (dB) |  | 20.63 | 20.4 |  | 19.81 | 19.59 |  | 21.75 | 21.51 |
+| Common-mode loop crossing (MHz) |  | 38.39 | 36.9 |  | 30.54 | 29.44 |  | 48.95 | 46.83 |
+| Common-mode loop phase margin (deg) |  | 79.25 | 79.66 |  | 79.88 | 80.17 |  | 78.97 | 79.49 |
+| Slew rate across the compensation capacitor, outp to fa (V/us) | 81.18 | 90.51 | 109.6 | 79.89 | 83.36 | 109.2 | 82.07 | 78.11 | 89.18 |
+| Steepest output slope (V/us) |  | 266.7 | 449.4 |  | 186.9 | 462.4 |  | 249.1 | 231.3 |
+| Settling error at 10 ns (%) | 0.003784 | 0.004377 | 0.004054 | 0.0181 | 0.0368 | 0.04341 | 0.0003273 | 0.002571 | 0.004081 |
 | End of the step, shift from the schematic (mV) |  |  | 0.096 |  |  | 0.098 |  |  | 0.088 |
-| Output headroom above vcm (V) | 0.4172 |  |  | 0.2696 |  |  | 0.569 |  |  |
-| Output headroom below vcm (V) | 0.4491 |  |  | 0.4317 |  |  | 0.4703 |  |  |
-| Gain with the outputs at vcm +-0.25 V (dB) |  | 56.51 | 56.44 |  | 53.95 | 53.81 |  | 58.31 | 58.25 |
+| End of the step, shift with tighter tolerances (mV) |  |  | 0.001 |  |  | 0.005 |  |  | 0.005 |
+| Output headroom above vcm (V) | 0.4177 |  |  | 0.2702 |  |  | 0.5695 |  |  |
+| Output headroom below vcm (V) | 0.4494 |  |  | 0.432 |  |  | 0.4706 |  |  |
+| Gain with the outputs at vcm +-0.25 V (dB) |  | 56.39 | 56.32 |  | 53.78 | 53.64 |  | 58.21 | 58.15 |
 
 <!-- end of figures -->
 
