@@ -2,7 +2,7 @@
 
 GURDS sizes the switched-capacitor front end of a second-order delta-sigma modulator on IHP SG13G2 with the 1.2 V devices, and proves the sizing in ngspice and in layout. You give it an SNDR target, and it returns the smallest-area sizing of the first integrator and of the 3-bit quantizer comparators, draws the first integrator, and hands the result to sign-off.
 
-This release holds the first cell of the first integrator, the two-stage OTA (cell ota), from its hand sizing through schematic, layout, extraction and sign-off. The behavioural model, the sizer and the other cells follow. What is not built or not met yet is listed in signoff/pending.
+This release holds the first cell of the first integrator, the two-stage OTA (cell ota), from its hand sizing through schematic, layout, extraction and sign-off. Its first stage is a folded cascode with a common-mode loop of its own, and docs/ota.md describes it with its hand calculation and its figures. The behavioural model, the sizer and the other cells follow. What is not built or not met yet is listed in signoff/pending.
 
 ## Set-up on a fresh clone
 
@@ -14,7 +14,7 @@ Run the tests, which run the unit tests, then build everything from source and r
 
     make test
 
-Both create the virtual environment .venv with Python 3.11 and the packages of pyproject.toml on their first run. `make characterize` extracts the ota, simulates its schematic and its extracted netlist at the three corners, and rewrites the figures table of docs/ota.md. It ends with an error when a figure of the extracted netlist is unresolved, and names it.
+Both create the virtual environment .venv with Python 3.11 and the packages of pyproject.toml on their first run. The sign-off runs ota_ac over 30 mismatch samples, at the ends of the output swing, at two input common modes and at the crossings of supply, temperature, process and passives, on the netlist extracted with wire resistance, and plants the regenerative first-stage fault. It takes about 1 minute on 8 cores and about 4 minutes on 2. `make characterize` extracts the ota, simulates its schematic and its extracted netlist at the three corners, and rewrites the figures table of docs/ota.md. It ends with an error when a figure of the extracted netlist is unresolved, and names it.
 
 `make crossings` runs the ota's short testbenches on the schematic and the extracted netlist where the ranges of the specification cross outside its three corners, and writes docs/crossings.md and build/crossings/crossings.json. A crossing that misses a limit is reported there, and the command ends with an error only when a run stops or a figure cannot be read. JOBS (default 2) sets how many ngspice runs go at once.
 
@@ -26,6 +26,7 @@ Both create the virtual environment .venv with Python 3.11 and the packages of p
 | ngspice | every testbench, with the kit's .spiceinit, cornerMOSlv.lib and cornerCAP.lib |
 | Magic | drawing the layouts from the kit's device generators, and extraction |
 | Netgen, KLayout | LVS and the kit's DRC deck, run by signoff |
+| patch, make | the planted faults and the build |
 | signoff | the sign-off of the project |
 | the ihp-sg13g2 kit | under PDK_ROOT (default /opt/pdk) |
 

@@ -1,16 +1,16 @@
 # OTA of the first integrator
 
-The ota is a fully differential two-stage Miller amplifier. An NMOS input pair with NMOS cascodes drives PMOS loads, and a PMOS common-source second stage drives the outputs against NMOS sinks. The sinks are driven by the control input cmfb, which the switched-capacitor CMFB of the integrator sets. A transmission gate in series with each Miller capacitor acts as the nulling resistor. The bias is derived from the 10 uA reference current at ibias.
+The ota is a fully differential two-stage amplifier. Its first stage is a folded cascode: an NMOS input pair drives the sources of two PMOS cascodes, which feed the first-stage outputs o1a and o1b against NMOS current-source loads. The loads share one gate, which a replica common-mode loop of the first stage sets. The second stage is an NMOS common-source pair with PMOS loads, and the control input cmfb drives those loads, so the switched-capacitor CMFB of the integrator closes its loop through the second stage only. Each compensation capacitor runs from an output back to the folding node of its half (fa or fb), where the cascode buffers its current into o1. The bias is derived from the 10 uA reference current at ibias.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| inp, inn | input | differential input, common mode 0.6 V |
+| inp, inn | input | differential input, common mode 0.6 V (0.55 V to 0.65 V) |
 | outp, outn | output | differential output, common mode held at vcm by the CMFB |
-| cmfb | input | gate of the output sinks; a higher voltage lowers the output common mode |
-| vbn | output | gate voltage of the NMOS mirrors, the reference level for the CMFB |
-| ibias | input | 10 uA into the cell; the node sits at the cascode gate voltage (0.77 V to 0.88 V) |
+| cmfb | input | gate of the PMOS output loads; a higher voltage lowers the output common mode |
+| vbp | output | gate voltage of the PMOS mirrors at their design current, the reference level for the CMFB |
+| ibias | input | 10 uA into the cell; the node sits at the gate voltage of the NMOS mirrors (0.31 V to 0.33 V) |
 | vdd, vss | supply | 1.08 V to 1.32 V, and ground |
 
 A rising inp raises outp, so the integrator closes its feedback from outp to inn through Ci.
@@ -19,26 +19,30 @@ A rising inp raises outp, so the integrator closes its feedback from outp to inn
 
 | Devices | Group | Function |
 |---|---|---|
-| mb1 | bias | diode that sets vbn from ibias |
-| mb2 | cascode_bias | diode stacked on mb1, so ibias sits at the cascode gate voltage |
-| m0 | tail | tail current source, 4.3 times ibias |
-| m1a, m1b | input | input pair |
-| m2a, m2b | cascode | cascodes of the input pair, gate at ibias |
-| m3a, m3b, m4a, m4b | load | split PMOS loads of the first stage |
-| m6a, m6b | output | second-stage PMOS, a mirror of the loads |
-| m7a, m7b | sink | second-stage NMOS sinks, gate at cmfb |
-| mza, mzc, mzb, mzd | null_p, null_n | always-on transmission gates, the nulling resistors |
-| xcca, xccb | cc_w_um, cc_l_um | Miller capacitors, cap_cmim, bottom plate on the output |
+| mb1 | bias | diode that sets the NMOS mirror gate at ibias |
+| mb2, mpd | bias, bias_p | 10 uA into the PMOS diode that sets vbp |
+| mb3, mpc | cascode_bias, cascode_bias_p | 5 uA into the PMOS diode that sets the cascode gate vcp |
+| m0 | tail | tail current source, 4 times ibias, in one row with mb1 and mb2 |
+| m1a, m1b | input | input pair, drains on the folding nodes fa and fb |
+| m4a, m4b | source | PMOS sources of the folding nodes, gate at vbp |
+| m5a, m5b | cascode | PMOS cascodes from fa and fb to o1a and o1b, gate at vcp |
+| m3a, m3b | load | NMOS loads of the first stage, gate at ng |
+| msa, msb | sense | copies of the output devices at 1/18 of their width, gates on o1a and o1b |
+| mps, mpm | sense_mirror | PMOS mirror of the summed sense current |
+| mng | sense_load | diode at ng, a scaled copy of the loads |
+| m6a, m6b | output | NMOS second stage, gates on o1a and o1b |
+| m7a, m7b | output_load | PMOS loads of the second stage, gate at cmfb |
+| xcca, xccb | cc_w_um, cc_l_um | compensation capacitors, cap_cmim, top plate on fa and fb, bottom plate on the outputs |
 
-The input pair is NMOS because the input common mode is 0.6 V and the supply falls to 1.08 V at slow_hot. A PMOS pair would need its tail source above 1.05 V there.
+The input pair is NMOS because the input common mode is 0.6 V and the supply falls to 1.08 V. The first stage is folded because a telescopic stack does not fit there. In a telescopic stage the output o1 sits one PMOS gate voltage below vdd, and the tail, the input device and its cascode must all lie below it with 50 mV of margin each, while the tail follows the input common mode over 100 mV. At 85 C each of these devices needs about 0.15 V of Vdsat (the vdss of m0 and m1a in the slow_hot runs of `make characterize`), so the stack needs o1 at about 0.7 V at 1.08 V, where it sits near 0.62 V. In the folded stage the input pair has only its tail below it, the two PMOS devices of each half share the headroom above the folding node, and o1 sits one NMOS gate voltage above vss (0.44 V to 0.49 V), which the single NMOS load needs.
 
-The NMOS devices of the kit have an intrinsic gain of only about 25, even at 1 um length. A simple first stage would therefore give less than 30 dB, so the input pair is cascoded. The cascode gate is the ibias node itself. The reference current flows through mb2 and mb1 in series, so this node sits one mb2 gate voltage above vbn.
+The gain of the first stage does not rest on cancelling two conductances. Both loads take their gate from ng and neither is cross-coupled, so each output sees the output conductance of its load beside the cascoded side, about 8 uS at typical. A mismatch between the loads moves the common mode of o1, not its differential conductance, and 1 % more gds on one load moves the DC gain by 0.07 dB (the hand figure below). With the cross-coupled loads of the earlier design, whose differential conductance was G0 + gm3 - gm4 with G0 about 11 uS and gm3 about 146 uS, 1 % of gm3 moved the gain by 1.15 dB, and 30 seeded mismatch samples spread it from 51 dB to 72 dB.
 
-Each first-stage load is split into two halves. The half with its gate on its own drain is a diode for the common mode, and the half with its gate on the other side cancels that diode for the difference. The first stage thus defines its own output common mode at one PMOS gate voltage below vdd, while its differential gain is set by the output conductances alone. The second-stage PMOS devices have the same length as the loads and see the same gate voltage, so their current is 12.5 times the load current.
+The common mode of o1 is held by a loop of its own. msa and msb are copies of m6a and m6b at the same length, so their summed current is a fixed fraction of the second-stage current. mps and mpm mirror it into mng, which is a scaled copy of m3a and m3b and sets their gate. If the common mode of o1 rises, the sense current rises, ng rises and the loads pull o1 down. The loop settles where the loads carry the folded-branch current, so the second-stage current follows from the folded-branch current by device ratios, and the output devices need no length of their own to match the loads. The loop has 32 dB of gain and crosses at 12 MHz to 21 MHz with more than 110 degrees of phase margin (schematic runs of `make characterize`, in which the loop is broken at the load gates).
 
-The CMFB acts on the sinks of the second stage. A switched-capacitor CMFB senses the output common mode with positive sign, and a rising cmfb pulls both outputs down, so the loop has negative feedback. A CMFB on the first stage would see two inversions and positive feedback. The common-mode loop runs through the second stage only, and the Miller capacitors do not load it because the first-stage outputs are low-impedance for the common mode.
+The compensation capacitors return to the folding nodes rather than to o1. The current through each capacitor then reaches o1 through the cascode, so the capacitor has no feed-forward path to the output and needs no nulling resistor. A MOS nulling resistor would also not serve here, because o1 sits at one NMOS gate voltage, where neither an NMOS with its gate at vdd nor a PMOS with its gate at vss conducts reliably at ss, -40 C and 1.08 V. The loop of the cascode and the output stage leaves a lightly damped pair of poles near 1 GHz, which sets the gain margin of the phase-1 connection (below).
 
-The nulling resistor is an NMOS with its gate at vdd in parallel with a PMOS with its gate at vss. The NMOS carries most of the conductance. Its resistance falls as the first-stage output rises at fast_cold, where the PMOS also conducts more, so the resistance moves only between about 1.7 kOhm and 1.9 kOhm over the corners (operating points of `make characterize`). It is larger than 1/gm6 (0.5 kOhm), so the zero lies in the left half plane near 600 MHz and adds phase at the loop crossing.
+The CMFB acts on the loads of the second stage. A switched-capacitor CMFB senses the output common mode with positive sign, and a rising cmfb cuts the current of m7a and m7b, so the outputs fall and the loop has negative feedback. m7a and m7b run at the current density of mpd, so cmfb sits at vbp when the output common mode is at vcm.
 
 ## Sizing
 
@@ -46,65 +50,67 @@ The sizing is in designs/frontend/sizing.toml. Widths are the total of all finge
 
 | Group | Type | W (um) | L (um) | nf | Current (uA) |
 |---|---|---|---|---|---|
-| bias | nmos | 4 | 1 | 2 | 10 |
-| cascode_bias | nmos | 1.6 | 0.5 | 1 | 10 |
-| tail | nmos | 16 | 1 | 4 | 40 |
-| input | nmos | 16 | 0.5 | 4 | 20 each |
-| cascode | nmos | 8 | 0.2 | 4 | 20 each |
-| load | pmos | 4 | 0.2 | 2 | 10 each |
-| output | pmos | 50 | 0.2 | 10 | 125 each |
-| sink | nmos | 50 | 1 | 10 | 125 each |
-| null_p | pmos | 1 | 0.2 | 1 | 0 |
-| null_n | nmos | 8 | 0.2 | 2 | 0 |
+| bias | nmos | 8 | 1 | 4 | 10 each (mb1, mb2) |
+| bias_p | pmos | 4 | 0.5 | 1 | 10 |
+| cascode_bias | nmos | 4 | 1 | 2 | 5 |
+| cascode_bias_p | pmos | 0.55 | 1.15 | 1 | 5 |
+| tail | nmos | 32 | 1 | 16 | 40 |
+| input | nmos | 20 | 0.5 | 4 | 20 each |
+| source | pmos | 17 | 0.5 | 4 | 42.5 each |
+| cascode | pmos | 16 | 0.13 | 4 | about 29 each |
+| load | nmos | 8 | 2 | 4 | about 29 each |
+| sense | nmos | 0.65 | 0.2 | 1 | about 4.5 each |
+| sense_mirror | pmos | 2 | 0.5 | 1 | about 9 |
+| sense_load | nmos | 2.4 | 2 | 1 | about 9 |
+| output | nmos | 12 | 0.2 | 4 | about 106 each |
+| output_load | pmos | 44 | 0.5 | 8 | about 106 each |
 
-The Miller capacitors are 12 um by 12 um of cap_cmim, 216 fF at 1.5 fF/um2. The design supply current is 10 + 40 + 2 x 125 = 300 uA, below the 380 uA that the ota may take of the 500 uA of the whole integrator.
+The compensation capacitors are 12.7 um by 12.7 um of cap_cmim, 242 fF at 1.5 fF/um2. The tail and the bias mirror share a finger width of 2 um. The cascode bias diode sets vcp so that the sources keep at least 61 mV and the cascodes at least 90 mV above Vdsat at every crossing, and it leaves mb3 57 mV above Vdsat at slow_hot. The design supply current is 10 uA of ibias, 15 uA in the bias branches, 2 x 42.5 uA in the first stage, about 18 uA in the sense branch and about 2 x 106 uA in the second stage, near 350 uA, below the 380 uA that the ota may take of the 500 uA of the whole integrator.
 
 ## Load and feedback factors
 
-Each half circuit of the integrator has Cs = 7 units and Ci = 14 units of 32 um2, or 336 fF and 672 fF. The input capacitance Cin of the ota (gate of one input device) plus 20 fF of wiring is about 54 fF.
+Each half circuit of the integrator has Cs = 7 units and Ci = 14 units of 32 um2, or 336 fF and 672 fF. The input capacitance Cin of the ota (gate of one input device) plus 20 fF of wiring is about 50 fF.
 
 | Phase | Connection | Feedback factor | Load at each output |
 |---|---|---|---|
-| 2 | Cs and Ci on the summing node | Ci / (Ci + Cs + Cin) = 0.63 | Ci in series with Cs + Cin, plus wiring, 267 fF |
-| 1 | Ci alone in feedback, integrator 2 samples the output | Ci / (Ci + Cin) = 0.93 | Cs of integrator 2, Ci in series with Cin, and wiring, 406 fF |
+| 2 | Cs and Ci on the summing node | Ci / (Ci + Cs + Cin) = 0.635 | Ci in series with Cs + Cin, plus wiring, 266 fF |
+| 1 | Ci alone in feedback, integrator 2 samples the output | Ci / (Ci + Cin) = 0.93 | Cs of integrator 2, Ci in series with Cin, and wiring, 403 fF |
 
 ## Hand calculation
 
-The hand figures use the small-signal parameters of each device at the operating point of the corner, as the schematic runs of `make characterize` print them, and the equations below. The values quoted in this section are those at the typical corner.
+gurds.hand computes the hand figures from the small-signal parameters of each device at the operating point of the corner, as the schematic runs of `make characterize` print them. The values quoted here are those at the typical corner of that run.
 
-DC gain. The first stage sees the two load halves and the cascoded input device:
+DC gain. The first stage sees its load beside the cascoded side:
 
-A1 = gm1 / (gds3 + gds4 + gds1 gds2 / gm2) = 415 uS / (3.98 + 3.98 + 3.01) uS = 37.8 (31.6 dB)
+G1 = gds3 + gds5 (gds1 + gds4) / gm5 = 7.72 uS + 31.8 uS x (16.9 + 13.0) uS / 528 uS = 9.52 uS
 
-A2 = gm6 / (gds6 + gds7) = 1846 uS / (45.4 + 53.9) uS = 18.6 (25.4 dB)
+A1 = gm1 / G1 = 423 uS / 9.52 uS = 44.4 (32.9 dB)
 
-A0 = A1 A2 = 703, or 56.9 dB.
+A2 = gm6 / (gds6 + gds7) = 1365 uS / (70.5 + 12.8) uS = 16.4 (24.3 dB)
 
-GBW. With Cc = 216 fF, GBW = gm1 / (2 pi Cc) = 415 uS / (2 pi 216 fF) = 306 MHz.
+A0 = A1 A2 = 729, or 57.3 dB. A 1 % change of gds3 on one side moves A1 by gds3 / G1 x 1 %, which is 0.07 dB.
 
-Phase margin. The second pole, the zero of the nulling resistor and the pole of the nulling resistor with the first-stage node capacitance C1 are
+GBW. With Cc = 242 fF, GBW = gm1 / (2 pi Cc) = 423 uS / (2 pi 242 fF) = 278 MHz.
 
-p2 = gm6 / (2 pi (CL + C1 + CL C1 / Cc)), z = 1 / (2 pi Cc (Rz - 1/gm6)), p3 = 1 / (2 pi Rz C1)
+Phase margin. With the compensation capacitor on the folding node, the output pole lies at
 
-with C1 = Cgg6 + 2 Cgg3 + 10 fF = 62 fF and Rz = 1 / (gds of the two gate devices) = 1.80 kOhm. In phase 1 (CL = 406 fF) this gives p2 = 503 MHz, z = 586 MHz in the left half plane and p3 = 1.43 GHz. The loop gain beta A crosses unity where beta GBW / f |1 + jf/z| / (|1 + jf/p2| |1 + jf/p3|) = 1, which is 270 MHz for beta = 0.93. The phase margin is
+p2 = gm6 Cc / (2 pi C1 (CL + Cc))
 
-PM = 90 - atan(f/p2) - atan(f/p3) + atan(f/z) = 90 - 28.2 - 10.7 + 24.7 = 75.8 degrees
+where C1 = Cgg6 + Cgg of the sense device + 10 fF of wiring is the capacitance at o1. The folding node adds a pole at pf = gm5 / (2 pi Cf), where Cf is taken as the sum of the gate capacitances of m1a, m4a and m5a, because the probes give no junction capacitances. The loop gain beta GBW / f / (|1 + jf/p2| |1 + jf/pf|) crosses unity at 249 MHz in phase 1 (CL = 403 fF, beta = 0.93), with 71 degrees of margin, and at 173 MHz in phase 2, with 77 degrees. The model leaves out the damping of the pole pair of the cascode loop, so it gives neither the gain margin nor the last few degrees of phase margin.
 
-at the phase-1 factor, against the 65 degrees that the design keeps there. In phase 2 the load is lighter and the factor smaller, and the margin is 85.6 degrees.
+Slew rate. The first stage charges each compensation capacitor with the folded-branch current that is left over on one side, the smaller of the load current and the source current less the load current, min(29.4, 49.1 - 29.4) uA / 242 fF = 81 V/us. The output loads could slew CL + Cc at 106 uA / 508 fF = 209 V/us, so the first stage sets the rate.
 
-Slew rate. The first stage slews at I0 / Cc = 43 uA / 216 fF = 199 V/us. The sinks could slew the output at I7 / (CL + Cc) = 136 uA / 483 fF = 282 V/us, so the first stage sets the rate.
+Settling. A full-scale step moves each output by 0.25 V. The output slews until the remaining step equals the slew rate divided by the loop's crossing in rad/s, where the linear response would fall as fast, and then settles as the second-order closed loop of beta GBW / s with the pole p2, which is written out in closed form. At typical this gives 0.0038 % at 10 ns.
 
-Settling. A full-scale step moves each output by 0.25 V. Slewing takes 0.25 V / 199 V/us = 1.26 ns, and the linear part settles with the phase-2 crossing of 195 MHz over the remaining 8.74 ns, so the error at 10 ns is exp(-2 pi 195 MHz 8.74 ns) = 0.002 %. The single-pole form ignores the doublet of the nulling zero and p2, and the simulation below settles more slowly.
+First-stage common mode. The loop gain is 2 gm(msa) / gm(mng) x gm3 / gds3 = 2 x 60.4 uS / 78.7 uS x 260 uS / 7.72 uS = 51.8, or 34.3 dB, which leaves out the output conductance of the cascoded side.
 
-Output swing. Each output must move 0.25 V either side of 0.6 V. At slow_hot the PMOS output device has Vds - Vdsat = 0.30 V of headroom at vcm and the sink 0.42 V, so both stay in saturation over the swing.
-
-Supply current. 10 uA of ibias, 40 uA of tail and 2 x 125 uA in the second stage, 300 uA.
+Output swing. Each output must move 0.25 V either side of 0.6 V. At slow_hot the PMOS load has Vds - Vdsat = 0.27 V at vcm and the NMOS output device 0.43 V, so both stay in saturation over the swing.
 
 ## Hand and simulated figures per corner
 
-The simulated figures come from `make characterize`. It runs five testbenches at each corner, first on the schematic and then on the netlist that `signoff extract` writes from the layout: ota_fixture (the open-loop setup of ota_ac) with the phase-2 load and with the phase-1 load, the same with one output held 0.25 V above vcm and the other 0.25 V below, the common-mode loop, and ota_step. Phase margins are taken from the open-loop response multiplied by the feedback factor. The extracted runs take the input capacitance and the feedback factors from the schematic run, because the extracted devices are renumbered and cannot be probed by name.
+The simulated figures come from `make characterize`. It runs six testbenches at each corner, first on the schematic and then on the netlist that `signoff extract` writes from the layout with parasitics = "rc": ota_fixture (the open-loop setup of ota_ac) with the phase-2 load and with the phase-1 load, the same with the outputs held 0.25 V either side of vcm, the common-mode loop through the output stage, the first-stage common-mode loop (schematic only), and ota_step. Phase and gain margins are taken from the open-loop response multiplied by the feedback factor. The extracted runs take the input capacitance and the feedback factors from the schematic run, because the extracted devices are renumbered and cannot be probed by name.
 
-ota_step integrates a charge packet of 0.5 V per side on Cs into Ci, which steps the differential output by the full scale of 0.5 V, and reads the settling error 10 ns to 11.5 ns after the step as the settling testbench of the integrator will. Its slew rate is the steepest slope of the voltage across each Miller capacitor (outp to za, outn to zb), which is the slope that the first stage sets, and the slower half is kept. It also reports the steepest slope of each output after the first 0.3 ns, where the summing node kicks the outputs through Ci. The summing nodes float through the step, so charge that the solver loses stays in the output. The extraction adds only capacitance, so the extracted step must end where the schematic's does. Where it ends more than 0.1 mV away, its settling error is shown as unresolved and `make characterize` ends with an error.
+ota_step integrates a charge packet of 0.5 V per side on Cs into Ci, which steps the differential output by the full scale of 0.5 V, and reads the largest settling error 10 ns to 11.5 ns after the step, as the settling testbench of the integrator will. Its slew rate is the steepest slope of the voltage across each compensation capacitor (outp to fa, outn to fb) from 0.5 ns after the step, because the charge packet kicks fa and its own capacitance first drives a short current spike through Cc, and the slower half is kept. The summing nodes float through the step, so charge that the solver loses there would stay in the output. The extracted step is therefore run a second time with tighter tolerances (reltol 1e-5, abstol 1e-14, vntol 1e-7), and where its end moves by more than 0.1 mV its settling error is shown as unresolved and `make characterize` ends with an error.
 
 <!-- figures: written by python -m gurds.characterize --doc docs/ota.md -->
 
@@ -145,50 +151,58 @@ Simulated on the schematic ota.spice and the extracted ota.spice by `make charac
 
 <!-- end of figures -->
 
-The hand and simulated DC gain agree within 0.4 dB. The hand GBW is 6 % to 33 % above the simulated unity-gain frequency, and the hand crossings are 14 % to 37 % high, because the model leaves out the cascode node of the first stage and the drain capacitance of the output devices. The extracted wiring lowers the unity-gain frequency by 1 % to 2 % and the phase-1 margin by about 2.2 degrees. At fast_cold the extracted margin is 65.9 degrees, only 0.9 degrees above the 65 degrees that the design keeps at the phase-1 factor.
+The hand and simulated DC gain agree within 0.1 dB, and the hand GBW lies within 14 % of the simulated unity-gain frequency. The hand crossings lie within 17 % of the simulated ones. The hand phase margins are 3 to 6 degrees below the schematic's, because the model leaves out the zeros of the folding node. The extracted wiring lowers the phase-1 margin by 2.6 to 4.6 degrees, to 65.3 degrees at fast_cold, just above the 65 degrees that the design keeps there.
 
-The slew rate is read on both halves of the step and the slower one is kept. That is the rising half (outn to zb) at every corner. Across the Miller capacitor it is 8 % to 27 % below the hand value I0 / Cc on the schematic, and 16 % to 32 % below it extracted, where the wiring at za and zb takes part of the first-stage current. The falling half reads 1 % to 12 % below I0 / Cc on the schematic, so the hand model, which gives both halves the whole tail current, is optimistic for the rising one. The steepest output slope of the slower half is 1.1 to 1.5 times the hand value. It is larger than the Miller slope, probably because the output also follows the summing node as the kick through Ci dies away. tests/test_benches.py holds the hand slew rate against the Miller slope of ota_step at typical, within a factor of 2.
+The gain margin of the phase-1 connection is small, 3.4 dB extracted at fast_cold and 4.2 dB to 4.9 dB at the other corners, at the -180 degree point near 700 MHz to 900 MHz. It comes from the pole pair of the loop that runs from the output through Cc, the folding node and the cascode to o1 and back through m6a. A wider cascode adds source-drain coupling between fa and o1a in the layout (10.6 fF at 32 um), which pushes that pair lower, so the cascode was kept at 16 um. The phase-2 connection has 6.7 dB to 8.3 dB.
 
-The simulated settling error is 1.6 to 5.4 times the hand value, because the single-pole form leaves out the doublet. At slow_hot it is 0.064 % on the schematic and 0.059 % extracted, below the 0.1 % limit by a factor of only 1.6 to 1.7, so the switches and the wiring of integrator1 must be kept fast.
+The simulated settling error at slow_hot is 0.037 % on the schematic and 0.043 % extracted, 2 to 2.4 times the hand value, because the linear part settles with the pole pair of the cascode loop, which the hand model does not have. It stays below the 0.05 % that the ota keeps of the 0.1 % row, so the switches and wiring of integrator1 keep half of the row.
 
-The summing nodes of ota_step are held at vcm by ideal switches that open 1 ns into the run. An earlier version held them through 1 GH inductors, as ota_ac does. With the extracted netlist that version lost charge on the floating nodes, and its result moved with the solver settings, from 0.007 % to 0.22 % at typical, while the schematic read the same error to three digits under every setting. A 1 GOhm resistor in place of the inductor also removed the loss, so the inductor's badly scaled branch equation is the likely cause, but this was not proven. With the switches, the extracted steps end within 0.03 mV of the schematic's at every corner.
+The extracted step ends 0.09 mV to 0.1 mV further from zero than the schematic's at every corner, and moves by no more than 0.005 mV with the tighter tolerances, so the shift is a property of the extracted circuit and not charge lost by the solver. The slew rate across the compensation capacitor is 1.0 to 1.1 times the hand value on the schematic at typical, and tests/test_benches.py holds it, the DC gain, the GBW, the settling error and the first-stage common-mode gain within a factor of 2 of the hand figures at typical.
 
-The common-mode loop was measured with the control input driven through a 1 F hold, and a capacitive sense of 100 fF from each output to a node loaded by the gate capacitance of both sinks (about 580 fF). This stands in for the switched-capacitor CMFB, which is not built yet. The loop has a single pole at the outputs, a gain of 16 dB and more than 110 degrees of phase margin at every corner. The sink gates load the sense node heavily, so the loop crosses at only 25 MHz to 41 MHz. The cmfb cell must size its sense capacitors against that load.
+The couplings between the two halves of each differential pair of nets, read from the extracted netlist by gurds.characterize.coupling in the same run, are below 2 fF:
 
-The input pair runs with Vds 5 mV to 13 mV below its Vdsat at typical and fast_cold, because the cascode gate voltage that keeps the cascodes in saturation at slow_hot is low for the other corners. The gain stays above 55 dB at all three corners.
+| Pair | Capacitance (fF) |
+|---|---|
+| o1a / o1b | 0.154 |
+| fa / fb | 0.400 |
+| outp / outn | 0.307 |
+| cmfb / outp | 1.54 |
+| cmfb / outn | 1.56 |
+
+The crossings of the specification's ranges are run by `make crossings` and reported in docs/crossings.md.
 
 ## Layout
 
 The layout is written by gurds.layout as a Magic Tcl script (build/magic/ota.tcl), and Magic draws build/gds/ota.gds from it in batch mode with the kit's magicrc. Every device is a cell of the kit's Magic generators (sg13g2::sg13_lv_nmos, sg13g2::sg13_lv_pmos and sg13g2::cap_cmim). The writer draws the routing, the wells, the rings and the port labels itself. It refuses any size outside the range of a generator, and any width or length off the 10 nm grid, before Magic runs, because Magic would clamp such a size and only print a message.
 
-The cell is 31.5 um wide and 43.0 um high (the bounding box of build/gds/ota.gds as `make` draws it). The two Miller capacitors sit side by side at the top. Below them a single n-well holds every PMOS device, with its own n+ ring tied to vdd. The NMOS devices sit below the n-well in two columns. The second stage and its nulling gates take the left column, and the first stage and the bias take the right one. A p+ ring tied to vss runs around the whole cell. Metal2 strips rise from the contacts to Metal3 tracks along each row, Metal4 trunks join the rows vertically, and tabs of Metal5 and TopMetal1 reach the top plates of the capacitors. The ports are labelled on Metal3 over their tracks, and vdd and vss on the Metal1 of their rings.
+The two compensation capacitors sit side by side at the top. Below them one n-well holds the three PMOS tiers, with its own n+ ring tied to vdd, and the four NMOS tiers follow below it. A p+ ring tied to vss runs around the whole cell. Every tier is centred on the vertical axis of the cell, and each a device has its b twin at the mirrored place, so the two halves are mirror images. Metal2 strips rise from the contacts to Metal3 tracks along each tier, Metal4 trunks join the tiers vertically, and tabs of Metal5 and TopMetal1 reach the top plates of the capacitors. The ports are labelled on Metal3 over their tracks, and vdd and vss on the Metal1 of their rings.
 
-| Devices | Arrangement |
+| Tier, from the top | Rows |
 |---|---|
-| m1a, m1b | one row of two-finger units, A B B A, common centroid, with a dummy at each end |
-| m3a, m4a, m3b, m4b | one row, 3a 4a 3b 4b 4b 3b 4a 3a, drains shared in pairs, common centroid |
-| m6a, m6b | one row of two-finger units, A B B A A B B A A B, with dummies |
-| m7a, m7b | two rows of two-finger units, checkerboard over the rows, with dummies |
-| m2a, m2b, m0, mb1, mb2 | one row each in the right column, with dummies on m0 and mb1 |
-| mza to mzd | one row each, the PMOS halves beside the output row and the NMOS halves below the n-well |
+| output_load | m7a and m7b in two-finger units, A B B A A B B A, with dummies on vdd |
+| source | mpd, then m4a and m4b in two-finger units, A B B A, with dummies on vdd, then mpc |
+| cascode | m5a with a dummy at each end on its own diffusion (gate, source and drain on fa), mps and mpm, then m5b mirrored |
+| output | msa, then m6a and m6b in two-finger units, A B B A, with dummies on vss, then msb mirrored |
+| load | m3a and m3b in two-finger units, A B B A, with dummies on vss, then mng |
+| input | m1a and m1b in two-finger units, A B B A, with a dummy at each end on the shared diffusion (gate, source and drain on tail) |
+| tail | mb1, m0 and mb2 on one diffusion with dummies on vss, then mb3 |
 
-The 14 dummy fingers (counted in the netlist of `signoff extract`) have gate, source, drain and bulk on their rail, so LVS drops them. The output and sink arrays have five units of each device, an odd count, so their centroids coincide only along the row. An even count of units would make them exact.
+The output and output_load arrays have two and four units of each device, even counts, so their centroids coincide with the cell's axis. The dummies of the rows on rails have gate, source and drain on their rail, and those of the input and cascode rows on the net of the row's end, so LVS drops every dummy. tests/test_layout.py checks the dummies, the mirror symmetry of every a and b pair, the shared row and finger width of the tail and bias mirror, and the even unit counts.
 
 ## Sign-off figures
 
-`signoff run signoff/frontend.toml` checks the layout in DRC and LVS, extracts its wiring capacitance, and runs ota_ac on the extracted netlist at the three corners. ota_ac is rendered from templates/ota_ac.sp.j2 into benches/ota_ac.sp. It holds the ota with an ideal common-mode loop through a 1 GH inductor on cmfb, 1 GH inductors in the differential DC path and the phase-2 load, and stops with an error when the output common mode is more than 30 mV from vcm. The figures below are from that run, read from its report and the logs of its ota_ac runs.
+`signoff run signoff/frontend.toml` checks the layout in DRC and LVS, extracts it with parasitics = "rc", and runs ota_ac on the extracted netlist. ota_ac is rendered from templates/ota_ac.sp.j2 into benches/ota_ac.sp. It holds the ota with an ideal common-mode loop through a 1 GH inductor on cmfb, 1 GH inductors in the differential DC path and the phase-2 load, and stops with an error when the output common mode is more than 30 mV from vcm, and when the gain at 10 Hz is not positive, which a regenerative first stage gives. Its parameters vicm and vod move the input common mode and hold the differential output away from zero.
 
-| Figure | typical | slow_hot | fast_cold |
-|---|---|---|---|
-| DC gain (dB), at least 50 | 56.81 | 55.33 | 57.84 |
-| GBW (MHz) | 252.1 | 193.4 | 345.0 |
-| Output common mode (V) | 0.59998 | 0.59998 | 0.59999 |
+Besides the dc_gain row of the specification, signoff/frontend.toml holds rows of the project's own on the same figure, each at least 50 dB:
 
-| Figure | Value |
+| Row | Runs |
 |---|---|
-| Area of the ota (um2) | 1351.5 |
-| Wiring capacitance (fF) | 164.6 |
-| DRC | no violation |
-| LVS | 21 devices and 9 ports match |
+| dc_gain_mismatch | 30 seeded mismatch samples at typical, slow_hot and fast_cold |
+| dc_gain_output_swing | vod = -0.5 V and +0.5 V at the three corners |
+| dc_gain_input_cm | vicm = 0.55 V and 0.65 V at the three corners |
+| dc_gain_hot_low | 1.08 V and 85 C at the three corners |
+| dc_gain_cold_low | 1.08 V and -40 C at the three corners |
+| dc_gain_own_corners | the corners sf, fs, tt_bcs, ss_bcs and ff_wcs of signoff/frontend.toml |
 
-The verdict is SIGNOFF OPEN, because the rows of the loop, loop_gain and settling testbenches wait for blocks that are not built yet. They are listed in signoff/pending. Only a last line of SIGNOFF PASS is signed off.
+The [[fault]] regenerative_first_stage applies tests/faults/regenerative_first_stage.patch, which cross-couples the first-stage loads, rebuilds the copy, and must fail the dc_gain row.
+
