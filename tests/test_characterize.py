@@ -298,13 +298,18 @@ def test_step_error_of_a_far_pole_is_the_single_pole_one():
     assert hand.step_error(1e9, 1e14, 5e-9) == pytest.approx(math.exp(-5), rel=1e-4)
 
 
-def test_settling_at_one_point():
-    # 80.5 V/us slews to 75 mV in 2.2 ns, and the last 7.8 ns are linear
+def settling_window():
+    """Slew rate, poles, crossing and the linear part of the typical step, worked out as the hand model does."""
     slew = hand.slew_rate(operating_point(), SIZING, 264.9)
     gbw, p2, _ = hand.poles(operating_point(), SIZING, 264.9)
     crossing = 2 * math.pi * 0.6355 * gbw
     linear_v = slew * 1e6 / crossing
-    linear_s = 10e-9 - (0.25 - linear_v) / (slew * 1e6)
+    return slew, gbw, p2, crossing, linear_v, 10e-9 - (0.25 - linear_v) / (slew * 1e6)
+
+
+def test_settling_at_one_point():
+    # 80.5 V/us slews to 75 mV in 2.2 ns, and the last 7.8 ns are linear
+    slew, gbw, p2, crossing, linear_v, linear_s = settling_window()
     expected = 100 * linear_v / 0.25 * hand.step_error(crossing, 2 * math.pi * p2, linear_s)
     found = hand.settling_error_pct(slew, gbw, p2, 0.6355)
     print(f"slew {slew:.1f} V/us, linear from {1e3 * linear_v:.1f} mV for {1e9 * linear_s:.2f} ns: {found:.3g} %")
@@ -314,11 +319,7 @@ def test_settling_at_one_point():
 
 def test_halved_settling_exponent_is_seen():
     # The hand settling error is held to a factor of 2 of the schematic's
-    slew = hand.slew_rate(operating_point(), SIZING, 264.9)
-    gbw, p2, _ = hand.poles(operating_point(), SIZING, 264.9)
-    crossing = 2 * math.pi * 0.6355 * gbw
-    linear_v = slew * 1e6 / crossing
-    linear_s = 10e-9 - (0.25 - linear_v) / (slew * 1e6)
+    _, _, p2, crossing, _, linear_s = settling_window()
     full = hand.step_error(crossing, 2 * math.pi * p2, linear_s)
     halved = hand.step_error(crossing / 2, math.pi * p2, linear_s)
     print(f"error {full:.3g}, with the exponent halved {halved:.3g}")

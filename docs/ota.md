@@ -34,7 +34,7 @@ A rising inp raises outp, so the integrator closes its feedback from outp to inn
 | m7a, m7b | output_load | PMOS loads of the second stage, gate at cmfb |
 | xcca, xccb | cc_w_um, cc_l_um | compensation capacitors, cap_cmim, top plate on fa and fb, bottom plate on the outputs |
 
-The input pair is NMOS because the input common mode is 0.6 V and the supply falls to 1.08 V. The first stage is folded because a telescopic stack does not fit there. In a telescopic stage the output o1 sits one PMOS gate voltage below vdd, and the tail, the input device and its cascode must all lie below it with 50 mV of margin each, while the tail follows the input common mode over 100 mV. At 85 C each of these devices needs about 0.15 V of Vdsat (the vdss of m0 and m1a in the slow_hot runs of `make characterize`), so the stack needs o1 at about 0.7 V at 1.08 V, where it sits near 0.62 V. In the folded stage the input pair has only its tail below it, the two PMOS devices of each half share the headroom above the folding node, and o1 sits one NMOS gate voltage above vss (0.44 V to 0.49 V), which the single NMOS load needs.
+The input pair is NMOS because the input common mode is 0.6 V and the supply falls to 1.08 V. The first stage is folded because a telescopic stack does not fit there. In a telescopic stage the output o1 sits one PMOS gate voltage below vdd, and the tail, the input device and its cascode must all lie below it with 50 mV of margin each, while the tail follows the input common mode over 100 mV. At 85 C each of these devices needs about 0.15 V of Vdsat (the vdss of m0 and m1a in the slow_hot run of `make characterize`), so the stack needs o1 near 0.7 V, while one PMOS gate voltage below vdd is only 0.51 V at slow_hot (vbp in the same run). In the folded stage the input pair has only its tail below it, the two PMOS devices of each half share the headroom above the folding node, and o1 sits one NMOS gate voltage above vss (0.44 V to 0.49 V), which the single NMOS load needs.
 
 The gain of the first stage does not rest on cancelling two conductances. Both loads take their gate from ng and neither is cross-coupled, so each output sees the output conductance of its load beside the cascoded side, about 8 uS at typical. A mismatch between the loads moves the common mode of o1, not its differential conductance, and 1 % more gds on one load moves the DC gain by 0.07 dB (the hand figure below). With the cross-coupled loads of the earlier design, whose differential conductance was G0 + gm3 - gm4 with G0 about 11 uS and gm3 about 146 uS, 1 % of gm3 moved the gain by 1.15 dB, and 30 seeded mismatch samples spread it from 51 dB to 72 dB.
 
@@ -65,7 +65,7 @@ The sizing is in designs/frontend/sizing.toml. Widths are the total of all finge
 | output | nmos | 12 | 0.2 | 4 | about 106 each |
 | output_load | pmos | 44 | 0.5 | 8 | about 106 each |
 
-The compensation capacitors are 12.7 um by 12.7 um of cap_cmim, 242 fF at 1.5 fF/um2. The tail and the bias mirror share a finger width of 2 um. The cascode bias diode sets vcp so that the sources keep at least 61 mV and the cascodes at least 90 mV above Vdsat at every crossing, and it leaves mb3 57 mV above Vdsat at slow_hot. The design supply current is 10 uA of ibias, 15 uA in the bias branches, 2 x 42.5 uA in the first stage, about 18 uA in the sense branch and about 2 x 106 uA in the second stage, near 350 uA, below the 380 uA that the ota may take of the 500 uA of the whole integrator.
+The compensation capacitors are 12.7 um by 12.7 um of cap_cmim, 242 fF at 1.5 fF/um2. The tail and the bias mirror share a finger width of 2 um. The cascode bias diode sets vcp so that every signal-path device keeps at least 61 mV above Vdsat at every crossing (docs/crossings.md), and it leaves mb3 57 mV above Vdsat at slow_hot (the slow_hot run of `make characterize`). The design supply current is 10 uA of ibias, 15 uA in the bias branches, 2 x 42.5 uA in the first stage, about 18 uA in the sense branch and about 2 x 106 uA in the second stage, near 350 uA, below the 380 uA that the ota may take of the 500 uA of the whole integrator.
 
 ## Load and feedback factors
 
@@ -151,13 +151,13 @@ Simulated on the schematic ota.spice and the extracted ota.spice by `make charac
 
 <!-- end of figures -->
 
-The hand and simulated DC gain agree within 0.1 dB, and the hand GBW lies within 14 % of the simulated unity-gain frequency. The hand crossings lie within 17 % of the simulated ones. The hand phase margins are 3 to 6 degrees below the schematic's, because the model leaves out the zeros of the folding node. The extracted wiring lowers the phase-1 margin by 2.6 to 4.6 degrees, to 65.3 degrees at fast_cold, just above the 65 degrees that the design keeps there.
+The hand and simulated DC gain agree within 0.1 dB, and the hand GBW lies within 14 % of the simulated unity-gain frequency. The hand crossings lie within 17 % of the simulated ones. The hand phase margins are 0.2 to 6 degrees below the schematic's, because the model leaves out the zeros of the folding node. The extracted wiring lowers the phase-1 margin by 1.9 to 4.6 degrees, to 65.3 degrees at fast_cold, just above the 65 degrees that the design keeps there.
 
-The gain margin of the phase-1 connection is small, 3.4 dB extracted at fast_cold and 4.2 dB to 4.9 dB at the other corners, at the -180 degree point near 700 MHz to 900 MHz. It comes from the pole pair of the loop that runs from the output through Cc, the folding node and the cascode to o1 and back through m6a. A wider cascode adds source-drain coupling between fa and o1a in the layout (10.6 fF at 32 um), which pushes that pair lower, so the cascode was kept at 16 um. The phase-2 connection has 6.7 dB to 8.3 dB.
+The gain margin of the phase-1 connection is small, 3.4 dB extracted at fast_cold and 4.2 dB to 4.9 dB at the other corners, at the -180 degree point near 700 MHz to 900 MHz. It comes from the pole pair of the loop that runs from the output through Cc, the folding node and the cascode to o1 and back through m6a. A wider cascode adds source-drain coupling between fa and o1a in the layout (10.6 fF at 32 um), which pushes that pair lower, so the cascode was kept at 16 um. The extracted phase-2 connection has 6.7 dB to 8.3 dB.
 
 The simulated settling error at slow_hot is 0.037 % on the schematic and 0.043 % extracted, 2 to 2.4 times the hand value, because the linear part settles with the pole pair of the cascode loop, which the hand model does not have. It stays below the 0.05 % that the ota keeps of the 0.1 % row, so the switches and wiring of integrator1 keep half of the row.
 
-The extracted step ends 0.09 mV to 0.1 mV further from zero than the schematic's at every corner, and moves by no more than 0.005 mV with the tighter tolerances, so the shift is a property of the extracted circuit and not charge lost by the solver. The slew rate across the compensation capacitor is 1.0 to 1.1 times the hand value on the schematic at typical, and tests/test_benches.py holds it, the DC gain, the GBW, the settling error and the first-stage common-mode gain within a factor of 2 of the hand figures at typical.
+The extracted step ends 0.09 mV to 0.1 mV further from zero than the schematic's at every corner, and moves by no more than 0.005 mV with the tighter tolerances, so the shift is a property of the extracted circuit and not charge lost by the solver. The slew rate across the compensation capacitor is 0.95 to 1.1 times the hand value on the schematic, and tests/test_benches.py holds it, the DC gain, the GBW, the settling error and the first-stage common-mode gain within a factor of 2 of the hand figures at typical.
 
 The couplings between the two halves of each differential pair of nets, read from the extracted netlist by gurds.characterize.coupling in the same run, are below 2 fF:
 
