@@ -138,7 +138,7 @@ def fixture(corner, netlist, load, control, **values):
 
 def run_corner(corner, netlist, data, folder, schematic=None):
     """Run every testbench at one corner. An extracted netlist takes its input
-    and sink gate capacitances from the schematic's result, because its devices
+    and output-load gate capacitances from the schematic's result, because its devices
     are renumbered and cannot be probed by name."""
     load = spice.integrator_load(data)
     base = folder / corner["name"]
@@ -173,7 +173,7 @@ def run_corner(corner, netlist, data, folder, schematic=None):
     result.update(crossing_phase1_mhz=crossing / 1e6, pm_phase1_deg=margin, gm_phase1_db=gain,
                   phase1_180_mhz=frequency / 1e6)
 
-    # Common-mode loop through a capacitive sense loaded by the sink gates
+    # Common-mode loop through a capacitive sense loaded by the output-load gates
     gates = 2e15 * operating_point["m7a_cgg"]
     log = spice.run(fixture(corner, netlist, load, ac_control("-v(sense)", "cm_dc_gain_db"), summing_ff=cin,
                             output_ff=load["cs_ff"] + spice.WIRING_FF, cm_sense_ff=CM_SENSE_FF,

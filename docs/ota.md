@@ -36,11 +36,11 @@ A rising inp raises outp, so the integrator closes its feedback from outp to inn
 
 The input pair is NMOS because the input common mode is 0.6 V and the supply falls to 1.08 V. The first stage is folded because a telescopic stack does not fit there. In a telescopic stage the output o1 sits one PMOS gate voltage below vdd, and the tail, the input device and its cascode must all lie below it with 50 mV of margin each, while the tail follows the input common mode over 100 mV. At 85 C each of these devices needs about 0.15 V of Vdsat (the vdss of m0 and m1a in the slow_hot run of `make characterize`), so the stack needs o1 near 0.7 V, while one PMOS gate voltage below vdd is only 0.51 V at slow_hot (vbp in the same run). In the folded stage the input pair has only its tail below it, the two PMOS devices of each half share the headroom above the folding node, and o1 sits one NMOS gate voltage above vss (0.44 V to 0.49 V), which the single NMOS load needs.
 
-The gain of the first stage does not rest on cancelling two conductances. Both loads take their gate from ng and neither is cross-coupled, so each output sees the output conductance of its load beside the cascoded side, about 8 uS at typical. A mismatch between the loads moves the common mode of o1, not its differential conductance, and 1 % more gds on one load moves the DC gain by 0.07 dB (the hand figure below). With the cross-coupled loads of the earlier design, whose differential conductance was G0 + gm3 - gm4 with G0 about 11 uS and gm3 about 146 uS, 1 % of gm3 moved the gain by 1.15 dB, and 30 seeded mismatch samples spread it from 51 dB to 72 dB.
+The gain of the first stage does not rest on cancelling two conductances. Both loads take their gate from ng and neither is cross-coupled, so each output sees the output conductance of its load beside the cascoded side, about 8 uS at typical. A mismatch between the loads moves the common mode of o1, not its differential conductance, and 1 % more gds on one load moves the DC gain by 0.07 dB (the hand figure below). With the cross-coupled loads of the earlier design, whose differential conductance was G0 + gm3 - gm4 with G0 about 11 uS and gm3 about 146 uS, 1 % of gm3 moved the gain by 1.15 dB, and 30 seeded mismatch samples spread it from 51 dB to 72 dB (Design review of the GURDS architecture, section Review of the ota as landed).
 
 The common mode of o1 is held by a loop of its own. msa and msb are copies of m6a and m6b at the same length, so their summed current is a fixed fraction of the second-stage current. mps and mpm mirror it into mng, which is a scaled copy of m3a and m3b and sets their gate. If the common mode of o1 rises, the sense current rises, ng rises and the loads pull o1 down. The loop settles where the loads carry the folded-branch current, so the second-stage current follows from the folded-branch current by device ratios, and the output devices need no length of their own to match the loads. The loop has 32 dB of gain and crosses at 12 MHz to 21 MHz with more than 110 degrees of phase margin (schematic runs of `make characterize`, in which the loop is broken at the load gates).
 
-The compensation capacitors return to the folding nodes rather than to o1. The current through each capacitor then reaches o1 through the cascode, so the capacitor has no feed-forward path to the output and needs no nulling resistor. A MOS nulling resistor would also not serve here, because o1 sits at one NMOS gate voltage, where neither an NMOS with its gate at vdd nor a PMOS with its gate at vss conducts reliably at ss, -40 C and 1.08 V. The loop of the cascode and the output stage leaves a lightly damped pair of poles near 1 GHz, which sets the gain margin of the phase-1 connection (below).
+The compensation capacitors return to the folding nodes rather than to o1. The current through each capacitor then reaches o1 through the cascode, so the capacitor has no feed-forward path to the output and needs no nulling resistor. A MOS nulling resistor would also not serve here, because o1 sits at one NMOS gate voltage, where a device gated from a rail barely conducts at ss, -40 C and 1.08 V. In an exploratory run, not kept in the project, a Miller connection to o1 with an NMOS nulling device gated from vdd lost its phase margin at that crossing. The loop of the cascode and the output stage leaves a lightly damped pair of poles near 1 GHz, which sets the gain margin of the phase-1 connection (below).
 
 The CMFB acts on the loads of the second stage. A switched-capacitor CMFB senses the output common mode with positive sign, and a rising cmfb cuts the current of m7a and m7b, so the outputs fall and the loop has negative feedback. m7a and m7b run at the current density of mpd, so cmfb sits at vbp when the output common mode is at vcm.
 

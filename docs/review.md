@@ -37,7 +37,7 @@ Five more cases were raised by reading the plan. Each was checked by the shortes
 | 1. DAC unit mismatch is in no budget or testbench | The loop at -3 dBFS with 16384 points, with the seven feedback units of the first DAC drawn with a sigma of 1 %/sqrt(32) per unit, averaged over both half circuits, for 100 dies | SNDR 77.9 dB without mismatch. With it, a median of 74.2 dB, 67.5 dB at the 5th percentile and 64.8 dB on the worst die, so the unit mismatch alone can break the 68 dB row | The behavioural model draws a mismatch for each DAC unit with the kit's sigma, the budget gives it a share, and the unit area or element rotation is chosen so that 68 dB holds at 3 sigma in seeded draws | gurds:model:mismatch, gurds:sizer:budget |
 | 2. A 1024-point spectrum leaves out a third of the in-band noise | White noise of known power read with the Hann window, the signal lobe and DC bins left out, 400 records | The band noise reads 2.06 dB low, so SNDR reads 2 dB high | gurds.spectrum scales the noise of the bins it leaves out by the mean density of the neighbouring noise bins, and leaves harmonics unscaled. It is tested at 1024 points with white noise of known power | gurds:loop:fft |
 | 3. The tone may put its third harmonic out of band | A 1024-point record with an HD3 of -60 dBc and no other error | SNDR 76.0 dB with 7 cycles, where HD3 falls in bin 21, and 59.9 dB with 5 cycles, where HD3 falls in bin 15 | The loop testbench applies 5 cycles in 1024 samples (195.3 kHz), so the second and third harmonics fall in bins 10 and 15 | gurds:loop:fft, frontend:spec:sndr_peak |
-| 4. The stability of the common-mode loop is never measured | The ota's common-mode loop through a 100 fF capacitive sense, loaded by the sink gates, at all three corners | In this ota the CMFB drives the second-stage loads only, so the loop has 79 to 80 degrees of margin and crosses at 29 MHz to 47 MHz (extracted, `make characterize`). The first stage holds its own common mode with a loop of 32 dB that crosses at 12 MHz to 21 MHz with more than 110 degrees of margin (schematic). The case still holds for the integrator, because the real CMFB is not measured anywhere | loop_gain also probes the common-mode loop through the real CMFB capacitors in both phases, and phase_margin_deg is the least of all the margins it reads. The sizer takes the same constraint | frontend:spec:phase_margin, gurds:cell:cmfb |
+| 4. The stability of the common-mode loop is never measured | The ota's common-mode loop through a 100 fF capacitive sense, loaded by the gates of the output loads, at all three corners | In this ota the CMFB drives the second-stage loads only, so the loop has 79 to 80 degrees of margin and crosses at 29 MHz to 47 MHz (extracted, `make characterize`). The first stage holds its own common mode with a loop of 32 dB that crosses at 12 MHz to 21 MHz with more than 110 degrees of margin (schematic). The case still holds for the integrator, because the real CMFB is not measured anywhere | loop_gain also probes the common-mode loop through the real CMFB capacitors in both phases, and phase_margin_deg is the least of all the margins it reads. The sizer takes the same constraint | frontend:spec:phase_margin, gurds:cell:cmfb |
 | 5. The settling testbench ramps the output before the step | Eight periods of zero input into the first integrator of the plan | With code 4 held the output ends at -285.7 mV, so a 500 mV step ends at +214 mV. With codes 3 and 4 alternating it ends at 0 mV | The settling testbench alternates codes 3 and 4 over the eight periods and stops with an error when the differential output before the step is more than 10 mV from zero | frontend:spec:settling_error |
 
 ## Crossings of the specification's ranges
