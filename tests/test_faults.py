@@ -9,7 +9,6 @@ from gurds import ROOT, characterize, netlist, sizing, spice
 
 SIZING = sizing.load(ROOT / "designs/frontend/sizing.toml")
 TYPICAL = next(c for c in characterize.corners() if c["name"] == "typical")
-# The deck's echo has a comma after "positive", which ngspice drops from the log
 REGENERATIVE = "ERROR the first stage is regenerative because the gain at 10 Hz is not positive"
 
 
