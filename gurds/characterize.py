@@ -43,34 +43,45 @@ def deck(template, corner, netlist, **values):
 def ac_rows(log):
     """Frequency, gain in dB and phase in degrees of each row that print gdb ph wrote."""
     rows = []
-    for line in log.splitlines():
+    for number, line in enumerate(log.splitlines(), 1):
         words = line.split()
-        if len(words) == 4 and words[0].isdigit():
-            try:
-                rows.append(tuple(float(w) for w in words[1:]))
-            except ValueError:
-                continue
+        if not words or not words[0].isdigit():
+            continue
+        try:
+            values = tuple(float(w) for w in words[1:])
+        except ValueError:
+            values = ()
+        if len(values) != 3 or not all(math.isfinite(v) for v in values) or values[0] <= 0:
+            raise CharacterizeError(f"line {number} of the log: AC row '{line.strip()}' is not a "
+                                    "positive frequency with a finite gain and phase")
+        rows.append(values)
     if not rows:
         raise CharacterizeError("no AC rows in the log")
     return rows
 
 
+def check_beta(beta):
+    if isinstance(beta, bool) or not isinstance(beta, (int, float)) or not 0 < beta < math.inf:
+        raise CharacterizeError(f"feedback factor {beta!r} is not a positive number")
+
+
 def phase_margin(log, beta):
     """Phase margin of beta times the open-loop response printed by the ac control block."""
+    check_beta(beta)
     rows = ac_rows(log)
     for (f1, g1, p1), (f2, g2, p2) in zip(rows, rows[1:]):
         l1, l2 = g1 + 20 * math.log10(beta), g2 + 20 * math.log10(beta)
         if l1 >= 0 > l2:
             x = l1 / (l1 - l2)
             crossing = f1 * (f2 / f1) ** x
-            phase = p1 + x * (p2 - p1)
-            return crossing, 180.0 + phase
+            return crossing, 180.0 + p1 + x * (p2 - p1)
     raise CharacterizeError(f"the loop gain at beta {beta} never crosses 0 dB")
 
 
 def gain_margin(log, beta):
     """Frequency where beta times the open loop first reaches -180 degrees, and
     how far its gain lies below 0 dB there."""
+    check_beta(beta)
     rows = ac_rows(log)
     for (f1, g1, p1), (f2, g2, p2) in zip(rows, rows[1:]):
         if p1 > -180 >= p2:
@@ -136,6 +147,12 @@ def fixture(corner, netlist, load, control, **values):
     return text.replace(".end\n", "") + control
 
 
+def simulate(text, folder):
+    """Run a deck and return its log and figures."""
+    log = spice.run(text, folder)
+    return log, spice.parse_figures(log, Path(folder) / "run.log")
+
+
 def run_corner(corner, netlist, data, folder, schematic=None):
     """Run every testbench at one corner. An extracted netlist takes its input
     and output-load gate capacitances from the schematic's result, because its devices
@@ -147,9 +164,8 @@ def run_corner(corner, netlist, data, folder, schematic=None):
                          SUPPLY + ("\n" + PROBES if schematic is None else ""))
 
     # Phase-2 load, which also gives the operating point
-    log = spice.run(fixture(corner, netlist, load, control, summing_ff=load["cs_ff"], output_ff=0),
-                    base / "phase2")
-    figures = spice.parse_figures(log)
+    log, figures = simulate(fixture(corner, netlist, load, control, summing_ff=load["cs_ff"], output_ff=0),
+                            base / "phase2")
     if schematic is None:
         operating_point = {k[3:]: v for k, v in figures.items() if k.startswith("op_")}
         cin = figures["cin_ff"] + spice.WIRING_FF
@@ -175,33 +191,33 @@ def run_corner(corner, netlist, data, folder, schematic=None):
 
     # Common-mode loop through a capacitive sense loaded by the output-load gates
     gates = 2e15 * operating_point["m7a_cgg"]
-    log = spice.run(fixture(corner, netlist, load, ac_control("-v(sense)", "cm_dc_gain_db"), summing_ff=cin,
-                            output_ff=load["cs_ff"] + spice.WIRING_FF, cm_sense_ff=CM_SENSE_FF,
-                            cm_gate_ff=gates), base / "common_mode")
+    log, figures = simulate(fixture(corner, netlist, load, ac_control("-v(sense)", "cm_dc_gain_db"),
+                                    summing_ff=cin, output_ff=load["cs_ff"] + spice.WIRING_FF,
+                                    cm_sense_ff=CM_SENSE_FF, cm_gate_ff=gates), base / "common_mode")
     crossing, margin = phase_margin(log, 1.0)
-    result.update(cm_dc_gain_db=spice.parse_figures(log)["cm_dc_gain_db"],
+    result.update(cm_dc_gain_db=figures["cm_dc_gain_db"],
                   cm_crossing_mhz=crossing / 1e6, cm_pm_deg=margin)
 
     # First-stage common-mode loop, broken at the load gates of the schematic
     if schematic is None:
         probe = first_stage_probe(Path(netlist).read_text(), base / "first_stage_cm.spice")
-        log = spice.run(fixture(corner, probe, load, ac_control("-v(xdut.ng)/v(xdut.ngx)", "cm1_dc_gain_db"),
-                                summing_ff=load["cs_ff"], output_ff=0), base / "first_stage_cm")
+        log, figures = simulate(fixture(corner, probe, load, ac_control("-v(xdut.ng)/v(xdut.ngx)", "cm1_dc_gain_db"),
+                                        summing_ff=load["cs_ff"], output_ff=0), base / "first_stage_cm")
         crossing, margin = phase_margin(log, 1.0)
-        result.update(cm1_dc_gain_db=spice.parse_figures(log)["cm1_dc_gain_db"],
+        result.update(cm1_dc_gain_db=figures["cm1_dc_gain_db"],
                       cm1_crossing_mhz=crossing / 1e6, cm1_pm_deg=margin)
 
     # Gain with one output at each end of the swing
-    log = spice.run(fixture(corner, netlist, load, control, summing_ff=load["cs_ff"], output_ff=0,
-                            vod_target=SWING_V), base / "swing")
-    result["gain_at_swing_db"] = spice.parse_figures(log)["dc_gain_db"]
+    _, figures = simulate(fixture(corner, netlist, load, control, summing_ff=load["cs_ff"], output_ff=0,
+                                  vod_target=SWING_V), base / "swing")
+    result["gain_at_swing_db"] = figures["dc_gain_db"]
 
     text = deck("ota_step.sp.j2", corner, netlist, ota_load=load, wiring_ff=spice.WIRING_FF, step_v=0.5)
-    figures = spice.parse_figures(spice.run(text, base / "step"))
+    _, figures = simulate(text, base / "step")
     result.update(settling_error_pct=figures["error_pct"], slew_v_per_us=slower(figures, "output"),
                   compensation_slew_v_per_us=slower(figures, "comp"), step_final_v=figures["vod_final"])
     if schematic is not None:
-        tight = spice.parse_figures(spice.run(tightened(text), base / "step_tight"))
+        _, tight = simulate(tightened(text), base / "step_tight")
         judge_final(result, tight.get("vod_final"))
         result["step_final_shift_mv"] = 1e3 * abs(result["step_final_v"] - schematic[0]["step_final_v"])
     return result, operating_point
@@ -239,9 +255,8 @@ def phase2_at_input_cm(corner, netlist, data, folder, input_cm):
     load = spice.integrator_load(data)
     probes = OPERATING_POINT + "\nlet input_cm_v = 0.5*(v(inp) + v(inn))\nprint input_cm_v"
     control = ac_control("v(outp) - v(outn)", "dc_gain_db", probes)
-    log = spice.run(fixture(corner, netlist, load, control, summing_ff=load["cs_ff"], output_ff=0,
-                            input_cm=input_cm), folder)
-    figures = spice.parse_figures(log)
+    _, figures = simulate(fixture(corner, netlist, load, control, summing_ff=load["cs_ff"], output_ff=0,
+                                  input_cm=input_cm), folder)
     # Check that the template took the common mode, because a dropped variable falls back to 0.6 V
     if abs(figures["input_cm_v"] - input_cm) > 1e-3:
         raise CharacterizeError(f"{folder}: input common mode {figures['input_cm_v']} V, not {input_cm} V")
@@ -265,7 +280,8 @@ def judge_final(result, tight_final):
     for value in (result["step_final_v"], tight_final):
         if not isinstance(value, float) or not math.isfinite(value):
             raise CharacterizeError(f"step final value {value!r} is not a number")
-    shift = 1e3 * abs(result["step_final_v"] - tight_final)
+    # Rounded to 1 nV, so that a shift of exactly 0.1 mV does not read as 0.10000000000000009 mV
+    shift = round(1e3 * abs(result["step_final_v"] - tight_final), 6)
     result["step_solver_shift_mv"] = shift
     if shift > FINAL_SHIFT_MV:
         result["settling_error_pct"] = None

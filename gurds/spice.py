@@ -1,5 +1,6 @@
 """Templates and batch ngspice"""
 
+import math
 import os
 import re
 import shutil
@@ -12,7 +13,11 @@ from gurds.netlist import environment
 MIM_FF_PER_UM2 = 1.5
 # Wiring on each summing node and output, until integrator1 is drawn
 WIRING_FF = 20.0
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# A figure line is "name = number", and .meas may follow the number with
+# where it was found (at=, targ= and trig=, from= and to=)
+ASSIGNMENT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
+NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
+FIGURE = re.compile(rf"\s*({NUMBER})(?:\s+(?:at|targ|trig|from|to)\s*=\s*{NUMBER})*\s*")
 BENCHES = ("ota_ac",)
 
 
@@ -47,13 +52,29 @@ def write_benches(sizing, folder=ROOT / "benches"):
     return paths
 
 
-def parse_figures(text):
-    """Read every 'name = number' line of an ngspice log."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+class Figures(dict):
+    """Figures of one log, where a missing name is an error that names the log."""
+
+    def __init__(self, source):
+        super().__init__()
+        self.source = source
+
+    def __missing__(self, name):
+        raise SpiceError(f"{self.source}: ngspice printed no figure {name}")
+
+
+def parse_figures(text, source):
+    """Read every 'name = value' line of an ngspice log, which must hold one finite number."""
+    figures = Figures(source)
+    for number, line in enumerate(text.splitlines(), 1):
+        assignment = ASSIGNMENT.match(line)
+        if not assignment:
+            continue
+        name, value = assignment.groups()
+        found = FIGURE.fullmatch(value)
+        if not found or not math.isfinite(float(found.group(1))):
+            raise SpiceError(f"{source}:{number}: {name} is '{value.strip()}', not a finite number")
+        figures[name] = float(found.group(1))
     return figures
 
 
@@ -71,19 +92,21 @@ def at_corner(body, corner, netlist, title):
 
 def run(deck, folder):
     """Run one deck in its own folder with one thread and return its log."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    # Check the tool and the kit before the older run is deleted
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     init = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     if not init.is_file():
         raise SpiceError(f"the kit's .spiceinit is missing at {init}")
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+
     # The kit's set-up, and one thread: ngspice otherwise loads devices on two
     (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
     (folder / "deck.sp").write_text(deck)
-    if shutil.which("ngspice") is None:
-        raise SpiceError("ngspice is not on PATH")
     env = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
     log = done.stdout + done.stderr

@@ -13,7 +13,7 @@ TYPICAL = next(c for c in characterize.corners() if c["name"] == "typical")
 def run_ota_ac(folder, bench_text):
     cell = netlist.write_cell("ota", SIZING, folder / "netlist")
     deck = spice.at_corner(bench_text.split("\n", 1)[1], TYPICAL, cell, "ota_ac")
-    return spice.parse_figures(spice.run(deck, folder / "run"))
+    return spice.parse_figures(spice.run(deck, folder / "run"), folder / "run/run.log")
 
 
 def patched_bench(tmp_path, patch):

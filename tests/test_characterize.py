@@ -92,7 +92,7 @@ def test_phase_that_never_reaches_180_fails():
 
 
 def test_garbled_log_has_no_gain_margin():
-    with pytest.raises(characterize.CharacterizeError, match="no AC rows"):
+    with pytest.raises(characterize.CharacterizeError, match="line 2 of the log: AC row '0 1.0e1 x y'"):
         characterize.gain_margin("Index frequency gdb ph\n0 1.0e1 x y\n", 0.6)
 
 
@@ -140,8 +140,45 @@ def test_no_crossing_fails():
 
 
 def test_garbled_log_fails():
-    with pytest.raises(characterize.CharacterizeError, match="no AC rows"):
+    with pytest.raises(characterize.CharacterizeError, match="line 2 of the log: AC row '0 1.0e1 x y'"):
         characterize.phase_margin("Index frequency gdb ph\n0 1.0e1 x y\n", 0.6)
+
+
+def test_log_without_rows_fails():
+    with pytest.raises(characterize.CharacterizeError, match="no AC rows"):
+        characterize.phase_margin("Index frequency gdb ph\nno rows\n", 0.6)
+
+
+def at_crossing(log, beta, change):
+    """The log with one field of the row just before the crossing changed."""
+    lines = log.splitlines()
+    number = next(i for i, line in enumerate(lines[1:], 1)
+                  if float(line.split()[2]) + 20 * math.log10(beta) < 0) - 1
+    words = lines[number].split()
+    words[change[0]] = change[1]
+    lines[number] = "\t".join(words)
+    return "\n".join(lines), number + 1
+
+
+@pytest.mark.parametrize("change", [(3, "nan"), (3, "-nan"), (2, "nan"), (1, "inf"), (1, "0"), (3, "-5.1e+0x")])
+def test_unreadable_row_at_the_crossing_fails(change):
+    log, number = at_crossing(ac_log(1000, 1e5, 2e8), 0.6, change)
+    with pytest.raises(characterize.CharacterizeError, match=f"line {number} of the log: AC row"):
+        characterize.phase_margin(log, 0.6)
+
+
+def test_short_row_fails():
+    log = ac_log(1000, 1e5, 2e8) + "\n400\t1.0e10\t-20.0"
+    with pytest.raises(characterize.CharacterizeError, match="line 402 of the log"):
+        characterize.phase_margin(log, 0.6)
+
+
+@pytest.mark.parametrize("beta", [0, -0.6, float("nan"), float("inf"), None, True])
+def test_feedback_factor_must_be_positive(beta):
+    with pytest.raises(characterize.CharacterizeError, match="not a positive number"):
+        characterize.phase_margin(ac_log(1000, 1e5, 2e8), beta)
+    with pytest.raises(characterize.CharacterizeError, match="not a positive number"):
+        characterize.gain_margin(ac_log(1000, 1e5, 2e8), beta)
 
 
 # Entries of the typical operating point that the hand model reads
@@ -429,6 +466,10 @@ def test_doc_without_markers_fails(tmp_path):
 @pytest.mark.parametrize("extracted, tight, kept", [
     (-0.49889, -0.49880, True),
     (-0.49880, -0.49889, True),
+    (-0.4989, -0.4990, True),
+    (-0.4990, -0.4989, True),
+    (-0.498899, -0.4990, False),
+    (-0.4990, -0.498899, False),
     (-0.49891, -0.49880, False),
     (-0.49880, -0.49891, False),
 ])
@@ -492,7 +533,7 @@ def test_step_error_against_a_single_pole(tmp_path):
     corner = characterize.corners()[0]
     text = characterize.deck("ota_step.sp.j2", corner, ROOT / "tests/cases/ideal_ota.spice",
                              ota_load=load, wiring_ff=wiring, step_v=0.5)
-    figures = spice.parse_figures(spice.run(text, tmp_path / "step"))
+    _, figures = characterize.simulate(text, tmp_path / "step")
     print(f"tau {tau_ns:.3f} ns: hand {expected:.4f} %, ota_step {figures['error_pct']:.4f} %")
     assert figures["error_pct"] == pytest.approx(expected, rel=0.05)
 

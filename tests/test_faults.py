@@ -27,7 +27,7 @@ def run_ota_ac(folder, templates=ROOT / "templates"):
     cell.write_text(netlist.render_cell("ota", SIZING, templates))
     body = (ROOT / "benches/ota_ac.sp").read_text().split("\n", 1)[1]
     deck = spice.at_corner(body, TYPICAL, cell, "ota_ac")
-    return spice.parse_figures(spice.run(deck, folder / "run"))
+    return spice.parse_figures(spice.run(deck, folder / "run"), folder / "run/run.log")
 
 
 def test_regenerative_first_stage_stops(tmp_path):
@@ -37,7 +37,7 @@ def test_regenerative_first_stage_stops(tmp_path):
         run_ota_ac(tmp_path, templates)
 
     log = (tmp_path / "run/run.log").read_text()
-    figures = spice.parse_figures(log)
+    figures = spice.parse_figures(log, tmp_path / "run/run.log")
     print(f"dc_gain_real {figures.get('dc_gain_real')}, dc_phase_deg {figures.get('dc_phase_deg')}")
     assert REGENERATIVE in log
     assert figures["dc_gain_real"] <= 0

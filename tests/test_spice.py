@@ -1,31 +1,84 @@
 """Batch ngspice tests"""
 
+import shutil
+
 import pytest
 
 from gurds import spice
 
+SOURCE = "run/run.log"
+
 
 def test_figures_are_read():
-    log = "noise\ndc_gain_db          =  5.681e+01\n  gbw_mhz = 255.0\nv(outp) = 0.6\n"
-    assert spice.parse_figures(log) == {"dc_gain_db": 56.81, "gbw_mhz": 255.0}
+    log = ("noise\ndc_gain_db          =  5.681e+01\n  gbw_mhz = 255.0\nv(outp) = 0.6\n"
+           "drop = -.5\nrise                =  8.758644e+08 at=  5.425000e-09\n"
+           "delay = 1.5e-09 targ= 3.5e-09 trig= 2e-09\n"
+           "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+    assert spice.parse_figures(log, SOURCE) == {"dc_gain_db": 56.81, "gbw_mhz": 255.0, "drop": -0.5,
+                                                "rise": 8.758644e8, "delay": 1.5e-9}
+
+
+@pytest.mark.parametrize("value", ["5.6.81e+01", "-", "5.681e+", "nan", "-nan", "inf", "1e999", "56.81 dB",
+                                   "", "5.681e+01 at=", "5.681e+01 at= x"])
+def test_garbled_figure_fails_with_its_file_and_line(value):
+    log = f"noise\ngbw_mhz = 255.0\ndc_gain_db = {value}\n"
+    with pytest.raises(spice.SpiceError) as raised:
+        spice.parse_figures(log, SOURCE)
+    print(raised.value)
+    assert str(raised.value).startswith(f"{SOURCE}:3: dc_gain_db is '{value}', not a finite number")
+
+
+def test_missing_figure_names_its_log():
+    figures = spice.parse_figures("gbw_mhz = 255.0\n", SOURCE)
+    with pytest.raises(spice.SpiceError, match=f"{SOURCE}: ngspice printed no figure dc_gain_db"):
+        figures["dc_gain_db"]
+    assert figures.get("dc_gain_db") is None
 
 
 def test_a_good_deck_runs(tmp_path):
     deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n"
-    assert spice.parse_figures(spice.run(deck, tmp_path / "run"))["vb"] == pytest.approx(0.75)
+    log = spice.run(deck, tmp_path / "run")
+    assert spice.parse_figures(log, tmp_path / "run/run.log")["vb"] == pytest.approx(0.75)
     assert "set num_threads=1" in (tmp_path / "run/.spiceinit").read_text().splitlines()
 
 
 def test_a_failing_deck_raises(tmp_path):
     deck = "broken\nv1 a 0 1\nr1 a 0 nosuchvalue\n.control\nop\n.endc\n.end\n"
-    with pytest.raises(spice.SpiceError):
+    with pytest.raises(spice.SpiceError, match="ngspice failed"):
         spice.run(deck, tmp_path / "run")
+
+    # Check that ngspice itself read the deck and refused the resistor
+    log = (tmp_path / "run/run.log").read_text()
+    print(log)
+    assert "Circuit: broken" in log
+    assert "unknown parameter (nosuchvalue)" in log
 
 
 def test_a_deck_that_quits_with_an_error_raises(tmp_path):
     deck = "stop\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho ERROR stop here\nquit 1\n.endc\n.end\n"
     with pytest.raises(spice.SpiceError, match="exit 1"):
         spice.run(deck, tmp_path / "run")
+
+
+def test_a_nonzero_exit_fails_after_its_figures(tmp_path):
+    # The log holds a figure and no error word, so only the exit code tells
+    deck = "stop\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet vb = v(b)\nprint vb\nquit 3\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError, match="exit 3"):
+        spice.run(deck, tmp_path / "run")
+    log = (tmp_path / "run/run.log").read_text()
+    assert spice.parse_figures(log, tmp_path / "run/run.log")["vb"] == pytest.approx(0.75)
+    assert "error" not in log.lower()
+
+
+def test_missing_ngspice_fails_before_the_older_run_is_deleted(tmp_path, monkeypatch):
+    older = tmp_path / "run/run.log"
+    older.parent.mkdir()
+    older.write_text("older run\n")
+    assert shutil.which("ngspice") is not None
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(spice.SpiceError, match="^ngspice is not on PATH$"):
+        spice.run("empty\n.end\n", tmp_path / "run")
+    assert older.read_text() == "older run\n"
 
 
 def test_missing_kit_fails(tmp_path, monkeypatch):
