@@ -90,6 +90,14 @@ def test_hand_gbw_within_factor_2(characterized):
     assert within_factor(figures["gbw_mhz"], result["unity_gain_mhz"])
 
 
+@pytest.mark.parametrize("phase", [1, 2])
+def test_hand_crossing_within_factor_2(characterized, phase):
+    figures, result = characterized
+    key = f"crossing_phase{phase}_mhz"
+    print(f"phase-{phase} crossing: hand {figures[key]:.1f} MHz, schematic {result[key]:.1f} MHz")
+    assert within_factor(figures[key], result[key])
+
+
 def test_hand_slew_within_factor_2(characterized):
     figures, result = characterized
     print(f"slew rate: hand {figures['slew_v_per_us']:.1f} V/us, "

@@ -1,7 +1,9 @@
 """Planted faults in the ota"""
 
+import os
 import shutil
 import subprocess
+import sys
 
 import pytest
 
@@ -49,3 +51,65 @@ def test_unpatched_first_stage_runs(tmp_path):
     print(f"dc_gain_db {figures['dc_gain_db']:.2f}, dc_gain_real {figures['dc_gain_real']:.1f}")
     assert figures["dc_gain_real"] > 0
     assert figures["dc_gain_db"] >= 50
+
+
+# Changes to the tools and the hand model, each with the tests that must fail on it
+CHANGES = {
+    "hand_settling_exponent_halved.patch": ["tests/test_benches.py::test_hand_settling_within_factor_2",
+                                            "tests/test_characterize.py::test_settling_at_one_point"],
+    "hand_phase1_wiring_dropped.patch": ["tests/test_characterize.py::test_phase_loads_at_one_point",
+                                         "tests/test_characterize.py::test_margin_of_the_figures[1-65.32]"],
+    "hand_phase2_factor_in_phase1.patch": ["tests/test_characterize.py::test_margin_of_the_figures[1-65.32]"],
+    "wiring_allowance_halved.patch": ["tests/test_characterize.py::test_phase_loads_at_one_point"],
+    "step_end_at_the_limit.patch": [
+        "tests/test_characterize.py::test_step_end_shift_decides_the_settling_figure[-0.4989--0.499-True]",
+        "tests/test_characterize.py::test_step_end_shift_decides_the_settling_figure[-0.499--0.4989-True]"],
+    "run_ignores_exit_code.patch": ["tests/test_spice.py::test_a_nonzero_exit_fails_after_its_figures"],
+}
+COPIED = ("gurds", "tests", "templates", "designs", "signoff", "benches", "pyproject.toml")
+
+
+def package_copy(folder, patch=None):
+    """A copy of the package and its tests, with the patch applied when one is given."""
+    copy = folder / "copy"
+    for name in COPIED:
+        source = ROOT / name
+        if source.is_dir():
+            shutil.copytree(source, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+        else:
+            shutil.copy(source, copy / name)
+    if patch:
+        done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults" / patch)],
+                              cwd=copy, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+    return copy
+
+
+def run_tests(copy, nodes):
+    """Exit code and summary of pytest on the copy, which must import its own package."""
+    env = dict(os.environ, PYTHONPATH=str(copy))
+    where = subprocess.run([sys.executable, "-c", "import gurds; print(gurds.ROOT)"], cwd=copy, env=env,
+                           capture_output=True, text=True)
+    assert where.stdout.strip() == str(copy), where.stdout + where.stderr
+    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-rf", "-p", "no:cacheprovider", *nodes],
+                          cwd=copy, env=env, capture_output=True, text=True)
+    return done.returncode, done.stdout + done.stderr
+
+
+def test_unpatched_copy_passes_every_named_test(tmp_path):
+    nodes = sorted({node for named in CHANGES.values() for node in named})
+    print(f"running {len(nodes)} tests on an unpatched copy")
+    status, output = run_tests(package_copy(tmp_path), nodes)
+    assert status == 0, output
+    assert f"{len(nodes)} passed" in output, output
+
+
+@pytest.mark.parametrize("patch", CHANGES)
+def test_planted_change_fails_its_tests(tmp_path, patch):
+    nodes = CHANGES[patch]
+    print(f"running {len(nodes)} tests with {patch}")
+    status, output = run_tests(package_copy(tmp_path, patch), nodes)
+    failed = [line.split()[1] for line in output.splitlines() if line.startswith("FAILED ")]
+    print("\n".join(failed))
+    assert status == 1, output
+    assert sorted(failed) == sorted(nodes), output
