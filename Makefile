@@ -7,7 +7,7 @@ JOBS ?= 2
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlists benches layouts build signoff unit test characterize crossings clean
+.PHONY: all venv tools netlists benches layouts build signoff unit test characterize crossings clean
 
 all: signoff
 
@@ -19,6 +19,10 @@ $(VENV)/.installed: pyproject.toml
 
 venv: $(VENV)/.installed
 
+# Stop on a missing tool before the build rewrites anything
+tools: venv
+	$(GURDS) tools magic netgen ngspice klayout signoff
+
 netlists: venv
 	$(GURDS) netlists
 
@@ -28,18 +32,20 @@ benches: venv
 layouts: venv
 	$(GURDS) layouts
 
-build: netlists benches layouts
+# One run, so that a missing magic stops it before the netlist is rewritten
+build: venv
+	$(GURDS) all
 
-signoff: build
+signoff: tools build
 	signoff run signoff/frontend.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-characterize: netlists layouts
+characterize: tools netlists layouts
 	signoff extract signoff/frontend.toml ota
 	$(VENV)/bin/python -m gurds.characterize --extracted build/extracted/ota.spice --doc docs/ota.md
 
 # Short ota testbenches at the crossings, outside CI
-crossings: netlists layouts
+crossings: tools netlists layouts
 	signoff extract signoff/frontend.toml ota
 	$(VENV)/bin/python -m gurds.crossings --jobs $(JOBS)
 

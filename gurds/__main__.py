@@ -1,44 +1,91 @@
 """GURDS command line"""
 
 import argparse
+import shutil
 import sys
+from pathlib import Path
 
 from gurds import ROOT, layout, netlist, sizing, spice
 
 DEFAULT_SIZING = ROOT / "designs/frontend/sizing.toml"
+DEFAULT_BUILD = ROOT / "build"
+DEFAULT_BENCHES = ROOT / "benches"
 CELLS = ("ota",)
+STEPS = ("netlists", "benches", "layouts")
 
 
-def build_netlists(data):
+class ToolError(RuntimeError):
+    pass
+
+
+def check_tools(names):
+    missing = [name for name in names if shutil.which(name) is None]
+    if missing:
+        verb = "is" if len(missing) == 1 else "are"
+        raise ToolError(f"{', '.join(missing)} {verb} not on PATH")
+    for name in names:
+        print(f"tool {name} {shutil.which(name)}")
+
+
+def prepare(data, build, benches):
+    """Every view of every cell as (step, path, text), rendered and checked in memory."""
+    views = []
     for cell in CELLS:
-        print(f"netlist {netlist.write_cell(cell, data, ROOT / 'build/netlist')}")
-
-
-def build_benches(data):
-    for path in spice.write_benches(data):
-        print(f"bench {path}")
-
-
-def build_layouts(data):
+        views.append(("netlists", build / "netlist" / f"{cell}.spice", netlist.render_cell(cell, data)))
+    for name in spice.BENCHES:
+        views.append(("benches", benches / f"{name}.sp", spice.render_bench(name, data)))
     for cell in CELLS:
-        print(f"layout {layout.build(cell, data)}")
+        gds = (build / "gds" / f"{cell}.gds").resolve()
+        views.append(("layouts", build / "magic" / f"{cell}.tcl", layout.render_tcl(cell, data, gds)))
+    return views
 
 
-STEPS = {"netlists": build_netlists, "benches": build_benches, "layouts": build_layouts}
+def write(views, steps, build):
+    labels = {"netlists": "netlist", "benches": "bench", "layouts": "script"}
+    for step, path, text in views:
+        if step in steps:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+            print(f"{labels[step]} {path}")
+    if "layouts" in steps:
+        for cell in CELLS:
+            script, gds = build / "magic" / f"{cell}.tcl", build / "gds" / f"{cell}.gds"
+            print(f"layout {layout.run_magic(script, gds)}")
+
+
+def parser():
+    parser = argparse.ArgumentParser(prog="gurds")
+    parser.add_argument("step", choices=[*STEPS, "all", "tools"])
+    parser.add_argument("names", nargs="*", help="tools to look for on PATH, for the tools step")
+    parser.add_argument("--sizing", type=Path, default=DEFAULT_SIZING)
+    parser.add_argument("--build", type=Path, default=DEFAULT_BUILD,
+                        help="folder of netlist/, magic/ and gds/ (default build)")
+    parser.add_argument("--benches", type=Path, default=DEFAULT_BENCHES)
+    return parser
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="gurds")
-    parser.add_argument("step", choices=[*STEPS, "all"])
-    parser.add_argument("--sizing", default=DEFAULT_SIZING)
-    args = parser.parse_args(argv)
+    command = parser()
+    args = command.parse_args(argv)
+    if args.step == "tools" and not args.names:
+        command.error("the tools step needs the names of the tools to look for")
+    if args.step != "tools" and args.names:
+        command.error(f"the {args.step} step takes no names")
 
     try:
+        if args.step == "tools":
+            check_tools(args.names)
+            return 0
+        steps = STEPS if args.step == "all" else (args.step,)
+
+        # Render and check every view before anything is written or deleted
         data = sizing.load(args.sizing)
-        steps = list(STEPS) if args.step == "all" else [args.step]
-        for step in steps:
-            STEPS[step](data)
-    except (sizing.SizingError, netlist.NetlistError, spice.SpiceError, layout.LayoutError) as error:
+        views = prepare(data, args.build, args.benches)
+        if "layouts" in steps:
+            layout.magic_setup()
+
+        write(views, steps, args.build)
+    except (ToolError, sizing.SizingError, netlist.NetlistError, spice.SpiceError, layout.LayoutError) as error:
         print(f"gurds: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -997,14 +998,12 @@ def trunk_ends(trunk):
     return min(ys), max(ys)
 
 
-def write_tcl(cell, sizing, path, gds=None):
-    """Write the Magic script that draws the cell and writes its GDS (build/gds/CELL.gds)."""
+def render_tcl(cell, sizing, gds):
+    """The Magic script that draws the cell and writes its GDS to gds."""
     if cell != "ota":
         raise LayoutError(f"no layout plan for the cell {cell}")
     devices, capacitors = schematic(cell, sizing)
     plan = ota_plan(devices, capacitors)
-    path = Path(path)
-    gds = Path(gds or ROOT / "build/gds" / f"{cell}.gds").resolve()
     script = Script()
     script.add(f"# {cell}: drawn by gurds.layout with the kit's Magic device generators")
     script.add(PROLOGUE)
@@ -1059,19 +1058,36 @@ def write_tcl(cell, sizing, path, gds=None):
     script.add("select top cell")
     script.add(f"gds write {gds}")
     script.add('puts "GDS WRITTEN"')
+    return (f"if {{[catch {{\n{script.text()}}} problem]}} {{\n    puts \"LAYOUT FAILED: $problem\"\n}}\n"
+            "quit -noprompt\n")
+
+
+def write_tcl(cell, sizing, path, gds=None):
+    """Write the Magic script of the cell, its GDS going to build/gds/CELL.gds unless given."""
+    path = Path(path)
+    gds = Path(gds or ROOT / "build/gds" / f"{cell}.gds").resolve()
+    text = render_tcl(cell, sizing, gds)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"if {{[catch {{\n{script.text()}}} problem]}} {{\n    puts \"LAYOUT FAILED: $problem\"\n}}\n"
-                    "quit -noprompt\n")
+    path.write_text(text)
     return path, gds
 
 
 # Magic
 
-def run_magic(script, gds, log=None):
-    """Run Magic in batch on the script; fail loudly unless it wrote the GDS."""
+def magic_setup():
+    """Magic on PATH and the kit's rc file for it, or a LayoutError naming what is missing."""
+    if shutil.which("magic") is None:
+        raise LayoutError("magic is not on PATH, and the layouts are drawn with it")
     rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MAGICRC
     if not rcfile.is_file():
         raise LayoutError(f"no Magic set-up of the kit at {rcfile}; set PDK_ROOT")
+    return rcfile
+
+
+def run_magic(script, gds, log=None):
+    """Run Magic in batch on the script; fail loudly unless it wrote the GDS."""
+    # Check Magic before the older GDS is deleted, so a missing tool keeps it
+    rcfile = magic_setup()
     script, gds = Path(script).resolve(), Path(gds)
     gds.parent.mkdir(parents=True, exist_ok=True)
     gds.unlink(missing_ok=True)
@@ -1099,13 +1115,13 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--sizing", default=str(ROOT / "designs/frontend/sizing.toml"))
     args = parser.parse_args(argv)
-    data = sizing_reader.load(args.sizing)
-    for cell in args.cells:
-        try:
+    try:
+        data = sizing_reader.load(args.sizing)
+        for cell in args.cells:
             print(f"wrote {build(cell, data)}")
-        except LayoutError as error:
-            print(f"layout: {error}", file=sys.stderr)
-            return 1
+    except (sizing_reader.SizingError, LayoutError) as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

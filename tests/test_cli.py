@@ -1,0 +1,179 @@
+"""Command line tests"""
+
+import os
+import subprocess
+import sys
+import time
+import tomllib
+
+import pytest
+
+from gurds import ROOT, layout, netlist, sizing
+from gurds.__main__ import main, parser
+
+CASES = ROOT / "tests/cases"
+DESIGN = ROOT / "designs/frontend/sizing.toml"
+NARROW = CASES / "sizing_cc_w_1p99.toml"
+SMALLEST = CASES / "sizing_cc_w_2p00.toml"
+OLDER = {
+    "build/netlist/ota.spice": b"* older ota netlist\n",
+    "build/magic/ota.tcl": b"# older ota script\n",
+    "build/gds/ota.gds": b"older ota gds\x00\x01",
+    "benches/ota_ac.sp": b"older ota_ac testbench\n",
+}
+
+
+def files(folder):
+    return {path.relative_to(folder).as_posix(): path.read_bytes()
+            for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+@pytest.fixture
+def older(tmp_path):
+    """A build folder and a benches folder holding older views of known content."""
+    folder = tmp_path / "views"
+    for name, content in OLDER.items():
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        (folder / name).write_bytes(content)
+    return folder
+
+
+def gurds(capsys, folder, *words):
+    earlier = capsys.readouterr().out
+    status = main([*words, "--build", str(folder / "build"), "--benches", str(folder / "benches")])
+    out, err = capsys.readouterr()
+    print(f"{earlier}gurds {words[0]}: exit {status}, stderr {err.strip()!r}")
+    return status, out, err.splitlines()
+
+
+@pytest.fixture
+def no_tools(tmp_path, monkeypatch):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    return empty
+
+
+# Refused sizes
+
+@pytest.mark.parametrize("step", ["all", "netlists", "benches", "layouts"])
+def test_refused_size_writes_nothing(capsys, older, step):
+    status, out, err = gurds(capsys, older, step, "--sizing", str(NARROW))
+    assert status == 1
+    assert err == ["gurds: xcca: w = 1.99 um is outside 2 to 30 um, "
+                   "the range of Magic's sg13g2::cap_cmim generator"]
+    assert out == ""
+    assert files(older) == OLDER
+
+
+def test_smallest_size_passes(capsys, tmp_path):
+    status, out, err = gurds(capsys, tmp_path, "netlists", "--sizing", str(SMALLEST))
+    assert (status, err) == (0, [])
+    text = (tmp_path / "build/netlist/ota.spice").read_text()
+    assert "xcca fa outp cap_cmim w=2.0u" in text
+    assert files(tmp_path) == {"build/netlist/ota.spice": text.encode()}
+
+
+# Missing magic
+
+@pytest.mark.parametrize("step", ["layouts", "all"])
+def test_missing_magic_stops_before_writing(capsys, older, no_tools, step):
+    status, out, err = gurds(capsys, older, step)
+    assert status == 1
+    assert err == ["gurds: magic is not on PATH, and the layouts are drawn with it"]
+    assert files(older) == OLDER
+
+
+def test_missing_magic_gives_no_traceback(older, no_tools):
+    done = subprocess.run([sys.executable, "-m", "gurds", "all", "--build", str(older / "build"),
+                           "--benches", str(older / "benches")],
+                          cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True)
+    print(f"python -m gurds all without magic: exit {done.returncode}, stderr {done.stderr.strip()!r}")
+    assert done.returncode == 1
+    assert done.stderr == "gurds: magic is not on PATH, and the layouts are drawn with it\n"
+    assert files(older) == OLDER
+
+
+def test_run_magic_keeps_the_gds_without_magic(tmp_path, no_tools):
+    gds = tmp_path / "ota.gds"
+    gds.write_bytes(OLDER["build/gds/ota.gds"])
+    script, _ = layout.write_tcl("ota", sizing.load(DESIGN), tmp_path / "ota.tcl", gds)
+    with pytest.raises(layout.LayoutError, match="magic is not on PATH"):
+        layout.run_magic(script, gds)
+    assert gds.read_bytes() == OLDER["build/gds/ota.gds"]
+
+
+# Tools
+
+def test_missing_tool_named(capsys):
+    assert main(["tools", "magic", "nosuchtool"]) == 1
+    out, err = capsys.readouterr()
+    print(f"stderr {err.strip()!r}")
+    assert err == "gurds: nosuchtool is not on PATH\n"
+
+
+def test_missing_tools_named_together(capsys):
+    assert main(["tools", "nosuchtool", "magic", "othertool"]) == 1
+    assert capsys.readouterr().err == "gurds: nosuchtool, othertool are not on PATH\n"
+
+
+def test_signoff_tools_present(capsys):
+    names = ["magic", "netgen", "ngspice", "klayout"]
+    assert main(["tools", *names]) == 0
+    out, err = capsys.readouterr()
+    print(out.strip())
+    assert err == "" and [line.split()[1] for line in out.splitlines()] == names
+
+
+def test_tools_step_needs_names():
+    with pytest.raises(SystemExit) as stop:
+        main(["tools"])
+    assert stop.value.code == 2
+
+
+# Good sizing
+
+def test_defaults_match_the_signoff_paths():
+    args = parser().parse_args(["all"])
+    library = tomllib.loads((ROOT / "signoff/frontend.toml").read_text())["library"]
+    assert args.build / "gds/ota.gds" == ROOT / library["layout"].format(cell="ota")
+    assert args.build / "netlist/ota.spice" == ROOT / library["schematic"].format(cell="ota")
+    assert args.benches == ROOT / "benches" and args.sizing == DESIGN
+
+
+def test_good_sizing_matches_the_defaults(capsys, tmp_path):
+    assert gurds(capsys, tmp_path, "netlists")[0] == 0
+    assert gurds(capsys, tmp_path, "benches")[0] == 0
+    assert files(tmp_path) == {
+        "benches/ota_ac.sp": (ROOT / "benches/ota_ac.sp").read_bytes(),
+        "build/netlist/ota.spice": netlist.render_cell("ota", sizing.load(DESIGN)).encode(),
+    }
+
+
+def test_all_with_magic_replaces_every_view(capsys, older):
+    start = time.monotonic()
+    status, out, err = gurds(capsys, older, "all")
+    print(f"gurds all with magic took {time.monotonic() - start:.1f} s")
+    assert (status, err) == (0, [])
+    written = files(older)
+    assert set(written) == {*OLDER, "build/magic/ota.log"}
+    assert all(written[name] != content for name, content in OLDER.items())
+    assert written["benches/ota_ac.sp"] == (ROOT / "benches/ota_ac.sp").read_bytes()
+    assert len(written["build/gds/ota.gds"]) > 10000
+
+
+# Bad sizing files
+
+def test_missing_sizing_fails(capsys, older):
+    absent = older / "absent.toml"
+    status, out, err = gurds(capsys, older, "all", "--sizing", str(absent))
+    assert status == 1
+    assert err == [f"gurds: {absent}: no such sizing file"]
+    assert files(older) == OLDER
+
+
+def test_garbled_sizing_fails(capsys, older):
+    status, out, err = gurds(capsys, older, "all", "--sizing", str(CASES / "sizing_garbled.toml"))
+    assert status == 1
+    assert len(err) == 1 and "sizing_garbled.toml: not valid TOML" in err[0]
+    assert files(older) == OLDER
