@@ -18,6 +18,8 @@ Both create the virtual environment .venv with Python 3.11 and the packages of p
 
 `make crossings` runs the ota's short testbenches on the schematic and the extracted netlist where the ranges of the specification cross outside its three corners, and writes docs/crossings.md and build/crossings/crossings.json. A crossing that misses a limit is reported there, and the command ends with an error only when a run stops or a figure cannot be read. JOBS (default 2) sets how many ngspice runs go at once.
 
+`make build` writes the netlist, the testbench and the layout of the ota in one `gurds all` run. Every gurds step renders every view of the cell in memory and checks each size against the range of the kit's Magic device generators before it writes a file, and the layouts step looks for magic before it deletes the older GDS. A refused size or a missing magic therefore ends with one line on stderr and leaves the files of the last build as they were. `make`, `make characterize` and `make crossings` begin with `gurds tools magic netgen ngspice klayout signoff`, which names every tool that is missing from PATH before anything is rewritten. You can write the views to other folders with `--build DIR` (default build) and `--benches DIR` (default benches).
+
 ## What you need on the machine
 
 | Tool | Used for |
