@@ -40,12 +40,12 @@ signoff: tools build
 	signoff run signoff/frontend.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-characterize: tools netlists layouts
+characterize: tools build
 	signoff extract signoff/frontend.toml ota
 	$(VENV)/bin/python -m gurds.characterize --extracted build/extracted/ota.spice --doc docs/ota.md
 
 # Short ota testbenches at the crossings, outside CI
-crossings: tools netlists layouts
+crossings: tools build
 	signoff extract signoff/frontend.toml ota
 	$(VENV)/bin/python -m gurds.crossings --jobs $(JOBS)
 

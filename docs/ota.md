@@ -157,7 +157,7 @@ The gain margin of the phase-1 connection is small, 3.4 dB extracted at fast_col
 
 The simulated settling error at slow_hot is 0.037 % on the schematic and 0.043 % extracted, 2 to 2.4 times the hand value, because the linear part settles with the pole pair of the cascode loop, which the hand model does not have. It stays below the 0.05 % that the ota keeps of the 0.1 % row, so the switches and wiring of integrator1 keep half of the row.
 
-The extracted step ends 0.09 mV to 0.1 mV further from zero than the schematic's at every corner, and moves by no more than 0.005 mV with the tighter tolerances, so the shift is a property of the extracted circuit and not charge lost by the solver. The slew rate across the compensation capacitor is 0.95 to 1.1 times the hand value on the schematic, and tests/test_benches.py holds it, the DC gain, the GBW, the settling error and the first-stage common-mode gain within a factor of 2 of the hand figures at typical.
+The extracted step ends 0.09 mV to 0.1 mV further from zero than the schematic's at every corner, and moves by no more than 0.005 mV with the tighter tolerances, so the shift is a property of the extracted circuit and not charge lost by the solver. The slew rate across the compensation capacitor is 0.95 to 1.1 times the hand value on the schematic, and tests/test_benches.py holds it, the DC gain, the GBW, the crossings of both phases, the settling error and the first-stage common-mode gain within a factor of 2 of the hand figures, which it computes from the operating point of its own run at typical.
 
 The couplings between the two halves of each differential pair of nets, read from the extracted netlist by gurds.characterize.coupling in the same run, are below 2 fF:
 

@@ -25,8 +25,8 @@ Each finding of the design review of the architecture (DR1 to DR23) is listed wi
 | DR19 | The first-stage gain rests on cancelling two equal conductances | The first stage is a folded cascode whose loads share one gate and are not cross-coupled (docs/ota.md, Circuit). The rows dc_gain_mismatch (30 samples at three corners) and dc_gain_output_swing hold the gain in CI |
 | DR20 | The cascode bias does not track the first-stage output | The folded cascode leaves each signal-path device at least 61 mV above Vdsat at every corner and crossing with the input common mode at 0.55 V and 0.65 V (docs/crossings.md, from `make crossings`). The rows dc_gain_input_cm, dc_gain_hot_low, dc_gain_cold_low and dc_gain_own_corners hold the gain there in CI |
 | DR21 | ota_ac cannot see a regenerative first stage | ota_ac prints the signed gain and its phase at 10 Hz and stops when the gain is not positive. tests/test_faults.py applies tests/faults/regenerative_first_stage.patch to a copy, which must stop ota_ac, and runs the design, which must pass. The same patch is the [[fault]] regenerative_first_stage of signoff/frontend.toml, which the dc_gain row must catch |
-| DR22 | A refused size leaves a stale layout beside a new netlist | Open: gurds:views:stale, taken with the tools of the ota |
-| DR23 | Six changes to the hand model and the runner pass every test | Partly mended: the hand-model tests of tests/test_benches.py compute the hand figures with gurds.hand at run time, and tests/test_characterize.py shows that a halved settling exponent, a dropped phase-1 wiring load and the phase-2 factor used in phase 1 move the result past the tests' tolerance. The rest stays open in gurds:tests:hand_model, gurds:tests:step_end_limit and gurds:tests:run_exit_code |
+| DR22 | A refused size leaves a stale layout beside a new netlist | Every gurds step renders the netlist, the testbench and the Magic script of the cell in memory, and so checks every size, before it writes a file, and the layouts step looks for magic before it deletes the older GDS. tests/test_cli.py runs each step with a compensation capacitor 1.99 um wide, which must end in one line and leave older files byte for byte, and at 2.0 um, which must pass. It also runs the layouts step and `gurds all` with magic missing from PATH, which must do the same. `make`, `make characterize` and `make crossings` begin with `gurds tools`, which names a missing magic, netgen, ngspice, klayout or signoff |
+| DR23 | Six changes to the hand model and the runner pass every test | The hand-model tests of tests/test_benches.py compute the hand figures with gurds.hand at run time and hold gain, GBW, both crossings, slew, settling and the first-stage common-mode gain within a factor of 2 of the schematic at typical. tests/test_faults.py applies each of the six changes as a patch of tests/faults to a copy of the package and runs the tests named for it there, which must all fail, and the same tests on an unpatched copy, which must pass. The halved settling exponent fails the factor-2 settling test and the settling at one point. The dropped phase-1 wiring and the halved wiring allowance fail the phase loads at one point, and the phase-2 factor in phase 1 fails the phase-1 margin at one point. `>=` at the step-end limit fails the two cases at exactly 0.1 mV, and ignoring the exit code fails the run that prints its figure and quits with exit 3 |
 
 ## Second review of the plan
 
