@@ -40,7 +40,7 @@ def deck(template, corner, netlist, **values):
     return spice.at_corner(body, corner, netlist, template)
 
 
-def ac_rows(log):
+def ac_rows(log, source="the log"):
     """Frequency, gain in dB and phase in degrees of each row that print gdb ph wrote."""
     rows = []
     for number, line in enumerate(log.splitlines(), 1):
@@ -52,11 +52,11 @@ def ac_rows(log):
         except ValueError:
             values = ()
         if len(values) != 3 or not all(math.isfinite(v) for v in values) or values[0] <= 0:
-            raise CharacterizeError(f"line {number} of the log: AC row '{line.strip()}' is not a "
+            raise CharacterizeError(f"{source}:{number}: AC row '{line.strip()}' is not a "
                                     "positive frequency with a finite gain and phase")
         rows.append(values)
     if not rows:
-        raise CharacterizeError("no AC rows in the log")
+        raise CharacterizeError(f"{source}: no AC rows")
     return rows
 
 
@@ -65,10 +65,10 @@ def check_beta(beta):
         raise CharacterizeError(f"feedback factor {beta!r} is not a positive number")
 
 
-def phase_margin(log, beta):
+def phase_margin(log, beta, source="the log"):
     """Phase margin of beta times the open-loop response printed by the ac control block."""
     check_beta(beta)
-    rows = ac_rows(log)
+    rows = ac_rows(log, source)
     for (f1, g1, p1), (f2, g2, p2) in zip(rows, rows[1:]):
         l1, l2 = g1 + 20 * math.log10(beta), g2 + 20 * math.log10(beta)
         if l1 >= 0 > l2:
@@ -78,11 +78,11 @@ def phase_margin(log, beta):
     raise CharacterizeError(f"the loop gain at beta {beta} never crosses 0 dB")
 
 
-def gain_margin(log, beta):
+def gain_margin(log, beta, source="the log"):
     """Frequency where beta times the open loop first reaches -180 degrees, and
     how far its gain lies below 0 dB there."""
     check_beta(beta)
-    rows = ac_rows(log)
+    rows = ac_rows(log, source)
     for (f1, g1, p1), (f2, g2, p2) in zip(rows, rows[1:]):
         if p1 > -180 >= p2:
             x = (p1 + 180) / (p1 - p2)
@@ -176,16 +176,16 @@ def run_corner(corner, netlist, data, folder, schematic=None):
     beta1 = load["ci_ff"] / (load["ci_ff"] + cin)
     result.update(supply_current_ua=figures["supply_current_ua"], dc_gain_db=figures["dc_gain_db"],
                   cin_ff=cin, beta_phase2=beta2, beta_phase1=beta1)
-    crossing, margin = phase_margin(log, beta2)
+    crossing, margin = phase_margin(log, beta2, figures.source)
     result.update(crossing_phase2_mhz=crossing / 1e6, pm_phase2_deg=margin,
-                  gm_phase2_db=gain_margin(log, beta2)[1])
-    result["unity_gain_mhz"] = phase_margin(log, 1.0)[0] / 1e6
+                  gm_phase2_db=gain_margin(log, beta2, figures.source)[1])
+    result["unity_gain_mhz"] = phase_margin(log, 1.0, figures.source)[0] / 1e6
 
     # Phase-1 load, with integrator 2 sampling the output
-    log = spice.run(fixture(corner, netlist, load, control, summing_ff=cin,
-                            output_ff=load["cs_ff"] + spice.WIRING_FF), base / "phase1")
-    crossing, margin = phase_margin(log, beta1)
-    frequency, gain = gain_margin(log, beta1)
+    log, figures = simulate(fixture(corner, netlist, load, control, summing_ff=cin,
+                                    output_ff=load["cs_ff"] + spice.WIRING_FF), base / "phase1")
+    crossing, margin = phase_margin(log, beta1, figures.source)
+    frequency, gain = gain_margin(log, beta1, figures.source)
     result.update(crossing_phase1_mhz=crossing / 1e6, pm_phase1_deg=margin, gm_phase1_db=gain,
                   phase1_180_mhz=frequency / 1e6)
 
@@ -194,7 +194,7 @@ def run_corner(corner, netlist, data, folder, schematic=None):
     log, figures = simulate(fixture(corner, netlist, load, ac_control("-v(sense)", "cm_dc_gain_db"),
                                     summing_ff=cin, output_ff=load["cs_ff"] + spice.WIRING_FF,
                                     cm_sense_ff=CM_SENSE_FF, cm_gate_ff=gates), base / "common_mode")
-    crossing, margin = phase_margin(log, 1.0)
+    crossing, margin = phase_margin(log, 1.0, figures.source)
     result.update(cm_dc_gain_db=figures["cm_dc_gain_db"],
                   cm_crossing_mhz=crossing / 1e6, cm_pm_deg=margin)
 
@@ -203,7 +203,7 @@ def run_corner(corner, netlist, data, folder, schematic=None):
         probe = first_stage_probe(Path(netlist).read_text(), base / "first_stage_cm.spice")
         log, figures = simulate(fixture(corner, probe, load, ac_control("-v(xdut.ng)/v(xdut.ngx)", "cm1_dc_gain_db"),
                                         summing_ff=load["cs_ff"], output_ff=0), base / "first_stage_cm")
-        crossing, margin = phase_margin(log, 1.0)
+        crossing, margin = phase_margin(log, 1.0, figures.source)
         result.update(cm1_dc_gain_db=figures["cm1_dc_gain_db"],
                       cm1_crossing_mhz=crossing / 1e6, cm1_pm_deg=margin)
 

@@ -92,7 +92,7 @@ def test_phase_that_never_reaches_180_fails():
 
 
 def test_garbled_log_has_no_gain_margin():
-    with pytest.raises(characterize.CharacterizeError, match="line 2 of the log: AC row '0 1.0e1 x y'"):
+    with pytest.raises(characterize.CharacterizeError, match="the log:2: AC row '0 1.0e1 x y'"):
         characterize.gain_margin("Index frequency gdb ph\n0 1.0e1 x y\n", 0.6)
 
 
@@ -140,13 +140,13 @@ def test_no_crossing_fails():
 
 
 def test_garbled_log_fails():
-    with pytest.raises(characterize.CharacterizeError, match="line 2 of the log: AC row '0 1.0e1 x y'"):
+    with pytest.raises(characterize.CharacterizeError, match="the log:2: AC row '0 1.0e1 x y'"):
         characterize.phase_margin("Index frequency gdb ph\n0 1.0e1 x y\n", 0.6)
 
 
 def test_log_without_rows_fails():
-    with pytest.raises(characterize.CharacterizeError, match="no AC rows"):
-        characterize.phase_margin("Index frequency gdb ph\nno rows\n", 0.6)
+    with pytest.raises(characterize.CharacterizeError, match="^phase2/run.log: no AC rows$"):
+        characterize.phase_margin("Index frequency gdb ph\nno rows\n", 0.6, "phase2/run.log")
 
 
 def at_crossing(log, beta, change):
@@ -163,13 +163,13 @@ def at_crossing(log, beta, change):
 @pytest.mark.parametrize("change", [(3, "nan"), (3, "-nan"), (2, "nan"), (1, "inf"), (1, "0"), (3, "-5.1e+0x")])
 def test_unreadable_row_at_the_crossing_fails(change):
     log, number = at_crossing(ac_log(1000, 1e5, 2e8), 0.6, change)
-    with pytest.raises(characterize.CharacterizeError, match=f"line {number} of the log: AC row"):
+    with pytest.raises(characterize.CharacterizeError, match=f"the log:{number}: AC row"):
         characterize.phase_margin(log, 0.6)
 
 
 def test_short_row_fails():
     log = ac_log(1000, 1e5, 2e8) + "\n400\t1.0e10\t-20.0"
-    with pytest.raises(characterize.CharacterizeError, match="line 402 of the log"):
+    with pytest.raises(characterize.CharacterizeError, match="the log:402: AC row"):
         characterize.phase_margin(log, 0.6)
 
 
