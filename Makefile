@@ -7,7 +7,7 @@ JOBS ?= 2
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv tools netlists benches layouts build signoff unit test characterize crossings clean
+.PHONY: all venv tools netlists benches layouts build signoff unit test characterize crossings model benchmark clean
 
 all: signoff
 
@@ -48,6 +48,13 @@ characterize: tools build
 crossings: tools build
 	signoff extract signoff/frontend.toml ota
 	$(VENV)/bin/python -m gurds.crossings --jobs $(JOBS)
+
+# Behavioural model: its tables, the figures of docs/model.md, and its speed on one core
+model: venv
+	$(GURDS) model --figures docs/model
+
+benchmark: venv
+	taskset -c 0 $(GURDS) benchmark
 
 unit: venv
 	$(VENV)/bin/pytest -v

@@ -5,7 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from gurds import ROOT, layout, netlist, sizing, spice
+from gurds import ROOT, layout, modulator, netlist, sizing, spectrum, spice
 
 DEFAULT_SIZING = ROOT / "designs/frontend/sizing.toml"
 DEFAULT_BUILD = ROOT / "build"
@@ -55,13 +55,30 @@ def write(views, steps, build):
 
 def parser():
     parser = argparse.ArgumentParser(prog="gurds")
-    parser.add_argument("step", choices=[*STEPS, "all", "tools"])
+    parser.add_argument("step", choices=[*STEPS, "all", "tools", "model", "benchmark"])
     parser.add_argument("names", nargs="*", help="tools to look for on PATH, for the tools step")
     parser.add_argument("--sizing", type=Path, default=DEFAULT_SIZING)
     parser.add_argument("--build", type=Path, default=DEFAULT_BUILD,
                         help="folder of netlist/, magic/ and gds/ (default build)")
     parser.add_argument("--benches", type=Path, default=DEFAULT_BENCHES)
+    parser.add_argument("--gain", type=float, default=10.0,
+                        help="OTA DC gain of the model's finite-gain runs (default 10, the paper's 20 dB)")
+    parser.add_argument("--mismatch", type=float, default=0.1,
+                        help="Cs/Ci error epsilon of the model's mismatch runs (default 0.1)")
+    parser.add_argument("--figures", type=Path, help="folder for the model's figures")
     return parser
+
+
+def model(args):
+    from gurds import study
+
+    # Check both settings before the long runs
+    for settings in ({"gain1": args.gain}, {"mismatch1": args.mismatch}):
+        modulator.Modulator(**settings).coefficients()
+    chosen, curves = study.report(args.gain, args.mismatch)
+    if args.figures:
+        for path in study.figures(args.figures, chosen, curves):
+            print(f"figure {path}")
 
 
 def main(argv=None):
@@ -76,6 +93,13 @@ def main(argv=None):
         if args.step == "tools":
             check_tools(args.names)
             return 0
+        if args.step == "model":
+            model(args)
+            return 0
+        if args.step == "benchmark":
+            from gurds import study
+            study.print_benchmark()
+            return 0
         steps = STEPS if args.step == "all" else (args.step,)
 
         # Render and check every view before anything is written or deleted
@@ -85,7 +109,7 @@ def main(argv=None):
             layout.magic_setup()
 
         write(views, steps, args.build)
-    except (ToolError, sizing.SizingError, netlist.NetlistError, spice.SpiceError, layout.LayoutError) as error:
+    except (ToolError, modulator.ModulatorError, spectrum.SpectrumError, sizing.SizingError, netlist.NetlistError, spice.SpiceError, layout.LayoutError) as error:
         print(f"gurds: {error}", file=sys.stderr)
         return 1
     return 0

@@ -11,6 +11,7 @@ MIN_POINTS = 1024
 COHERENCE = 1e-9
 HARMONIC_ORDERS = range(2, 10)
 NEIGHBOURS = 4
+TONE_MARGIN_DB = 10
 # Bin 0 is DC and bin 1 holds the rest of its Hann lobe
 DC_BIN = 1
 LOBE_HALF_WIDTH = 2
@@ -18,6 +19,10 @@ LOBE_HALF_WIDTH = 2
 
 class SpectrumError(ValueError):
     pass
+
+
+class NoTone(SpectrumError):
+    """The record holds no tone that stands out at the frequency given."""
 
 
 @dataclass(frozen=True, eq=False)
@@ -161,7 +166,7 @@ def analyse(record, frequency, sample_rate=SAMPLE_RATE, osr=OSR, full_scale=1.0,
     power = power_spectrum(values)
     peak = DC_BIN + 1 + int(np.argmax(power[DC_BIN + 1:band_edge + 1]))
     if peak not in lobe:
-        raise SpectrumError(f"no tone at {frequency:.1f} Hz: the largest in-band bin is {peak}, "
+        raise NoTone(f"no tone at {frequency:.1f} Hz: the largest in-band bin is {peak}, "
                             f"not one of bins {lobe[0]} to {lobe[-1]}")
 
     # Place the harmonics
@@ -187,6 +192,12 @@ def analyse(record, frequency, sample_rate=SAMPLE_RATE, osr=OSR, full_scale=1.0,
     noise = float(np.sum(power[list(noise_bins)]))
     if noise <= 0:
         raise SpectrumError("the noise bins of the band hold no power, so no SNR can be read")
+
+    # Noise alone often peaks inside the lobe, so the tone must also stand above the noise
+    margin = decibels(float(np.max(power[lobe])) / (noise / len(noise_bins)))
+    if margin < TONE_MARGIN_DB:
+        raise NoTone(f"no tone at {frequency:.1f} Hz: the signal lobe peaks {margin:.1f} dB above "
+                            f"the mean noise bin, less than {TONE_MARGIN_DB} dB")
 
     # Restore the bins left out
     restored = {}

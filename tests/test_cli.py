@@ -177,3 +177,48 @@ def test_garbled_sizing_fails(capsys, older):
     assert status == 1
     assert len(err) == 1 and "sizing_garbled.toml: not valid TOML" in err[0]
     assert files(older) == OLDER
+
+
+# The model step
+
+@pytest.mark.parametrize("words, message", [
+    (["--gain", "0"], "gurds: the OTA gain is 0.0, not a positive number"),
+    (["--gain", "-10"], "gurds: the OTA gain is -10.0, not a positive number"),
+    (["--gain", "nan"], "gurds: the OTA gain is nan, not a positive number"),
+    (["--mismatch", "1"], "gurds: Cs/Ci mismatch is 1.0, not a number between -1 and 1"),
+    (["--mismatch", "-1.5"], "gurds: Cs/Ci mismatch is -1.5, not a number between -1 and 1"),
+])
+def test_model_refuses_a_bad_setting_before_it_runs(capsys, words, message):
+    status = main(["model", *words])
+    out, err = capsys.readouterr()
+    print(f"gurds model {' '.join(words)}: exit {status}, stderr {err.strip()!r}")
+    assert status == 1
+    assert err.splitlines() == [message]
+    assert "SNDR" not in out
+
+
+def test_model_prints_its_tables_and_writes_its_figures(capsys, tmp_path):
+    status = main(["model", "--gain", "20", "--mismatch", "-0.1", "--figures", str(tmp_path)])
+    out, err = capsys.readouterr()
+    print(out)
+    assert status == 0 and err == ""
+    assert "Ideal loop against eq. 2.11" in out
+    assert "column 4: A = 20 in both" in out
+    assert "column 5: Cs/Ci -10% in integrator 1" in out
+
+    # One row of six SNDR columns for each level from -80 to 0 dBFS
+    rows = [line.split() for line in out.splitlines() if line.strip().lstrip("-").split(" ")[0].isdigit()]
+    sweep = [row for row in rows if len(row) == 7]
+    assert [int(row[0]) for row in sweep] == list(range(-80, 1, 2))
+    for name in ("spectrum_ideal.png", "sndr_level.png"):
+        data = (tmp_path / name).read_bytes()
+        assert data[:8] == b"\x89PNG\r\n\x1a\n"
+        assert len(data) < 100_000
+
+
+def test_benchmark_prints_both_runs(capsys):
+    assert main(["benchmark"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "One run of 65536 samples" in out
+    assert out.count("M samples/s") == 2

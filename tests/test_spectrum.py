@@ -52,7 +52,9 @@ def test_white_noise_reads_its_power(points, cycles):
           f"with the harmonic bins as they are")
     assert abs(restored_error) < 0.5
     if points == 1024:
+        # The second review's reading, with the harmonic bins as they are, is about 2 dB low
         assert bare_error < -1.5
+        assert -2.5 < db(np.mean(with_harmonics) / true) < -1.5
     else:
         assert abs(bare_error) < 0.5
 
@@ -303,12 +305,27 @@ def test_no_tone_at_the_frequency():
     spectrum.analyse(samples, frequency(9, 1024))
 
 
-@pytest.mark.xfail(strict=True, reason="the no-tone check only asks that the largest in-band bin lie in the "
-                   "five-bin signal lobe, which noise alone does about one time in three at 1024 points")
 def test_noise_alone_is_not_a_tone():
     samples = np.random.default_rng(9).normal(0, 1e-3, 1024)
     print(f"largest in-band bin of noise alone: {2 + np.argmax(spectrum.power_spectrum(samples)[2:17])}")
     refused(samples, frequency(5, 1024), "no tone at")
+
+
+def test_a_tone_just_below_its_margin_over_the_noise_fails():
+    noise = np.random.default_rng(9).normal(0, 1e-3, 1024)
+    unit = tone(1024, 5, 1.0)
+
+    # Find by bisection the amplitude whose lobe peak stands 10 dB over the mean noise bin
+    def margin(amplitude):
+        power = spectrum.power_spectrum(noise + amplitude * unit)
+        return db(np.max(power[3:8]) / np.mean(power[[2, 8, 12, 13]]))
+    low, high = 0.0, 1e-2
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if margin(middle) < spectrum.TONE_MARGIN_DB else (low, middle)
+    print(f"the lobe stands 10 dB over the noise at an amplitude of {high:.4e}")
+    refused(noise + high * 0.999 * unit, frequency(5, 1024), "less than 10 dB")
+    spectrum.analyse(noise + high * 1.001 * unit, frequency(5, 1024))
 
 
 def test_too_few_noise_bins():

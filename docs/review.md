@@ -5,10 +5,10 @@ Each finding of the design review of the architecture (DR1 to DR23) is listed wi
 | Key | Finding | Shown by, or kept open by |
 |---|---|---|
 | DR1 | The sizer needs a stability constraint, and settling must be predicted with two poles | Not built: the sizer and the prediction check (gurds:sizer:area_search, gurds:verify:settling). The hand calculation of the ota (gurds.hand) takes the phase margin at the phase-1 factor with the output pole and the folding-node pole, and predicts settling with the slew segment and the closed-form two-pole response. tests/test_characterize.py checks the loop against a direct complex evaluation and the closed form against a numerical integration, and tests/test_benches.py holds the hand settling error within a factor of 2 of ota_step at typical |
-| DR2 | Spectra need coherent sampling with a Hann window | Not built: gurds.spectrum (gurds:loop:fft, gurds:model:ideal_snr) |
+| DR2 | Spectra need coherent sampling with a Hann window | gurds.spectrum refuses a tone that is not coherent or shares a factor with the record length, windows with the periodic Hann window and sums the signal over c - 2 to c + 2 with the DC bins left out. tests/test_modulator.py::test_ideal_snr_against_eq_2_11 reads the ideal loop at 16384 points within 0.39 dB of eq. 2.11 at -40 to -6 dBFS, and tests/test_spectrum.py reads a pure tone within 5e-10 dB and refuses records one sample short of coherence. The loop testbench is not built yet (gurds:loop:fft) |
 | DR3 | The CMFB control node needs a DC path in the AC testbenches | ota_ac holds cmfb through an ideal loop with a 1 GH inductor and stops when the output common mode is more than 30 mV from vcm. tests/test_benches.py runs it with the loop shifted by 32 mV, which must stop, and by 28 mV, which must run. The loop_gain testbench is not built yet (frontend:spec:phase_margin) |
 | DR4 | Settling is read over a window, and the input_pair_quarter fault can escape | Not built: the settling testbench (frontend:spec:settling_error, gurds:fault:input_pair_quarter). The ota's own step testbench (ota_step, `make characterize`) already reads the largest error from 10 ns to 11.5 ns |
-| DR5 | The gain_pole_swap test must not call gurds.theory for its reference | Not built: the model tests (gurds:model:finite_gain, gurds:fault:gain_pole_swap) |
+| DR5 | The gain_pole_swap test must not call gurds.theory for its reference | tests/test_modulator.py::test_finite_gain_integrator_against_charge_balance steps the charges of both phases with the summing node at -vo/A and holds the loop's integrator states and eq. 3.4 of gurds.theory against them to 1e-12, for A = 10 to 1e6 and Cs/Ci = 0.25, 0.5 and 2. test_charge_balance_gives_the_hand_values checks pole 0.956522 and gain 0.434783. The [[fault]] gain_pole_swap of signoff/frontend.toml applies tests/faults/gain_pole_swap.patch to a copy and must fail that test at A = 10 and Cs/Ci = 0.5 |
 | DR6 | Phase margin must be taken in both phases | The hand calculation and `make characterize` give the margin at the phase-2 factor (0.63) and at the phase-1 factor (0.93) with integrator 2's Cs as load, per corner, in docs/ota.md. The loop-gain probe is not built yet (frontend:spec:phase_margin) |
 | DR7 | Magic clamps cap_cmim below 2 um without an error | gurds.layout stops on any size outside the generator's range. tests/test_layout.py tries sizes just outside and just inside the range |
 | DR8 | cs_sixteenth must cut the unit capacitor, so Ci follows | Not built: the fault (gurds:fault:cs_sixteenth) |
@@ -30,13 +30,13 @@ Each finding of the design review of the architecture (DR1 to DR23) is listed wi
 
 ## Second review of the plan
 
-Five more cases were raised by reading the plan. Each was checked by the shortest run that shows it. The figures of cases 1, 2, 3 and 5 come from `python docs/studies/second_review.py`, a numpy model of the loop of the plan that does not use the gurds package. Case 4 comes from `make characterize`. Every case held for the plan. Each part that is not built yet carries the rule below, and the pending row of that part names it.
+Five more cases were raised by reading the plan. Each was checked by the shortest run that shows it. The figures of cases 1, 2, 3 and 5 come from `python docs/studies/second_review.py`, a numpy model of the loop of the plan that does not use the gurds package. Case 4 comes from `make characterize`. Every case held for the plan. Each part that is not built yet carries the rule below, and the pending row of that part names it. Where the part is built, the last column also names the test that shows the rule.
 
-| Case | What was run | Result | Rule for the part | Pending row |
+| Case | What was run | Result | Rule for the part | Pending row, or the test that shows the rule |
 |---|---|---|---|---|
 | 1. DAC unit mismatch is in no budget or testbench | The loop at -3 dBFS with 16384 points, with the seven feedback units of the first DAC drawn with a sigma of 1 %/sqrt(32) per unit, averaged over both half circuits, for 100 dies | SNDR 77.9 dB without mismatch. With it, a median of 74.2 dB, 67.5 dB at the 5th percentile and 64.8 dB on the worst die, so the unit mismatch alone can break the 68 dB row | The behavioural model draws a mismatch for each DAC unit with the kit's sigma, the budget gives it a share, and the unit area or element rotation is chosen so that 68 dB holds at 3 sigma in seeded draws | gurds:model:mismatch, gurds:sizer:budget |
-| 2. A 1024-point spectrum leaves out a third of the in-band noise | White noise of known power read with the Hann window, the signal lobe and DC bins left out, 400 records | The band noise reads 2.06 dB low, so SNDR reads 2 dB high | gurds.spectrum scales the noise of the bins it leaves out by the mean density of the neighbouring noise bins, and leaves harmonics unscaled. It is tested at 1024 points with white noise of known power | gurds:loop:fft |
-| 3. The tone may put its third harmonic out of band | A 1024-point record with an HD3 of -60 dBc and no other error | SNDR 76.0 dB with 7 cycles, where HD3 falls in bin 21, and 59.9 dB with 5 cycles, where HD3 falls in bin 15 | The loop testbench applies 5 cycles in 1024 samples (195.3 kHz), so the second and third harmonics fall in bins 10 and 15 | gurds:loop:fft, frontend:spec:sndr_peak |
+| 2. A 1024-point spectrum leaves out a third of the in-band noise | White noise of known power read with the Hann window, the signal lobe and DC bins left out, 400 records | The band noise reads 2.06 dB low, so SNDR reads 2 dB high | gurds.spectrum scales the noise of the bins it leaves out by the mean density of the neighbouring noise bins, and leaves harmonics unscaled. It is tested at 1024 points with white noise of known power | shown by tests/test_spectrum.py::test_white_noise_reads_its_power: 64 records at 1024 points read -0.10 dB restored and -2.15 dB unrestored. gurds:loop:fft stays until the loop testbench uses it |
+| 3. The tone may put its third harmonic out of band | A 1024-point record with an HD3 of -60 dBc and no other error | SNDR 76.0 dB with 7 cycles, where HD3 falls in bin 21, and 59.9 dB with 5 cycles, where HD3 falls in bin 15 | The loop testbench applies 5 cycles in 1024 samples (195.3 kHz), so the second and third harmonics fall in bins 10 and 15 | shown by tests/test_spectrum.py::test_third_harmonic_in_band: HD3 in bin 15, THD -59.98 dB, SNDR 59.98 dB. gurds:loop:fft and frontend:spec:sndr_peak stay until the loop testbench applies 5 cycles |
 | 4. The stability of the common-mode loop is never measured | The ota's common-mode loop through a 100 fF capacitive sense, loaded by the gates of the output loads, at all three corners | In this ota the CMFB drives the second-stage loads only, so the loop has 79 to 80 degrees of margin and crosses at 29 MHz to 47 MHz (extracted, `make characterize`). The first stage holds its own common mode with a loop of 32 dB that crosses at 12 MHz to 21 MHz with more than 110 degrees of margin (schematic). The case still holds for the integrator, because the real CMFB is not measured anywhere | loop_gain also probes the common-mode loop through the real CMFB capacitors in both phases, and phase_margin_deg is the least of all the margins it reads. The sizer takes the same constraint | frontend:spec:phase_margin, gurds:cell:cmfb |
 | 5. The settling testbench ramps the output before the step | Eight periods of zero input into the first integrator of the plan | With code 4 held the output ends at -285.7 mV, so a 500 mV step ends at +214 mV. With codes 3 and 4 alternating it ends at 0 mV | The settling testbench alternates codes 3 and 4 over the eight periods and stops with an error when the differential output before the step is more than 10 mV from zero | frontend:spec:settling_error |
 
