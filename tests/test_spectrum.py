@@ -365,3 +365,16 @@ def test_levels_refusals(codes, match):
     with pytest.raises(SpectrumError, match=match) as raised:
         spectrum.levels(codes)
     print(f"refused: {raised.value}")
+
+
+@pytest.mark.xfail(strict=True, reason="with 5 cycles in 1024 samples the harmonic lobes leave 4 noise bins, so one "
+                   "SNDR reading of white noise scatters by about 1.9 dB, more than the 1.2 dB that the 4 dB margin "
+                   "of the budget assumes")
+def test_one_1024_point_sndr_reading_scatters_by_at_most_1_2_db():
+    rng = np.random.default_rng(5)
+    readings = []
+    for _ in range(400):
+        samples = tone(1024, 5, 10 ** (-6 / 20), rng.uniform(0, 2 * np.pi)) + rng.normal(0, 1e-3, 1024)
+        readings.append(spectrum.analyse(samples, frequency(5, 1024)).sndr_db)
+    print(f"400 records of 1024 points: SNDR scatters by {np.std(readings):.2f} dB")
+    assert np.std(readings) <= 1.2

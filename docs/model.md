@@ -36,6 +36,8 @@ gurds.spectrum reads the in-band figures of one record. The tone must be coheren
 
 Each left-out bin is given the mean power of the four noise bins nearest to it, because at 1024 points the bins left out are a third of the band and the noise otherwise reads 2 dB low. The harmonic bins are counted as they are in the SNDR and the THD. In the SNR they are also given the noise of their neighbours. The SFDR is the ratio of the largest signal bin to the largest other bin of the band. A record is refused when it is missing, empty, garbled or non-finite, shorter than 1024 samples or not a multiple of 64 long, when its tone is not coherent to 1e-9 of a cycle or shares a factor with the length, when the signal lobe touches the DC bins or passes the band edge, when fewer than four noise bins are left, and when no tone stands out at the frequency given (the largest band bin lies outside the signal lobe, or the lobe peaks less than 10 dB above the mean noise bin).
 
+Note that with 5 cycles in 1024 samples only bins 2, 8, 12 and 13 of the band are noise bins, because the signal lobe and the lobes of the second and third harmonics take the rest. One SNDR reading of white noise under a -6 dBFS tone then scatters by 1.87 dB (standard deviation over 400 seeded records), more than the 1.2 dB that the 4 dB margin of the SNDR budget assumes. tests/test_spectrum.py keeps this case as an expected failure until the budget or the loop testbench takes it up.
+
 Eq. 2.10 takes full scale as Delta 2^N / 2 = 8/7 VREF, so a simulation at amplitude A is compared with eq. 2.11 after a shift of 20 log10(A / (8/7 VREF)), which is -1.16 dB at 0 dBFS. Code of gurds.theory gives eq. 2.11 as 82.189 dB for 3 bits at OSR 32.
 
 ## Running the model
