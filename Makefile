@@ -49,9 +49,11 @@ crossings: tools build
 	signoff extract signoff/frontend.toml ota
 	$(VENV)/bin/python -m gurds.crossings --jobs $(JOBS)
 
-# Behavioural model: its tables, the figures of docs/model.md, and its speed on one core
+# Behavioural model: its tables, the figures of docs/model.md, the section 4 effects and the die yield
 model: venv
 	$(GURDS) model --figures docs/model
+	$(GURDS) effects
+	$(GURDS) yield
 
 benchmark: venv
 	taskset -c 0 $(GURDS) benchmark

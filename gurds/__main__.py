@@ -55,7 +55,7 @@ def write(views, steps, build):
 
 def parser():
     parser = argparse.ArgumentParser(prog="gurds")
-    parser.add_argument("step", choices=[*STEPS, "all", "tools", "model", "benchmark"])
+    parser.add_argument("step", choices=[*STEPS, "all", "tools", "model", "effects", "yield", "benchmark"])
     parser.add_argument("names", nargs="*", help="tools to look for on PATH, for the tools step")
     parser.add_argument("--sizing", type=Path, default=DEFAULT_SIZING)
     parser.add_argument("--build", type=Path, default=DEFAULT_BUILD,
@@ -66,6 +66,7 @@ def parser():
     parser.add_argument("--mismatch", type=float, default=0.1,
                         help="Cs/Ci error epsilon of the model's mismatch runs (default 0.1)")
     parser.add_argument("--figures", type=Path, help="folder for the model's figures")
+    parser.add_argument("--dies", type=int, default=2000, help="seeded dies of the yield study, in the yield and benchmark steps (default 2000)")
     return parser
 
 
@@ -96,9 +97,23 @@ def main(argv=None):
         if args.step == "model":
             model(args)
             return 0
+        if args.step == "effects":
+            from gurds import study
+            print(f"Error sources of the paper's section 4, {study.POINTS} samples, SNDR over tones of "
+                  f"{study.TONES} cycles, SFDR and THD at {study.EFFECT_TONE} cycles")
+            study.effects()
+            return 0
+        if args.step in ("yield", "benchmark") and args.dies < 1:
+            raise modulator.ModulatorError(f"--dies {args.dies} is not a whole number of at least 1")
+        if args.step == "yield":
+            from gurds import study
+            print(f"SNDR over {args.dies} seeded dies, {study.POINTS} samples, {study.YIELD_TONE} cycles, "
+                  f"kT/C of Cs = {study.design_cs() * 1e12:.3f} pF at {study.SLOW_HOT_C:g} C")
+            study.yield_study(dies=args.dies)
+            return 0
         if args.step == "benchmark":
             from gurds import study
-            study.print_benchmark()
+            study.print_benchmark(dies=args.dies)
             return 0
         steps = STEPS if args.step == "all" else (args.step,)
 

@@ -126,3 +126,87 @@ def snr_db(amplitude, first=None, second=None, frequency=None, osr=OSR):
     gain = 1.0 if frequency is None else abs(response(functions["stf"], 2 * math.pi * frequency))
     noise = STEP ** 2 / 12 * band_power(functions[3], osr)
     return 10 * math.log10(amplitude ** 2 / 2 * gain ** 2 / noise)
+
+
+# Circuit error sources of section 3
+SAMPLE_RATE = 40e6
+PHASE_TIME = 12e-9
+BOLTZMANN = 1.380649e-23
+ZERO_CELSIUS = 273.15
+# Four sampling events a clock: both phases in both half circuits
+KTC_EVENTS = 4
+# cap_cmim of the kit: area and perimeter capacitance, and the mismatch of one unit
+CMIM_AREA_F_PER_UM2 = 1.5e-15
+CMIM_PERIMETER_F_PER_UM = 40e-18
+CMIM_MISMATCH = 0.01
+
+
+def _finite(name, value, least=None, above=None):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) \
+            or not math.isfinite(value):
+        raise TheoryError(f"{name} is {value!r}, not a finite number")
+    if least is not None and value < least:
+        raise TheoryError(f"{name} is {value!r}, below {least}")
+    if above is not None and value <= above:
+        raise TheoryError(f"{name} is {value!r}, not above {above}")
+    return float(value)
+
+
+def ktc_variance(cs, temperature=27.0):
+    """Differential input-referred kT/C noise of one clock in V^2, for Cs per half circuit in F."""
+    cs = _finite("Cs", cs, above=0)
+    kelvin = _finite("the temperature", temperature, above=-ZERO_CELSIUS) + ZERO_CELSIUS
+    return KTC_EVENTS * BOLTZMANN * kelvin / cs
+
+
+def cmim_capacitance(area_um2):
+    """Capacitance of one square cap_cmim unit of this area, with its perimeter term."""
+    area = _finite("the unit area", area_um2, above=0)
+    return CMIM_AREA_F_PER_UM2 * area + CMIM_PERIMETER_F_PER_UM * 4 * math.sqrt(area)
+
+
+def unit_sigma(area_um2):
+    """Relative sigma of one cap_cmim unit from the kit's mismatch model."""
+    return CMIM_MISMATCH / math.sqrt(_finite("the unit area", area_um2, above=0))
+
+
+def noise_gain(ratio):
+    """OTA input noise referred to the integrator input, (Cs + Ci) / Cs."""
+    ratio = _positive("Cs/Ci", ratio)
+    return (1 + ratio) / ratio
+
+
+def rms_per_sample(density, sample_rate=SAMPLE_RATE):
+    """Rms of one sample of white noise of this density (V/sqrt(Hz)) spread over the Nyquist band."""
+    density = _finite("the noise density", density, least=0)
+    return density * math.sqrt(sample_rate / 2)
+
+
+def time_constant(gbw, feedback):
+    """Closed-loop time constant of a single-pole OTA of this GBW (Hz) at this feedback factor."""
+    gbw = _finite("GBW", gbw, above=0)
+    feedback = _finite("the feedback factor", feedback, above=0)
+    if feedback > 1:
+        raise TheoryError(f"the feedback factor is {feedback!r}, above 1")
+    return 1 / (2 * math.pi * gbw * feedback)
+
+
+def settling_error(step, slew, tau, period=PHASE_TIME):
+    """Eq. 3.3: the error left after one phase, and the branch it falls in.
+
+    step is the size of the output step in V, slew the slew rate in V/s (inf for none) and tau
+    the linear time constant in s (0 for none). Slewing goes on until the remaining step is
+    slew tau, where the linear response would fall as fast.
+    """
+    step = abs(float(step))
+    if step <= slew * tau:
+        return (step * math.exp(-period / tau) if tau > 0 else 0.0), "linear"
+    slewing = step / slew - tau
+    if slewing >= period:
+        return step - slew * period, "slewing"
+    return (slew * tau * math.exp(-(period - slewing) / tau) if tau > 0 else 0.0), "slewing then linear"
+
+
+def jitter_noise(amplitude, frequency, sigma, osr=OSR):
+    """In-band power of sampling jitter on a sine, (2 pi f A sigma)^2 / 2 / OSR."""
+    return (2 * math.pi * frequency * amplitude * sigma) ** 2 / 2 / osr

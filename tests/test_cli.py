@@ -216,9 +216,26 @@ def test_model_prints_its_tables_and_writes_its_figures(capsys, tmp_path):
         assert len(data) < 100_000
 
 
-def test_benchmark_prints_both_runs(capsys):
-    assert main(["benchmark"]) == 0
+def test_benchmark_prints_every_run(capsys):
+    assert main(["benchmark", "--dies", "2"]) == 0
     out = capsys.readouterr().out
     print(out)
     assert "One run of 65536 samples" in out
-    assert out.count("M samples/s") == 2
+    assert out.count("M samples/s") == 3
+    assert "every error source" in out
+    assert "die-yield study of 3 unit areas, 2 selections, 2 levels and 2 dies" in out
+
+
+def test_effects_prints_every_case(capsys):
+    from gurds import study
+    assert main(["effects"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    lines = [line for line in out.splitlines() if "over four tones" in line or "no tone" in line]
+    assert len(lines) == len(study.effect_cases())
+    assert "4.4  slew rate 5 V/us" in out and "4.8  clipping at +-VREF at 0 dBFS" in out
+
+
+def test_benchmark_refuses_a_count_of_dies_under_one(capsys):
+    assert main(["benchmark", "--dies", "0"]) == 1
+    assert "--dies 0" in capsys.readouterr().err

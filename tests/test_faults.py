@@ -65,8 +65,15 @@ CHANGES = {
         "tests/test_characterize.py::test_step_end_shift_decides_the_settling_figure[-0.4989--0.499-True]",
         "tests/test_characterize.py::test_step_end_shift_decides_the_settling_figure[-0.499--0.4989-True]"],
     "run_ignores_exit_code.patch": ["tests/test_spice.py::test_a_nonzero_exit_fails_after_its_figures"],
+    "dwa_on_strobe.patch": ["tests/test_dwa.py::test_every_pointer_with_every_code",
+                            "tests/test_dwa.py::test_random_codes_match_the_model",
+                            "tests/test_dwa.py::test_code_selects_contiguous_units[sweep]",
+                            "tests/test_dwa.py::test_code_selects_contiguous_units[random]",
+                            "tests/test_dwa.py::test_pointer_is_the_running_sum[sweep]",
+                            "tests/test_dwa.py::test_pointer_is_the_running_sum[random]",
+                            "tests/test_dwa.py::test_reset_clears_the_pointer_and_the_selects"],
 }
-COPIED = ("gurds", "tests", "templates", "designs", "signoff", "benches", "pyproject.toml")
+COPIED = ("gurds", "tests", "templates", "designs", "signoff", "benches", "rtl", "pyproject.toml")
 
 
 def package_copy(folder, patch=None):

@@ -2,7 +2,7 @@
 
 GURDS sizes the switched-capacitor front end of a second-order delta-sigma modulator on IHP SG13G2 with the 1.2 V devices, and proves the sizing in ngspice and in layout. You give it an SNDR target, and it returns the smallest-area sizing of the first integrator and of the 3-bit quantizer comparators, draws the first integrator, and hands the result to sign-off.
 
-This release holds the first cell of the first integrator, the two-stage OTA (cell ota), from its hand sizing through schematic, layout, extraction and sign-off. Its first stage is a folded cascode with a common-mode loop of its own, and docs/ota.md describes it with its hand calculation and its figures. The behavioural model of the loop holds the ideal loop, finite OTA gain and Cs/Ci mismatch, and docs/model.md describes it with its checks against the paper. The other error sources of the model, the sizer and the other cells follow. What is not built or not met yet is listed in signoff/pending.
+This release holds the first cell of the first integrator, the two-stage OTA (cell ota), from its hand sizing through schematic, layout, extraction and sign-off. Its first stage is a folded cascode with a common-mode loop of its own, and docs/ota.md describes it with its hand calculation and its figures. The behavioural model of the loop holds every error source of the paper (kT/C noise, clock jitter, OTA thermal noise, slew rate and linear settling, finite OTA gain, Cs/Ci mismatch and clipping) and the mismatch of the DAC units with data-weighted averaging, and docs/model.md describes it with its checks against the paper and its die-yield study. rtl/dwa.v is the DWA logic in Verilog. The gm/ID tables, the sizer and the other cells follow. What is not built or not met yet is listed in signoff/pending.
 
 ## Set-up on a fresh clone
 
@@ -20,7 +20,7 @@ Both create the virtual environment .venv with Python 3.11 and the packages of p
 
 `make build` writes the netlist, the testbench and the layout of the ota in one `gurds all` run. Every gurds step renders every view of the cell in memory and checks each size against the range of the kit's Magic device generators before it writes a file, and the layouts step looks for magic before it deletes the older GDS. A refused size or a missing magic therefore ends with one line on stderr and leaves the files of the last build as they were. `make`, `make characterize` and `make crossings` begin with `gurds tools magic netgen ngspice klayout signoff`, which names every tool that is missing from PATH before anything is rewritten. You can write the views to other folders with `--build DIR` (default build) and `--benches DIR` (default benches).
 
-`gurds model` prints the behavioural loop against eq. 2.11 and its SNDR against input level with each error source, and `make model` also rewrites the figures of docs/model.md. `make benchmark` times one run of 65536 samples on one core. The sign-off also plants the gain_pole_swap fault, which swaps A and 1/A in the pole term of eq. 3.4, and runs the model tests on it.
+`gurds model` prints the behavioural loop against eq. 2.11 and its SNDR against input level with finite gain and mismatch, `gurds effects` runs each error source as the paper's section 4 does, and `gurds yield` reads the SNDR of 2000 seeded dies with DAC unit mismatch at three unit areas, with and without DWA (about 1.5 minutes on one core). `make model` runs all three and rewrites the figures of docs/model.md. `make benchmark` times one run of 65536 samples on one core, with and without every error source, and the yield study. The sign-off also plants the gain_pole_swap fault, which swaps A and 1/A in the pole term of eq. 3.4, and runs the model tests on it.
 
 ## What you need on the machine
 
@@ -31,6 +31,7 @@ Both create the virtual environment .venv with Python 3.11 and the packages of p
 | Magic | drawing the layouts from the kit's device generators, and extraction |
 | Netgen, KLayout | LVS and the kit's DRC deck, run by signoff |
 | patch, make | the planted faults and the build |
+| Icarus Verilog | the tests of the DWA module, with iverilog and vvp |
 | signoff | the sign-off of the project |
 | the ihp-sg13g2 kit | under PDK_ROOT (default /opt/pdk) |
 
@@ -44,6 +45,7 @@ Both create the virtual environment .venv with Python 3.11 and the packages of p
 | templates/ | Jinja2 templates of cell schematics and testbenches |
 | designs/frontend/sizing.toml | the sizing |
 | benches/ | testbenches that signoff runs, rendered from templates/ |
+| rtl/ | the Verilog of the DWA logic of the 3-bit DAC |
 | signoff/ | frontend.toml, the locked frontend.limits.toml and the pending list |
 | tests/ | pytest tests, with tests/cases for inputs written here, tests/fixtures for files taken from elsewhere and tests/faults for deliberate test patches |
 | docs/ | the ota's design notes, the behavioural model and its figures, and the review table |

@@ -1,6 +1,6 @@
 # Review table
 
-Each finding of the design review of the architecture (DR1 to DR23) is listed with the test or run that shows its fix holds. Where the part that carries the fix is not built yet, the row of signoff/pending that keeps it open is named instead.
+Each finding of the design review of the architecture (DR1 to DR30) is listed with the test or run that shows its fix holds. Where the part that carries the fix is not built yet, the row of signoff/pending that keeps it open is named instead.
 
 | Key | Finding | Shown by, or kept open by |
 |---|---|---|
@@ -17,9 +17,9 @@ Each finding of the design review of the architecture (DR1 to DR23) is listed wi
 | DR11 | The loop testbench must fit 9 minutes a corner | Not built: the loop testbench (gurds:loop:comparator, gurds:loop:integrator2, gurds:loop:noise_injection) |
 | DR12 | The unit capacitor needs a floor of 32 um2 | designs/frontend/sizing.toml holds 32 um2 a unit, which sets the ota's load in ota_ac and `make characterize`. The sizer and cap_ratio are not built yet (gurds:sizer:requirements, gurds:stretch:cs_ci_sigma) |
 | DR13 | SFDR at 1024 points is set by the largest noise bin | Not built: the loop testbench (gurds:stretch:sfdr) |
-| DR14 | A DWA module clocked on the strobe adds a sample of delay | Not built: the DWA module and the loop testbench (gurds:loop:dwa, gurds:model:dwa) |
+| DR14 | A DWA module clocked on the strobe adds a sample of delay | rtl/dwa.v registers the code 4 ns after the rising edge of phi1. tests/test_dwa.py::test_random_codes_match_the_model runs it in Icarus with the code changing 1 ns after each strobe and holds its selects against the model's for 1000 seeded codes. tests/test_faults.py applies tests/faults/dwa_on_strobe.patch, which registers on the strobe, and requires seven tests of test_dwa to fail, and the same patch is the [[fault]] dwa_on_strobe of signoff/frontend.toml. tests/test_sources.py::test_an_extra_sample_of_delay_makes_the_loop_unstable finds the poles of the delayed loop at 1.525. The comparison of the first 20 codes with the loop testbench is not built yet (gurds:loop:dwa) |
 | DR15 | The settling testbench ramps before its step | Not built: the settling testbench (frontend:spec:settling_error) |
-| DR16 | Nothing shows that DWA shapes the mismatch, and the pointer starts unknown | Not built: the DWA module and its model (gurds:loop:dwa, gurds:model:dwa) |
+| DR16 | Nothing shows that DWA shapes the mismatch, and the pointer starts unknown | tests/test_sources.py::test_dwa_shapes_the_unit_errors_at_20_db_per_decade reads the DAC error of the model rising at 21.8 dB per decade with DWA and 6.1 with the fixed selection. tests/test_dwa.py::test_every_pointer_with_every_code holds rtl/dwa.v against the model bit for bit at every pointer with every code, test_pointer_is_the_running_sum and test_code_selects_contiguous_units hold the invariants, and test_reset_clears_the_pointer_and_the_selects shows the pointer at 0 and no unknown select after reset. The run of the loop testbench with the 0.135th-percentile die is not built yet (gurds:loop:dwa) |
 | DR17 | Crossing rows with at = {vdd, temp} cannot hold the process and passive crossings | signoff/frontend.toml has the corners sf, fs, tt_bcs, ss_bcs and ff_wcs of its own, and the row dc_gain_own_corners runs ota_ac there. tests/test_crossings.py checks that these corners equal the crossings of gurds.crossings |
 | DR18 | Resistive extraction everywhere breaks cap_array and the loop budget | The ota is extracted with parasitics = "rc" (signoff/frontend.toml), and every ota_ac row runs on that netlist. cap_array and the loop are not built yet (gurds:cell:cap_array, frontend:spec:sndr_peak) |
 | DR19 | The first-stage gain rests on cancelling two equal conductances | The first stage is a folded cascode whose loads share one gate and are not cross-coupled (docs/ota.md, Circuit). The rows dc_gain_mismatch (30 samples at three corners) and dc_gain_output_swing hold the gain in CI |
@@ -27,6 +27,13 @@ Each finding of the design review of the architecture (DR1 to DR23) is listed wi
 | DR21 | ota_ac cannot see a regenerative first stage | ota_ac prints the signed gain and its phase at 10 Hz and stops when the gain is not positive. tests/test_faults.py applies tests/faults/regenerative_first_stage.patch to a copy, which must stop ota_ac, and runs the design, which must pass. The same patch is the [[fault]] regenerative_first_stage of signoff/frontend.toml, which the dc_gain row must catch |
 | DR22 | A refused size leaves a stale layout beside a new netlist | Every gurds step renders the netlist, the testbench and the Magic script of the cell in memory, and so checks every size, before it writes a file, and the layouts step looks for magic before it deletes the older GDS. tests/test_cli.py runs each step with a compensation capacitor 1.99 um wide, which must end in one line and leave older files byte for byte, and at 2.0 um, which must pass. It also runs the layouts step and `gurds all` with magic missing from PATH, which must do the same. `make`, `make characterize` and `make crossings` begin with `gurds tools`, which names a missing magic, netgen, ngspice, klayout or signoff |
 | DR23 | Six changes to the hand model and the runner pass every test | The hand-model tests of tests/test_benches.py compute the hand figures with gurds.hand at run time and hold gain, GBW, both crossings, slew, settling and the first-stage common-mode gain within a factor of 2 of the schematic at typical. tests/test_faults.py applies each of the six changes as a patch of tests/faults to a copy of the package and runs the tests named for it there, which must all fail, and the same tests on an unpatched copy, which must pass. The halved settling exponent fails the factor-2 settling test and the settling at one point. The dropped phase-1 wiring and the halved wiring allowance fail the phase loads at one point, and the phase-2 factor in phase 1 fails the phase-1 margin at one point. `>=` at the step-end limit fails the two cases at exactly 0.1 mV, and ignoring the exit code fails the run that prints its figure and quits with exit 3 |
+| DR24 | The phase-1 loop has 3.7 dB of gain margin | Not mended yet: the ota_loop testbench and its rows (gurds:ota:gain_margin) |
+| DR25 | The loop testbenches of the ota leave out the CMFB sense load | Not mended yet (gurds:ota:cmfb_load) |
+| DR26 | The ota's step testbench divides by an output inside the feedthrough kick | Not mended yet (gurds:ota:settling_divisor) |
+| DR27 | The step testbench covers only phase 2, from an ideal edge | Not mended yet (gurds:ota:phase1_step) |
+| DR28 | One 1024-point SNDR reading scatters by 1.87 dB, not 1.2 dB | Not mended yet: the record, tone and margin are chosen with the budget (gurds:loop:sndr_scatter). tests/test_spectrum.py keeps the 1.87 dB as an expected failure |
+| DR29 | Seven of sixteen fresh mutants pass every test | Not mended yet (gurds:tests:characterize_mutants) |
+| DR30 | Unknown sizing keys are ignored, and some sizes have no bound | Not mended yet (gurds:sizing:unknown_keys, gurds:sizing:bounds, gurds:model:cli_inputs, gurds:parse:ac_index) |
 
 ## Second review of the plan
 
@@ -34,7 +41,7 @@ Five more cases were raised by reading the plan. Each was checked by the shortes
 
 | Case | What was run | Result | Rule for the part | Pending row, or the test that shows the rule |
 |---|---|---|---|---|
-| 1. DAC unit mismatch is in no budget or testbench | The loop at -3 dBFS with 16384 points, with the seven feedback units of the first DAC drawn with a sigma of 1 %/sqrt(32) per unit, averaged over both half circuits, for 100 dies | SNDR 77.9 dB without mismatch. With it, a median of 74.2 dB, 67.5 dB at the 5th percentile and 64.8 dB on the worst die, so the unit mismatch alone can break the 68 dB row | The behavioural model draws a mismatch for each DAC unit with the kit's sigma, the budget gives it a share, and the unit area or element rotation is chosen so that 68 dB holds at 3 sigma in seeded draws | gurds:model:mismatch, gurds:sizer:budget |
+| 1. DAC unit mismatch is in no budget or testbench | The loop at -3 dBFS with 16384 points, with the seven feedback units of the first DAC drawn with a sigma of 1 %/sqrt(32) per unit, averaged over both half circuits, for 100 dies | SNDR 77.9 dB without mismatch. With it, a median of 74.2 dB, 67.5 dB at the 5th percentile and 64.8 dB on the worst die, so the unit mismatch alone can break the 68 dB row | The behavioural model draws a mismatch for each DAC unit with the kit's sigma, the budget gives it a share, and the unit area or element rotation is chosen so that 68 dB holds at 3 sigma in seeded draws | shown by `gurds yield` (docs/model.md, Die yield): over 2000 seeded dies with the slow_hot kT/C noise, 32 um2 units give 63.9 dB at the 0.135th percentile at -3 dBFS with the fixed selection and 72.0 dB with DWA, and 73.8 dB with DWA at the peak level of -1 dBFS. tests/test_sources.py::test_dac_error_is_the_sum_over_the_selected_units holds the model's DAC error against the selected units, and test_unit_draws_follow_the_kit_sigma its draws against the kit's sigma. The budget share stays open (gurds:sizer:budget, gurds:sizer:yield) |
 | 2. A 1024-point spectrum leaves out a third of the in-band noise | White noise of known power read with the Hann window, the signal lobe and DC bins left out, 400 records | The band noise reads 2.06 dB low, so SNDR reads 2 dB high | gurds.spectrum scales the noise of the bins it leaves out by the mean density of the neighbouring noise bins, and leaves harmonics unscaled. It is tested at 1024 points with white noise of known power | shown by tests/test_spectrum.py::test_white_noise_reads_its_power: 64 records at 1024 points read -0.10 dB restored and -2.15 dB unrestored. gurds:loop:fft stays until the loop testbench uses it |
 | 3. The tone may put its third harmonic out of band | A 1024-point record with an HD3 of -60 dBc and no other error | SNDR 76.0 dB with 7 cycles, where HD3 falls in bin 21, and 59.9 dB with 5 cycles, where HD3 falls in bin 15 | The loop testbench applies 5 cycles in 1024 samples (195.3 kHz), so the second and third harmonics fall in bins 10 and 15 | shown by tests/test_spectrum.py::test_third_harmonic_in_band: HD3 in bin 15, THD -59.98 dB, SNDR 59.98 dB. gurds:loop:fft and frontend:spec:sndr_peak stay until the loop testbench applies 5 cycles |
 | 4. The stability of the common-mode loop is never measured | The ota's common-mode loop through a 100 fF capacitive sense, loaded by the gates of the output loads, at all three corners | In this ota the CMFB drives the second-stage loads only, so the loop has 79 to 80 degrees of margin and crosses at 29 MHz to 47 MHz (extracted, `make characterize`). The first stage holds its own common mode with a loop of 32 dB that crosses at 12 MHz to 21 MHz with more than 110 degrees of margin (schematic). The case still holds for the integrator, because the real CMFB is not measured anywhere | loop_gain also probes the common-mode loop through the real CMFB capacitors in both phases, and phase_margin_deg is the least of all the margins it reads. The sizer takes the same constraint | frontend:spec:phase_margin, gurds:cell:cmfb |
