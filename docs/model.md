@@ -225,7 +225,7 @@ The model differs from the paper in five places.
 | 128 | DWA | -3 | 73.49 | 72.79 | 72.21 | 71.97 |
 | 128 | DWA | -1 | 75.13 | 74.41 | 73.83 | 73.61 |
 
-Without rotation the unit errors add unshaped at the input, and 32 um2 units give 63.9 dB at the 0.135th percentile at -3 dBFS, under the 68 dB of the SNDR row. A fixed selection needs about 128 um2 units to reach 68 dB there. With DWA every unit area keeps the 0.135th percentile within 1.5 dB of the median, and 32 um2 units give 72.0 dB at -3 dBFS and 73.8 dB at the peak level. This is above 68 dB without the 4 dB margin of the budget, so the unit floor of 32 um2 stands with DWA. With DWA the noise sets the median, and the first-order shaped unit errors that DWA leaves in the band set the spread under it. The plan's figure of 76 dB with DWA at the 0.135th percentile was taken without noise, and with the slow_hot kT/C noise it is 72.0 dB.
+Without rotation the unit errors add unshaped at the input, and 32 um2 units give 63.9 dB at the 0.135th percentile at -3 dBFS, under the 68 dB of the SNDR row. A fixed selection needs about 128 um2 units to reach 68 dB there. With DWA every unit area keeps the 0.135th percentile within 1.5 dB of the median, and 32 um2 units give 72.0 dB at -3 dBFS and 73.8 dB at the peak level. This is above 68 dB without the 4 dB margin of the budget, so the unit floor of 32 um2 stands with DWA. With DWA the noise sets the median, and the first-order shaped unit errors that DWA leaves in the band set the spread under it. Without noise, DWA at 32 um2 was expected to give about 76 dB at the 0.135th percentile. With the slow_hot kT/C noise it gives 72.0 dB.
 
 ## Speed
 
