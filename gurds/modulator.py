@@ -306,7 +306,7 @@ SIDE = theory.VREF / 2
 def _settled(old, target, slew, tau, period):
     """The state that the integrator reaches in one phase when eq. 3.3 leaves an error."""
     step = target - old
-    error, _ = theory.settling_error(step * SIDE, slew, tau, period)
+    error, _ = theory.eq_3_3(step * SIDE, slew, tau, period)
     error /= SIDE
     return target - error if step > 0 else target + error
 

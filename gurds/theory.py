@@ -179,6 +179,7 @@ def noise_gain(ratio):
 def rms_per_sample(density, sample_rate=SAMPLE_RATE):
     """Rms of one sample of white noise of this density (V/sqrt(Hz)) spread over the Nyquist band."""
     density = _finite("the noise density", density, least=0)
+    sample_rate = _finite("the sample rate", sample_rate, above=0)
     return density * math.sqrt(sample_rate / 2)
 
 
@@ -198,7 +199,17 @@ def settling_error(step, slew, tau, period=PHASE_TIME):
     the linear time constant in s (0 for none). Slewing goes on until the remaining step is
     slew tau, where the linear response would fall as fast.
     """
-    step = abs(float(step))
+    step = _finite("the step", step)
+    if isinstance(slew, bool) or not isinstance(slew, (int, float)) or math.isnan(slew) or slew <= 0:
+        raise TheoryError(f"the slew rate is {slew!r}, not a positive number")
+    tau = _finite("tau", tau, least=0)
+    period = _finite("the phase time", period, above=0)
+    return eq_3_3(step, slew, tau, period)
+
+
+def eq_3_3(step, slew, tau, period):
+    """settling_error without the checks of its inputs, for the sample loop."""
+    step = abs(step)
     if step <= slew * tau:
         return (step * math.exp(-period / tau) if tau > 0 else 0.0), "linear"
     slewing = step / slew - tau
@@ -209,4 +220,8 @@ def settling_error(step, slew, tau, period=PHASE_TIME):
 
 def jitter_noise(amplitude, frequency, sigma, osr=OSR):
     """In-band power of sampling jitter on a sine, (2 pi f A sigma)^2 / 2 / OSR."""
+    amplitude = _finite("the amplitude", amplitude, least=0)
+    frequency = _finite("the frequency", frequency, least=0)
+    sigma = _finite("the jitter", sigma, least=0)
+    osr = _finite("OSR", osr, above=0)
     return (2 * math.pi * frequency * amplitude * sigma) ** 2 / 2 / osr

@@ -422,3 +422,42 @@ def test_peak_level_takes_the_largest_sndr_in_either_order():
     forward = study.peak_level(ideal, levels=(-6.0, -1.0))
     backward = study.peak_level(ideal, levels=(-1.0, -6.0))
     assert forward[0] == backward[0] == -1.0
+
+
+@pytest.mark.parametrize("slew,tau", [(SLEW, TAU), (SLEW, 0.0), (math.inf, TAU)])
+def test_dies_at_once_settle_as_eq_3_3_in_every_branch(slew, tau):
+    # Steps from 1 mV to 1 V per output in both senses, so each branch is taken
+    from gurds.modulator import SIDE as side, _settled, _settled_array
+    sizes = np.concatenate((np.geomspace(1e-3, 1.0, 40), -np.geomspace(1e-3, 1.0, 40))) / side
+    old = np.linspace(-0.3, 0.3, len(sizes))
+    arrays = _settled_array(old, old + sizes, slew, tau, PERIOD)
+    singles = np.array([_settled(a, a + b, slew, tau, PERIOD) for a, b in zip(old, sizes)])
+    branches = {theory.settling_error(abs(b) * side, slew, tau, PERIOD)[1] for b in sizes}
+    print(f"slew {slew:g} V/s, tau {tau:g} s: branches {sorted(branches)}, "
+          f"largest difference {np.max(np.abs(arrays - singles)):.1e}")
+    assert np.max(np.abs(arrays - singles)) < 1e-12
+    if slew < math.inf and tau > 0:
+        assert branches == {"linear", "slewing then linear", "slewing"}
+
+
+@pytest.mark.parametrize("call", [
+    lambda: theory.ktc_variance(0.0), lambda: theory.ktc_variance(20e-15, -273.15),
+    lambda: theory.ktc_variance("20f"), lambda: theory.cmim_capacitance(0.0), lambda: theory.unit_sigma(math.nan),
+    lambda: theory.noise_gain(0.0), lambda: theory.rms_per_sample(-1e-9), lambda: theory.rms_per_sample(1e-9, 0.0),
+    lambda: theory.time_constant(0.0, 0.5), lambda: theory.time_constant(1e8, 0.0),
+    lambda: theory.settling_error(math.nan, SLEW, TAU), lambda: theory.settling_error(0.1, 0.0, TAU),
+    lambda: theory.settling_error(0.1, SLEW, -1e-15), lambda: theory.settling_error(0.1, SLEW, TAU, 0.0),
+    lambda: theory.settling_error("0.1", SLEW, TAU), lambda: theory.jitter_noise(1.0, 3e5, -1e-12),
+    lambda: theory.jitter_noise(None, 3e5, 1e-12), lambda: theory.jitter_noise(1.0, 3e5, 1e-12, 0),
+])
+def test_a_closed_form_refuses_a_bad_input(call):
+    with pytest.raises(theory.TheoryError):
+        call()
+
+
+def test_a_closed_form_takes_inputs_just_inside_its_limits():
+    assert theory.ktc_variance(1e-18, -273.14) > 0
+    assert theory.rms_per_sample(0.0) == 0.0
+    assert theory.time_constant(1e8, 1.0) > 0
+    assert theory.settling_error(0.0, SLEW, 0.0) == (0.0, "linear")
+    assert theory.jitter_noise(0.0, 0.0, 0.0) == 0.0

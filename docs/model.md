@@ -159,6 +159,8 @@ The circuit sources are held against hand calculations in tests/test_sources.py,
 | Unit errors drawn for 32 um2 over 400 dies | kit sigma within 5 % | 0.00176 against 0.00177, and 0.00123 for the mean of two halves |
 | Slope of the DAC error spectrum of integrator 1 over the octaves of the band, zero-mean unit errors of sigma 1 %, -6 dBFS | 15 to 25 dB per decade with DWA, under 10 with the fixed selection | 21.8 and 6.1 dB per decade |
 | All dies at once against each die's own run, every source on | equal codes | equal over 2048 codes on 3 dies |
+| Eq. 3.3 of the run over dies against that of the single run, 80 steps of 1 mV to 1 V per output in both senses, with and without slewing and linear settling | 1e-12 | 0, with all three branches taken |
+| Each closed form of gurds.theory with a missing, garbled or out-of-range input | refused | refused, and inputs just inside the limits run |
 
 The loop with one more sample of delay in both DACs has the denominator z^3 - 2z^2 + 3z - 1, whose poles lie at |z| = 1.525 (tests/test_sources.py::test_an_extra_sample_of_delay_makes_the_loop_unstable).
 
