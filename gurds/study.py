@@ -222,6 +222,8 @@ def peak_level(modulator, levels=PEAK_LEVELS, points=POINTS):
             curve.append(averaged_sndr(modulator, level, points))
         except spectrum.NoTone:
             curve.append(-math.inf)
+    if max(curve) == -math.inf:
+        raise spectrum.NoTone(f"no tone stands out at any level from {min(levels):g} to {max(levels):g} dBFS")
     return float(levels[int(np.argmax(curve))]), curve
 
 

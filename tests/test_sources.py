@@ -461,3 +461,8 @@ def test_a_closed_form_takes_inputs_just_inside_its_limits():
     assert theory.time_constant(1e8, 1.0) > 0
     assert theory.settling_error(0.0, SLEW, 0.0) == (0.0, "linear")
     assert theory.jitter_noise(0.0, 0.0, 0.0) == 0.0
+
+
+def test_peak_level_fails_where_no_level_holds_a_tone():
+    with pytest.raises(spectrum.NoTone, match="any level"):
+        study.peak_level(Modulator(), levels=(-200.0, -190.0))
