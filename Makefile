@@ -7,7 +7,7 @@ JOBS ?= 2
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv tools netlists benches layouts build signoff unit test characterize crossings model benchmark clean
+.PHONY: all venv tools netlists benches layouts build signoff symmetry unit test characterize crossings model benchmark clean
 
 all: signoff
 
@@ -81,9 +81,15 @@ budget: venv
 unit: venv gmid
 	$(VENV)/bin/pytest -v
 
-# Unit tests first, then the whole sign-off on what was just built
+# Mirror symmetry of the ota's differential nets on the extracted layout
+symmetry: tools build
+	signoff extract signoff/frontend.toml ota
+	$(VENV)/bin/python -m gurds.symmetry --netlist build/extracted/ota.spice
+
+# Unit tests first, then the whole sign-off on what was just built, then the symmetry check
 test: unit
 	$(MAKE) signoff
+	$(MAKE) symmetry
 
 clean:
 	rm -rf build

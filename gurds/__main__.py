@@ -2,18 +2,20 @@
 
 import argparse
 import math
-import os
 import shutil
 import sys
 from pathlib import Path
 
 from gurds import ROOT, layout, modulator, netlist, sizing, spectrum, spice
+from gurds.outputs import OutputError, check_file, check_folder
 
 DEFAULT_SIZING = ROOT / "designs/frontend/sizing.toml"
 DEFAULT_BUILD = ROOT / "build"
 DEFAULT_BENCHES = ROOT / "benches"
 CELLS = ("ota",)
 STEPS = ("netlists", "benches", "layouts")
+MOST_DIES = 100000
+MODEL_FIGURES = ("spectrum_ideal.png", "sndr_level.png")
 
 
 class ToolError(RuntimeError):
@@ -44,6 +46,16 @@ def prepare(data, build, benches):
         gds = (build / "gds" / f"{cell}.gds").resolve()
         views.append(("layouts", build / "magic" / f"{cell}.tcl", layout.render_tcl(cell, data, gds)))
     return views
+
+
+def outputs(views, steps, build):
+    """(path, option) of every file that the steps write, the Magic logs and GDS files included."""
+    options = {"netlists": "--build", "benches": "--benches", "layouts": "--build"}
+    found = [(path, options[step]) for step, path, _ in views if step in steps]
+    if "layouts" in steps:
+        for cell in CELLS:
+            found += [(build / "magic" / f"{cell}.log", "--build"), (build / "gds" / f"{cell}.gds", "--build")]
+    return found
 
 
 def write(views, steps, build, data):
@@ -78,19 +90,6 @@ def parser():
     return parser
 
 
-def check_folder(path, option):
-    """Refuse a folder that is a file or cannot be created, before anything is run."""
-    if path.exists() and not path.is_dir():
-        raise SettingError(f"{option} {path} is a file, not a folder")
-    parent = path
-    while not parent.exists():
-        parent = parent.parent
-    if not parent.is_dir():
-        raise SettingError(f"{option} {path} cannot be created, because {parent} is a file")
-    if not os.access(parent, os.W_OK | os.X_OK):
-        raise SettingError(f"{option} {path} cannot be written, because {parent} is not writable")
-
-
 def model(args):
     from gurds import study
 
@@ -101,6 +100,8 @@ def model(args):
         modulator.Modulator(**settings).coefficients()
     if args.figures:
         check_folder(args.figures, "--figures")
+        for name in MODEL_FIGURES:
+            check_file(args.figures / name, "--figures")
     chosen, curves = study.report(args.gain, args.mismatch)
     if args.figures:
         for path in study.figures(args.figures, chosen, curves):
@@ -131,8 +132,8 @@ def main(argv=None):
                   f"{study.TONES} cycles, SFDR and THD at {study.EFFECT_TONE} cycles")
             study.effects()
             return 0
-        if args.step in ("yield", "benchmark") and args.dies < 1:
-            raise modulator.ModulatorError(f"--dies {args.dies} is not a whole number of at least 1")
+        if args.step in ("yield", "benchmark") and not 1 <= args.dies <= MOST_DIES:
+            raise SettingError(f"--dies {args.dies} is outside 1 to {MOST_DIES} dies")
         if args.step == "yield":
             from gurds import study
             print(f"SNDR over {args.dies} seeded dies, {study.POINTS} samples, {study.YIELD_TONE} cycles, "
@@ -145,14 +146,17 @@ def main(argv=None):
             return 0
         steps = STEPS if args.step == "all" else (args.step,)
 
-        # Render and check every view before anything is written or deleted
+        # Render and check every view, and every file to be written, before anything is written or deleted
         data = sizing.load(args.sizing)
         views = prepare(data, args.build, args.benches)
+        for path, option in outputs(views, steps, args.build):
+            check_file(path, option)
         if "layouts" in steps:
             layout.magic_setup()
 
         write(views, steps, args.build, data)
-    except (ToolError, SettingError, modulator.ModulatorError, spectrum.SpectrumError, sizing.SizingError, netlist.NetlistError, spice.SpiceError, layout.LayoutError) as error:
+    except (ToolError, SettingError, OutputError, modulator.ModulatorError, spectrum.SpectrumError, sizing.SizingError,
+            netlist.NetlistError, spice.SpiceError, layout.LayoutError, OSError) as error:
         print(f"gurds: {error}", file=sys.stderr)
         return 1
     return 0

@@ -9,6 +9,7 @@ from numpy.polynomial import Polynomial
 from scipy import optimize, signal, stats
 
 from gurds import ROOT, hand, sizing, spectrum, study, theory
+from gurds.outputs import OutputError, check_file
 from gurds.modulator import Modulator, ModulatorError, dwa_selects, tone
 from gurds.spice import WIRING_FF, cmfb_load
 
@@ -930,6 +931,7 @@ def run(target=TARGET_DB, path=REQUIREMENTS, progress=print):
     progress("")
     print_requirements(budget, swing, progress)
     checks = Checks(expected=value, swing=swing, dies=dies, die_count=YIELD_DIES, doubling=tuple(rows_doubled))
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(requirements_text(budget, rows, checks))
     progress(f"requirements {path}")
     return budget, failures
@@ -940,8 +942,11 @@ def command(target):
     try:
         if isinstance(target, bool) or not isinstance(target, (int, float)) or not math.isfinite(target) or target <= 0:
             raise BudgetError(f"--sndr {target!r} is not a positive number of dB")
-        _, failures = run(target)
-    except (BudgetError, ModulatorError, spectrum.SpectrumError, sizing.SizingError) as error:
+
+        # Check the requirements file before the run of about two minutes
+        check_file(REQUIREMENTS, "the requirements folder")
+        _, failures = run(target, REQUIREMENTS)
+    except (BudgetError, OutputError, ModulatorError, spectrum.SpectrumError, sizing.SizingError, OSError) as error:
         print(f"gurds: {error}", file=sys.stderr)
         return 1
     for failure in failures:

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from gurds import ROOT, hand, sizing, spice, transient
 from gurds.netlist import environment
+from gurds.outputs import OutputError, check_file, check_folder
 
 LIMITS = ROOT / "signoff/frontend.limits.toml"
 SWING_V = 0.5
@@ -226,24 +227,77 @@ def run_corner(corner, netlist, data, folder, schematic=None):
                                   vod_target=SWING_V), base / "swing")
     result["gain_at_swing_db"] = figures["dc_gain_db"]
 
-    # Clocked step, with the ringing of the phase-1 kick read from its waveform
-    text = deck("ota_step.sp.j2", corner, netlist, **spice.bench_values(data), step_v=0.5)
-    _, figures = simulate(text, base / "step")
+    # Clocked step in both polarities
+    result.update(step_figures(corner, netlist, data, base, schematic))
+    return result, operating_point
+
+
+# The charge packet drives the output difference down with polarity 1 and up with -1
+POLARITIES = {1: "falls", -1: "rises"}
+STEP_KEYS = ("settling_error_pct", "phase1_error_pct", "kick_overshoot_mv", "kick_ring_mhz", "kick_decay_ns",
+             "step_final_v", "step_final_shift_mv", "step_solver_shift_mv")
+
+
+def one_step(corner, netlist, data, folder, polarity, schematic=None):
+    """Figures of ota_step in one polarity, with the ringing of the phase-1 kick read from its waveform."""
+    text = deck("ota_step.sp.j2", corner, netlist, **spice.bench_values(data), step_v=0.5, polarity=polarity)
+    _, figures = simulate(text, folder)
     try:
-        kick = transient.step_kick(base / "step", figures)
+        kick = transient.step_kick(folder, figures)
     except transient.TransientError as error:
         raise CharacterizeError(str(error)) from None
-    result.update(settling_error_pct=figures["error_pct"], phase1_error_pct=figures["phase1_error_pct"],
+    result = dict(settling_error_pct=figures["error_pct"], phase1_error_pct=figures["phase1_error_pct"],
                   kick_overshoot_mv=figures["overshoot_mv"],
                   kick_ring_mhz=None if kick.ring_hz is None else kick.ring_hz / 1e6,
                   kick_decay_ns=None if kick.decay_s is None else kick.decay_s * 1e9,
                   slew_v_per_us=slower(figures, "output"),
                   compensation_slew_v_per_us=slower(figures, "comp"), step_final_v=figures["vod_final"])
     if schematic is not None:
-        _, tight = simulate(tightened(text), base / "step_tight")
+        _, tight = simulate(tightened(text), folder.parent / f"{folder.name}_tight")
         judge_final(result, tight.get("vod_final"))
-        result["step_final_shift_mv"] = 1e3 * abs(result["step_final_v"] - schematic[0]["step_final_v"])
-    return result, operating_point
+        name = POLARITIES[polarity]
+        result["step_final_shift_mv"] = 1e3 * abs(result["step_final_v"] - schematic[0][f"step_final_{name}_v"])
+    return result
+
+
+def larger(first, second):
+    """The larger of two figures, and None when either is unresolved."""
+    return None if first is None or second is None else max(first, second)
+
+
+def step_figures(corner, netlist, data, base, schematic=None):
+    """Each step figure in both polarities, the worse of the two, and the polarity that gave it
+    ("equal" when both give the same figure).
+
+    The settling errors, the kick and the solver shifts take the larger of the
+    two, and the slew rates the lesser. The ringing of the kick is that of the
+    polarity with the larger phase-1 error."""
+    runs = {name: one_step(corner, netlist, data, base / f"step_{name}", polarity, schematic)
+            for polarity, name in POLARITIES.items()}
+    result = {}
+    for key in ("settling_error_pct", "phase1_error_pct"):
+        values = {name: run[key] for name, run in runs.items()}
+        result[key] = larger(*values.values())
+        kind = key.removesuffix("_error_pct")
+        if result[key] is None:
+            result[f"{kind}_polarity"] = None
+        elif len(set(values.values())) == 1:
+            result[f"{kind}_polarity"] = "equal"
+        else:
+            result[f"{kind}_polarity"] = max(values, key=lambda name: values[name])
+        for name, value in values.items():
+            result[f"{kind}_error_{name}_pct"] = value
+    worse = runs.get(result["phase1_polarity"], runs["falls"])
+    result.update(kick_overshoot_mv=max(run["kick_overshoot_mv"] for run in runs.values()),
+                  kick_ring_mhz=worse["kick_ring_mhz"], kick_decay_ns=worse["kick_decay_ns"],
+                  slew_v_per_us=min(run["slew_v_per_us"] for run in runs.values()),
+                  compensation_slew_v_per_us=min(run["compensation_slew_v_per_us"] for run in runs.values()))
+    for name, run in runs.items():
+        result[f"step_final_{name}_v"] = run["step_final_v"]
+    if schematic is not None:
+        for key in ("step_final_shift_mv", "step_solver_shift_mv"):
+            result[key] = max(run[key] for run in runs.values())
+    return result
 
 
 def tightened(text):
@@ -338,6 +392,8 @@ def characterize(netlist, data, folder, extracted=None):
 
 
 def cell(value):
+    if isinstance(value, str):
+        return value
     return "unresolved" if value is None else f"{value:.4g}"
 
 
@@ -381,8 +437,12 @@ ROWS = [
     ("Common-mode loop phase margin (deg)", None, "cm_pm_deg"),
     ("Slew rate across the compensation capacitor, outp to mza (V/us)", "slew_v_per_us", "compensation_slew_v_per_us"),
     ("Steepest output slope (V/us)", None, "slew_v_per_us"),
-    ("Settling error at 10 ns, phase 2 (%)", "settling_error_pct", "settling_error_pct"),
-    ("Error at 10 ns after the phase-1 kick, of the full-scale output (%)", None, "phase1_error_pct"),
+    ("Settling error at 10 ns, phase 2, worse polarity (%)", "settling_error_pct", "settling_error_pct"),
+    ("Settling error at 10 ns, phase 2, output difference falling (%)", None, "settling_error_falls_pct"),
+    ("Settling error at 10 ns, phase 2, output difference rising (%)", None, "settling_error_rises_pct"),
+    ("Error at 10 ns after the phase-1 kick, of the full-scale output, worse polarity (%)", None, "phase1_error_pct"),
+    ("Error after the phase-1 kick, output difference falling (%)", None, "phase1_error_falls_pct"),
+    ("Error after the phase-1 kick, output difference rising (%)", None, "phase1_error_rises_pct"),
     ("Phase-1 kick overshoot (mV)", None, "kick_overshoot_mv"),
     ("Phase-1 kick ringing frequency (MHz)", None, "kick_ring_mhz"),
     ("Phase-1 kick decay time (ns)", None, "kick_decay_ns"),
@@ -522,11 +582,20 @@ def main(argv=None):
     parser.add_argument("--doc", help="rewrite the figures block of this document")
     args = parser.parse_args(argv)
     try:
+        # Check the outputs before the runs
+        check_folder(args.out, "--out")
+        check_file(Path(args.out) / "ota.json", "--out")
+        if args.doc:
+            check_file(args.doc, "--doc")
+            if BEGIN not in Path(args.doc).read_text() or END not in Path(args.doc).read_text():
+                raise CharacterizeError(f"{args.doc}: the figures markers are missing")
+
         data = sizing.load(args.sizing)
         runs, extracted = characterize(args.netlist, data, args.out, args.extracted)
         schematic = [result for result, _ in runs]
         hands = [hand.figures(point, data, result) for result, point in runs]
-    except (CharacterizeError, spice.SpiceError, sizing.SizingError, hand.HandError, KeyError) as error:
+    except (CharacterizeError, OutputError, spice.SpiceError, sizing.SizingError, hand.HandError, KeyError,
+            OSError) as error:
         print(f"characterize: {error}", file=sys.stderr)
         return 1
 

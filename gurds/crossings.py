@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from gurds import ROOT, characterize, sizing, spice
+from gurds.outputs import OutputError, check_file, check_folder
 
 # Combinations of the specification's ranges that its three corners miss.
 # The passives move together: cap and res name sections of cornerCAP.lib and cornerRES.lib.
@@ -139,7 +140,8 @@ def candidates(record):
                               for name, run in runs for case, label in LOOP_CASES.items()],
         "loop_gain_margin": [(f"{name} {label}", run.get(f"gm_{case}_db"))
                              for name, run in runs for case, label in LOOP_CASES.items()],
-        "settling_error": [(name, run.get("settling_error_pct")) for name, run in runs],
+        "settling_error": [(f"{name}, output difference {polarity}", run.get(f"settling_error_{polarity}_pct"))
+                           for name, run in runs for polarity in characterize.POLARITIES.values()],
         "saturation_margin": margins,
         "supply_current": [("extracted", extracted.get("supply_current_ua"))],
     }
@@ -261,7 +263,8 @@ def row(record):
              margin,
              " / ".join(cell(extracted.get(f"pm_{case}_deg")) for case in LOOP_CASES),
              " / ".join(cell(extracted.get(f"gm_{case}_db")) for case in LOOP_CASES),
-             pair(schematic.get("settling_error_pct"), extracted.get("settling_error_pct")),
+             pair(schematic.get("settling_error_pct"), extracted.get("settling_error_pct"))
+             + f" ({extracted.get('settling_polarity') or 'unresolved'})",
              cell(extracted.get("supply_current_ua")),
              record["verdict"], record["target_verdict"]]
     return "| " + " | ".join(cells) + " |"
@@ -273,7 +276,7 @@ HEADS = ("Crossing", "Process", "vdd (V)", "Temperature (C)", "Passives",
          "Least saturation margin (mV)",
          "Phase margin, phase 2 / phase 1 / phase 1 without integrator 2, extracted (deg)",
          "Gain margin, the same cases, extracted (dB)",
-         "Settling error, schematic / extracted (%)", "Supply current (uA)", "Verdict", "Design targets")
+         "Settling error, schematic / extracted, worse polarity (%)", "Supply current (uA)", "Verdict", "Design targets")
 
 
 def summary(records):
@@ -305,7 +308,7 @@ def report(records, limits, command, netlist, extracted):
         f"first on the schematic and then on the netlist that `signoff extract` writes from the layout, "
         f"with the input common mode at {INPUT_CM_V} V. The testbenches are those of `make characterize`: "
         "ota_fixture with the phase-2 load and the phase-1 load without integrator 2, ota_loop with its "
-        "three cases, the common-mode loop, the run at the ends of the output swing, and ota_step. The schematic is also run with the phase-2 load at input common "
+        "three cases, the common-mode loop, the run at the ends of the output swing, and ota_step in both polarities. The schematic is also run with the phase-2 load at input common "
         f"modes of {' V and '.join(f'{cm}' for cm in SHIFTED_INPUT_CM_V)} V, for the DC gain and the "
         f"operating point. The saturation margin is the least Vds - Vdsat of the signal path ({devices}) "
         "over the three input common modes.",
@@ -343,12 +346,17 @@ def main(argv=None):
     command = " ".join(["python -m gurds.crossings", *map(shlex.quote, argv)])
 
     try:
+        # Check the outputs before the runs
+        check_folder(args.out, "--out")
+        check_file(Path(args.out) / "crossings.json", "--out")
+        check_file(args.doc, "--doc")
+
         limits = spec_limits()
         data = sizing.load(args.sizing)
         records = run(args.netlist, args.extracted, data, args.out, args.jobs)
         for record in records:
             assess(record, limits)
-    except (CrossingError, sizing.SizingError, OSError, tomllib.TOMLDecodeError) as error:
+    except (CrossingError, OutputError, sizing.SizingError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
 

@@ -4,10 +4,13 @@ import argparse
 import csv
 import functools
 import math
+import os
 import re
 import sys
 import time
+import tokenize
 import zipfile
+import zlib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,6 +19,7 @@ from scipy.interpolate import RegularGridInterpolator
 
 from gurds import ROOT, characterize, netlist, sizing, spice
 from gurds.netlist import environment
+from gurds.outputs import OutputError, check_file, check_folder
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 CORNERS = ("typical", "slow_hot", "fast_cold")
@@ -267,6 +271,12 @@ class Table:
         return float(np.exp(np.interp(gate, side_vgs, np.log(values[peak:])))), gate
 
 
+# A damaged member of an archive raises any of these from zipfile, zlib or the
+# header parser of numpy, and a header may ask for more memory than there is
+DAMAGED_ARCHIVE = (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error, tokenize.TokenError,
+                   NotImplementedError, RuntimeError, TypeError, ArithmeticError, MemoryError)
+
+
 @functools.lru_cache(maxsize=32)
 def cached_table(path, stamp):
     try:
@@ -275,8 +285,9 @@ def cached_table(path, stamp):
             raise ValueError("one array, not an .npz archive")
         with data:
             arrays = {key: np.array(data[key]) for key in data.files}
-    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
-        raise GmidError(f"{path}: not a table ({error})") from None
+    except DAMAGED_ARCHIVE as error:
+        reason = " ".join(str(error).split()) or type(error).__name__
+        raise GmidError(f"{path}: not a table ({reason})") from None
     return Table(arrays, path)
 
 
@@ -314,6 +325,10 @@ EXCERPT = {"device": "sg13_lv_nmos", "corners": ("typical", "slow_hot"), "length
 EXCERPT_COMMAND = ".venv/bin/python -m gurds.gmid --excerpt tests/cases (make gmid-excerpt)"
 
 
+def excerpt_path(folder, corner, excerpt=EXCERPT):
+    return Path(folder) / f"gmid_{excerpt['device']}_{corner}.csv"
+
+
 def write_excerpt(folder, tables=TABLES, excerpt=EXCERPT):
     """Write a few grid points of the tables as CSV files that the tests read without ngspice."""
     folder = Path(folder)
@@ -330,7 +345,7 @@ def write_excerpt(folder, tables=TABLES, excerpt=EXCERPT):
         every = round(excerpt["vgs_step"] / (table.axes["vgs"][1] - table.axes["vgs"][0]))
         picks["vgs"] = list(range(0, len(table.axes["vgs"]), every))
 
-        path = folder / f"gmid_{excerpt['device']}_{corner}.csv"
+        path = excerpt_path(folder, corner, excerpt)
         with path.open("w", newline="") as stream:
             stream.write(f"# Written by {EXCERPT_COMMAND} from the sweep of templates/gmid_sweep.sp.j2\n")
             writer = csv.writer(stream, lineterminator="\n")
@@ -614,6 +629,9 @@ def width_study(folder, widths=(0.55, 2.0, 5.0), lengths=(0.13, 0.5, 2.2), gm_id
 FIGURE_LENGTHS = (0.13, 0.2, 0.5, 1.0, 2.2, 4.0)
 FIGURE_VDS = 0.6
 FIGURES_COMMAND = "python -m gurds.gmid --figures docs/gmid (make gmid-plots)"
+PLOTS = (("gm_id_vgs.png", "gm_id", "VGS (V)", "gm/ID (1/V)", False),
+         ("gm_gds.png", "gm_gds", "gm/ID (1/V)", "gm/gds", True),
+         ("ft.png", "ft", "gm/ID (1/V)", "fT (GHz)", True))
 
 
 def figures(folder, tables=TABLES):
@@ -624,11 +642,8 @@ def figures(folder, tables=TABLES):
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    plots = (("gm_id_vgs.png", "gm_id", "VGS (V)", "gm/ID (1/V)", False),
-             ("gm_gds.png", "gm_gds", "gm/ID (1/V)", "gm/gds", True),
-             ("ft.png", "ft", "gm/ID (1/V)", "fT (GHz)", True))
     written = []
-    for name, quantity, across, up, logarithmic in plots:
+    for name, quantity, across, up, logarithmic in PLOTS:
         figure, grid = pyplot.subplots(len(DEVICES), len(CORNERS), figsize=(9, 5.6), dpi=100, sharex=True,
                                        sharey=True)
         for row, device in enumerate(DEVICES):
@@ -732,6 +747,26 @@ def report_checks(folder, tables=TABLES, jobs=2):
               f"{percent(row['id_w_error'])} | {row['vgs_shift_mv']:+.1f} | {percent(row['gm_id_error'])} |")
 
 
+def check_outputs(args):
+    """Every folder and file that the sweep, the figures, the excerpt and the checks will write."""
+    check_folder(args.out, "--out")
+    check_folder(args.out / "runs", "--out")
+    for device in DEVICES:
+        for corner in CORNERS:
+            check_folder(args.out / "runs" / f"{device}_{corner}", "--out")
+            check_file(args.out / f"{device}_{corner}.npz", "--out")
+    if args.figures:
+        check_folder(args.figures, "--figures")
+        for name, *_ in PLOTS:
+            check_file(args.figures / name, "--figures")
+    if args.excerpt:
+        check_folder(args.excerpt, "--excerpt")
+        for corner in EXCERPT["corners"]:
+            check_file(excerpt_path(args.excerpt, corner), "--excerpt")
+    if args.checks:
+        check_folder(args.out / "checks", "--out")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gurds.gmid", description="Sweep the gm/ID tables")
     parser.add_argument("--out", type=Path, default=TABLES)
@@ -743,13 +778,10 @@ def main(argv=None):
     if args.jobs < 1:
         print(f"gmid: --jobs {args.jobs}: at least one job is needed", file=sys.stderr)
         return 1
-    for option, path in (("--figures", args.figures), ("--excerpt", args.excerpt)):
-        if path is not None and path.exists() and not path.is_dir():
-            print(f"gmid: {option} {path} is a file, not a folder", file=sys.stderr)
-            return 1
 
     start = time.monotonic()
     try:
+        check_outputs(args)
         for path in sweep_all(args.out, args.jobs):
             print(f"gmid: wrote {path}")
         print(f"gmid: {len(DEVICES) * len(CORNERS)} tables in {time.monotonic() - start:.1f} s wall")
@@ -761,7 +793,8 @@ def main(argv=None):
                 print(f"gmid: wrote {path}")
         if args.checks:
             report_checks(args.out / "checks", args.out, args.jobs)
-    except (GmidError, spice.SpiceError, characterize.CharacterizeError, sizing.SizingError) as error:
+    except (GmidError, OutputError, spice.SpiceError, characterize.CharacterizeError, sizing.SizingError,
+            OSError) as error:
         print(f"gmid: {error}", file=sys.stderr)
         return 1
     return 0

@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from gurds import ROOT, netlist, sizing as sizing_reader
+from gurds.outputs import OutputError, check_file
 
 # Size ranges of the kit's Magic device generators, in um. A MOS width is per
 # finger: wmin and lmin come from sg13g2::sg13_lv_nmos_defaults (and _pmos_),
@@ -349,6 +350,18 @@ def pair_rows(devices, first, second, tops, rows=1):
     return built
 
 
+def side_by_side(devices, first, second):
+    """Two devices sharing their source, the first on the left half of the row
+    and the second on the right, gates up. The row is its own mirror image with
+    the halves swapped, so every net of one device is drawn as the mirror of
+    its twin's."""
+    count = units(devices, first, 2)
+    if units(devices, second, 2) != count:
+        raise LayoutError(f"{first} and {second} differ in fingers")
+    names = [first] * devices[first].fingers + [second] * devices[second].fingers
+    return chain(devices, names, devices[first].source, {first, second})
+
+
 def quad_row(devices, diode_a, cross_a, diode_b, cross_b, tops):
     """The four devices of a cross-coupled load, drains shared in pairs, common centroid."""
     count = units(devices, diode_a, 1)
@@ -361,6 +374,17 @@ def quad_row(devices, diode_a, cross_a, diode_b, cross_b, tops):
         names += pair if seen[half] % 2 == 0 else pair[::-1]
         seen[half] += 1
     return chain(devices, names, devices[diode_a].source, tops)
+
+
+def sense_row(devices):
+    """The sense mirror: xmpm between the two halves of xmps, so that ns lies
+    at both ends and ng in the middle, and the row is its own mirror image.
+    With one finger each it is drawn xmps then xmpm."""
+    diode, mirror = devices["xmps"], devices["xmpm"]
+    if diode.fingers % 2 or mirror.fingers % 2:
+        return chain(devices, ["xmps"] * diode.fingers + ["xmpm"] * mirror.fingers, "ns", {"xmps", "xmpm"})
+    names = ["xmps"] * (diode.fingers // 2) + ["xmpm"] * mirror.fingers + ["xmps"] * (diode.fingers // 2)
+    return chain(devices, names, diode.drain, {"xmps", "xmpm"})
 
 
 def single_row(devices, name, start, top=True):
@@ -420,10 +444,18 @@ class Line:
     y: int = 0
     cap: object = None
     resistor: object = None
+    paired: bool = False
+    relaxed: bool = False
 
     @property
     def rank(self):
         return self.tier.rank
+
+    @property
+    def reach_rank(self):
+        """The lowest tier that a trunk to this line comes near: an island
+        hangs below the caps, down to the top tier's gate lines."""
+        return ISLAND_REACH if self.kind == "island" else self.rank
 
     def flex(self):
         """The x range where a trunk meets the line without lengthening it."""
@@ -492,6 +524,7 @@ class Plan:
 
 # OTA floorplan
 
+OTA_PAIRS = (("inp", "inn"), ("fa", "fb"), ("o1a", "o1b"), ("outp", "outn"), ("mza", "mzb"))
 OTA_DEVICES = {"xmb1", "xmb2", "xmb3", "xmpd", "xmpc", "xm0", "xm1a", "xm1b", "xm4a", "xm4b", "xm5a", "xm5b",
                "xm3a", "xm3b", "xmsa", "xmsb", "xmps", "xmpm", "xmng", "xm6a", "xm6b", "xm7a", "xm7b"}
 
@@ -503,32 +536,38 @@ def ota_tiers(devices):
         raise LayoutError(f"the ota plan places {sorted(OTA_DEVICES)}, and the netlist holds {sorted(devices)}")
 
     # PMOS
-    output_load = dummied(pair_rows(devices, "xm7a", "xm7b", {"xm7a", "xm7b"})[0], "vdd")
-    source = dummied(pair_rows(devices, "xm4a", "xm4b", {"xm4a", "xm4b"})[0], "vdd")
+    output_load = dummied(side_by_side(devices, "xm7a", "xm7b"), "vdd")
+    source = dummied(side_by_side(devices, "xm4a", "xm4b"), "vdd")
     bias_p = single_row(devices, "xmpd", "vdd")
     cascode_a = dummied_shared(single_row(devices, "xm5a", devices["xm5a"].source))
     cascode_b = [mirrored(row) for row in dummied_shared(single_row(devices, "xm5b", devices["xm5b"].source))]
-    sense_p = chain(devices, ["xmps", "xmpm"], "ns", {"xmps", "xmpm"})
+    sense_p = sense_row(devices)
     cascode_p = single_row(devices, "xmpc", "vdd")
 
     # NMOS
-    output = dummied(pair_rows(devices, "xm6a", "xm6b", {"xm6a"})[0], "vss")
-    load = dummied(pair_rows(devices, "xm3a", "xm3b", {"xm3a", "xm3b"})[0], "vss")
+    output = dummied(side_by_side(devices, "xm6a", "xm6b"), "vss")
+    load = dummied(side_by_side(devices, "xm3a", "xm3b"), "vss")
     sense_a = single_row(devices, "xmsa", "vss")
     sense_b = mirrored(single_row(devices, "xmsb", "vss"))
     sense_load = single_row(devices, "xmng", "vss")
-    inputs = dummied_shared(pair_rows(devices, "xm1a", "xm1b", {"xm1a"})[0])
-    mirror = chain(devices, ["xmb1"] * devices["xmb1"].fingers + ["xm0"] * devices["xm0"].fingers
-                   + ["xmb2"] * devices["xmb2"].fingers, devices["xmb1"].source, {"xmb1", "xm0", "xmb2"})
+    inputs = dummied_shared(side_by_side(devices, "xm1a", "xm1b"))
+    # Split the tail around the two bias mirrors, so that vbp rises straight to
+    # xmpd. Each side takes an even count, and two fingers left over sit between
+    # the mirrors.
+    fingers = 2 * units(devices, "xm0", 2)
+    side = fingers // 4 * 2
+    mirror = chain(devices, ["xm0"] * side + ["xmb1"] * devices["xmb1"].fingers + ["xm0"] * (fingers - 2 * side)
+                   + ["xmb2"] * devices["xmb2"].fingers + ["xm0"] * side, devices["xm0"].source,
+                   {"xmb1", "xm0", "xmb2"})
     cascode_n = single_row(devices, "xmb3", "vss")
 
     tiers = [Tier("output_load", 2, output_load, well=True),
-             Tier("source", 3, [bias_p, *source, cascode_p], well=True, centre=1),
-             Tier("cascode", 4, [*cascode_a, sense_p, *cascode_b], well=True, centre=1),
+             Tier("source", 3, [cascode_p, *source, bias_p], well=True, centre=1),
+             Tier("cascode", 4, [*cascode_a, sense_p, *cascode_b], well=True, centre=len(cascode_a)),
              Tier("output", 5, [sense_a, *output, sense_b], centre=1),
              Tier("load", 6, [*load, sense_load], centre=0),
-             Tier("input", 7, inputs),
-             Tier("tail", 8, [*dummied(mirror, "vss"), cascode_n])]
+             Tier("input", 7, [cascode_n, *inputs], centre=1),
+             Tier("tail", 8, dummied(mirror, "vss"))]
     for tier in tiers:
         for row in tier.rows:
             row.column = "S"
@@ -569,11 +608,12 @@ def place_columns(tiers, capacitors):
     return frame
 
 
-def gather_lines(tiers):
+def gather_lines(tiers, right=None, paired=()):
     """The tracks over each tier's contacts and the gate lines above and below.
 
     A net's track covers a run of neighbouring rows, so that it passes over no
-    row without a contact of its own; a rail has one track a tier.
+    row without a contact of its own; a rail has one track a tier. Given the
+    cell's width, two mirrored tracks of a net of its own become one.
     """
     lines = []
     for tier in tiers:
@@ -597,10 +637,35 @@ def gather_lines(tiers):
                     line = gates.setdefault((net, side), Line(net, tier, "gate", side))
                     line.bars.append((min(xs) - row.pad_half, max(xs) + row.pad_half))
                     line.rows.append(row)
-        for line in [*tracks.values(), *gates.values()]:
+        merged = merge_mirrored(list(tracks.values()), right, paired) if right else list(tracks.values())
+        for line in [*merged, *gates.values()]:
             line.low, line.high = line.flex()
             lines.append(line)
     return lines
+
+
+def merge_mirrored(tracks, right, paired):
+    """One track for a net of its own whose two tracks in a tier are mirror
+    images, such as the drains of the two sense devices, so that it passes
+    both halves of every pair alike instead of joining each half by a trunk."""
+    by_net = {}
+    for line in tracks:
+        by_net.setdefault(line.net, []).append(line)
+    merged = []
+    for net, group in by_net.items():
+        if net in RAILS or net in paired or len(group) != 2:
+            merged += group
+            continue
+        first, second = sorted(group, key=lambda line: min(line.points))
+        mirrored = sorted(right - x for x in second.points)
+        if len(mirrored) != len(first.points) or any(abs(a - b) > MIRROR_SLACK
+                                                      for a, b in zip(sorted(first.points), mirrored)):
+            merged += group
+            continue
+        first.points += second.points
+        first.rows += [row for row in second.rows if row not in first.rows]
+        merged.append(first)
+    return merged
 
 
 def reach_rings(lines, frame):
@@ -621,6 +686,11 @@ def reach_rings(lines, frame):
 # Trunks: vertical Metal4 lines joining the lines of a net
 
 TERMINALS = ("plate", "island", "pin")
+MIRROR_SLACK = 10        # nm that two mirrored lines may differ by, from rounding to the grid
+ISLAND_REACH = 2         # rank of the top tier
+KEEP_OUT = 1200          # between the trunks of a paired net and of any other net
+KEEP_OUT_LONG = 2000     # the same, where they run side by side past LONG_RUN tiers
+LONG_RUN = 2
 
 
 def window_of(line, frame):
@@ -646,10 +716,22 @@ def inside(line, x, frame):
     return low + TRUNK_HALF <= x <= high - TRUNK_HALF
 
 
+def spacing(lines, other, low, high):
+    """The least distance from a trunk over these lines to another trunk: a
+    pitch, or between a paired net and a net of its own KEEP_OUT, and
+    KEEP_OUT_LONG where the two run side by side past LONG_RUN tiers."""
+    if other.lines[0].paired == lines[0].paired or lines[0].relaxed:
+        return TRUNK_PITCH
+    shared = min(high, max(line.reach_rank for line in other.lines)) - max(low, min(line.rank for line in other.lines))
+    return KEEP_OUT_LONG if shared >= LONG_RUN else KEEP_OUT
+
+
 def clear(x, lines, trunks):
-    low, high = min(line.rank for line in lines), max(line.rank for line in lines)
-    return all(abs(x - other.x) >= TRUNK_PITCH or min(line.rank for line in other.lines) > high
-               or max(line.rank for line in other.lines) < low for other in trunks)
+    """True when no trunk over the same tiers lies nearer than its spacing."""
+    low, high = min(line.rank for line in lines), max(line.reach_rank for line in lines)
+    return all(abs(x - other.x) >= spacing(lines, other, low, high)
+               or min(line.rank for line in other.lines) > high
+               or max(line.reach_rank for line in other.lines) < low for other in trunks)
 
 
 def positions(lines, frame):
@@ -667,7 +749,85 @@ def nearest(anchors, lines):
     return min(anchors, key=lambda other: min(abs(other.rank - line.rank) for line in lines))
 
 
-def free_trunk(pending, joined, trunks, frame):
+class Mirror:
+    """The lines of a net and of its twin, paired as mirror images about the
+    cell's axis. Every trunk of the net is placed with its twin's at the mirror
+    x, so the two are routed alike."""
+
+    def __init__(self, lines, twins, frame):
+        self.right = frame["right"]
+        self.twin = {}
+        self.net = twins[0].net if twins else None
+        for line in lines:
+            low, high = line.flex()
+            matches = [other for other in twins
+                       if (other.tier, other.kind, other.side) == (line.tier, line.kind, line.side)
+                       and abs(other.flex()[0] + high - self.right) <= MIRROR_SLACK
+                       and abs(other.flex()[1] + low - self.right) <= MIRROR_SLACK]
+            if len(matches) != 1:
+                raise LayoutError(f"the {line.kind} of {line.net} in {line.tier.name} has {len(matches)} mirror "
+                                  f"images among the lines of {twins[0].net if twins else 'its twin'}, not one")
+            self.twin[id(line)] = matches[0]
+
+    def x(self, x):
+        return self.right - x
+
+    def fits(self, x, chosen, trunks):
+        """True when the twin trunk is clear at the mirror x, and clear of this one."""
+        if abs(self.x(x) - x) < TRUNK_PITCH:
+            return False
+        return clear(self.x(x), [self.twin[id(line)] for line in chosen], trunks)
+
+    def add(self, net, trunks, x, chosen):
+        trunks.append(Trunk(net, x, chosen))
+        twins = [self.twin[id(line)] for line in chosen]
+        trunks.append(Trunk(twins[0].net, self.x(x), twins))
+
+
+class Balance:
+    """A trunk of a net of its own and one at the mirror x, where the net's
+    lines allow it: each line joins the mirror trunk through its own mirror
+    image, or itself when it is centred on the axis. The twin trunk is a
+    parallel path, so the net couples alike to both halves of every pair."""
+
+    def __init__(self, lines, frame):
+        self.right = frame["right"]
+        self.frame = frame
+        self.twin = {}
+        for line in lines:
+            low, high = line.flex()
+            matches = [other for other in lines if other is not line
+                       and (other.tier, other.kind, other.side) == (line.tier, line.kind, line.side)
+                       and abs(other.flex()[0] + high - self.right) <= MIRROR_SLACK
+                       and abs(other.flex()[1] + low - self.right) <= MIRROR_SLACK]
+            if len(matches) == 1:
+                self.twin[id(line)] = matches[0]
+            elif abs(low + high - self.right) <= MIRROR_SLACK:
+                self.twin[id(line)] = line
+
+    def x(self, x):
+        return self.right - x
+
+    def fits(self, x, chosen, trunks):
+        mirrored = self.x(x)
+        if abs(mirrored - x) < TRUNK_PITCH:
+            return False
+        if any(id(line) not in self.twin for line in chosen):
+            return False
+        twins = [self.twin[id(line)] for line in chosen]
+        for line in twins:
+            grow = extension(line, mirrored)
+            if grow is None or grow > STRETCH_MOST or not inside(line, mirrored, self.frame):
+                return False
+        return clear(mirrored, twins, trunks)
+
+    def add(self, net, trunks, x, chosen):
+        trunks.append(Trunk(net, x, chosen))
+        if self.fits(x, chosen, trunks[:-1]):
+            trunks.append(Trunk(net, self.x(x), [self.twin[id(line)] for line in chosen]))
+
+
+def free_trunk(pending, joined, trunks, frame, mirror=None):
     """The trunk that joins the most lines without lengthening any."""
     best = None
     for x in positions(pending, frame):
@@ -676,7 +836,7 @@ def free_trunk(pending, joined, trunks, frame):
         if not covered or (joined and not anchors) or (not joined and len(covered) < 2):
             continue
         chosen = covered + ([nearest(anchors, covered)] if joined else [])
-        if not clear(x, chosen, trunks):
+        if not clear(x, chosen, trunks) or (mirror and not mirror.fits(x, chosen, trunks)):
             continue
         score = (len(covered), -abs(x - centre(covered)))
         if best is None or score > best[0]:
@@ -684,7 +844,7 @@ def free_trunk(pending, joined, trunks, frame):
     return best and best[1:]
 
 
-def stretched_trunk(line, targets, pending, trunks, frame):
+def stretched_trunk(line, targets, pending, trunks, frame, mirror=None):
     """The trunk that joins the line to a target with the least lengthening."""
     best = None
     for x in positions([line], frame):
@@ -697,7 +857,7 @@ def stretched_trunk(line, targets, pending, trunks, frame):
                 continue
             chosen = [line, target] + [other for other in pending if other not in (line, target)
                                         and inside(other, x, frame) and extension(other, x) == 0]
-            if not clear(x, chosen, trunks):
+            if not clear(x, chosen, trunks) or (mirror and not mirror.fits(x, chosen, trunks)):
                 continue
             cost = (grow + more, abs(x - centre([line, target])))
             if best is None or cost < best[0]:
@@ -707,41 +867,64 @@ def stretched_trunk(line, targets, pending, trunks, frame):
     return None
 
 
-def bridged_trunks(line, targets, trunks, frame, under_caps):
-    """Two trunks and a bridge under the caps, for a line that no one trunk reaches."""
+def add_trunk(net, trunks, x, chosen, mirror=None):
+    if mirror:
+        mirror.add(net, trunks, x, chosen)
+    else:
+        trunks.append(Trunk(net, x, chosen))
+
+
+def bridged_trunks(line, targets, trunks, frame, under_caps, mirror=None):
+    """Two trunks and a bridge under the caps, for a line that no one trunk
+    reaches; with a mirror, the twin's bridge and trunks too."""
     bridge = Line(line.net, under_caps, "bridge")
-    first = stretched_trunk(line, [bridge], [], trunks, frame)
+    if mirror:
+        bridge.paired = True
+        mirror.twin[id(bridge)] = Line(mirror.net, under_caps, "bridge", paired=True)
+    count = len(trunks)
+    first = stretched_trunk(line, [bridge], [], trunks, frame, mirror)
     if first is None:
         return None
-    trunks.append(Trunk(line.net, *first))
+    add_trunk(line.net, trunks, *first, mirror)
     for target in targets:
-        second = stretched_trunk(target, [bridge], [], trunks, frame)
+        second = stretched_trunk(target, [bridge], [], trunks, frame, mirror)
         if second:
-            trunks.append(Trunk(line.net, *second))
+            add_trunk(line.net, trunks, *second, mirror)
             return bridge
-    trunks.pop()
+    del trunks[count:]
     return None
 
 
-def join(net, group, trunks, frame, under_caps):
-    """Trunks until every line of the net is joined; rail lines start joined at their rings."""
+def join(net, group, trunks, frame, under_caps, mirror=None):
+    """Trunks until every line of the net is joined; rail lines start joined at
+    their rings. Returns the bridges it laid, the twin's among them."""
     joined = [line for line in group if line.reach]
     pending = sorted((line for line in group if not line.reach),
                      key=lambda line: (line.kind not in TERMINALS, line.flex()[1] - line.flex()[0]))
     bridges = []
     while pending and (joined or len(pending) > 1):
-        found = free_trunk(pending, joined, trunks, frame)
+        found = free_trunk(pending, joined, trunks, frame, mirror)
         if found is None:
-            found = stretched_trunk(pending[0], joined or pending[1:], pending, trunks, frame)
+            found = stretched_trunk(pending[0], joined or pending[1:], pending, trunks, frame, mirror)
+        if found is None and isinstance(mirror, Balance):
+            found = (free_trunk(pending, joined, trunks, frame)
+                     or stretched_trunk(pending[0], joined or pending[1:], pending, trunks, frame))
         if found:
-            trunks.append(Trunk(net, *found))
+            add_trunk(net, trunks, *found, mirror)
             chosen = found[1]
+            if isinstance(mirror, Balance) and trunks[-1].x == mirror.x(found[0]):
+                twins = trunks[-1].lines
+                if any(line in joined or line in chosen for line in twins):
+                    chosen = chosen + [line for line in twins if line not in chosen]
         else:
-            bridge = bridged_trunks(pending[0], joined or pending[1:], trunks, frame, under_caps)
+            paired = mirror if isinstance(mirror, Mirror) else None
+            bridge = bridged_trunks(pending[0], joined or pending[1:], trunks, frame, under_caps, paired)
             if bridge is None:
                 raise LayoutError(f"no trunk joins {net} in {pending[0].tier.name} to the rest of its net")
             bridges.append(bridge)
-            chosen = [pending[0], *trunks[-1].lines]
+            if paired:
+                bridges.append(paired.twin[id(bridge)])
+            chosen = [pending[0], bridge, *trunks[-2 if paired else -1].lines]
         for line in chosen:
             if line in pending:
                 pending.remove(line)
@@ -750,8 +933,10 @@ def join(net, group, trunks, frame, under_caps):
     return bridges
 
 
-def route(lines, caps, frame, resistors=()):
-    """Trunks for every net, the terminals of caps and resistors among its lines; the tightest nets first."""
+def route(lines, caps, frame, resistors=(), pairs=()):
+    """Trunks for every net, the terminals of caps and resistors among its
+    lines, the tightest nets first. The two nets of a pair are routed together
+    as mirror images."""
     top, under_caps = Tier("caps", 0, []), Tier("bridges", 1, [])
     terminals = []
     for resistor in resistors:
@@ -778,9 +963,33 @@ def route(lines, caps, frame, resistors=()):
         ends = [line.high - line.low for line in by_net[net] if line.kind in TERMINALS]
         return (net in RAILS, min(ends, default=10**9), net)
 
+    twins = {first: second for first, second in pairs}
+    for first, second in pairs:
+        for net in (first, second):
+            if net not in by_net:
+                raise LayoutError(f"the pair {first} and {second} has no line of {net}")
+            for line in by_net[net]:
+                line.paired = True
     trunks = []
     for net in sorted(by_net, key=tightness):
-        lines += join(net, by_net[net], trunks, frame, under_caps)
+        if net in twins.values():
+            continue
+        if net in twins:
+            mirror = Mirror(by_net[net], by_net[twins[net]], frame)
+        else:
+            mirror = None if net in RAILS or not pairs else Balance(by_net[net], frame)
+        count = len(trunks)
+        try:
+            lines += join(net, by_net[net], trunks, frame, under_caps, mirror)
+        except LayoutError:
+            if net in twins or net in twins.values() or not pairs:
+                raise
+
+            # Route a net of its own at the plain pitch where the keep-out leaves it no way
+            del trunks[count:]
+            for line in by_net[net]:
+                line.relaxed = True
+            lines += join(net, by_net[net], trunks, frame, under_caps, mirror)
     lines += terminals
     return trunks
 
@@ -820,13 +1029,23 @@ def overlap(line, low, high):
     return not (line.high + LINE_SPACE <= low or high + LINE_SPACE <= line.low)
 
 
-def assign_tracks(lines, low, high):
-    """Each line at the free offset nearest the centre line, those over the narrowest fingers first."""
+def balanced(line, right):
+    """True for a line of a pair, or one centred on the axis, which keep the
+    cell symmetric when they take their places before the others."""
+    return right is not None and (line.paired or abs(line.low + line.high - right) <= MIRROR_SLACK)
+
+
+def assign_tracks(lines, low, high, kept=(), keep=TRACK_PITCH, right=None):
+    """Each line at the free offset nearest the centre line, those over the
+    narrowest fingers first, and keep away from the lines already kept. Given
+    the cell's width, the lines of pairs and the centred lines go first."""
     placed = []
-    for line in sorted(lines, key=lambda line: (min((row.width for row in line.rows), default=0),
+    for line in sorted(lines, key=lambda line: (not balanced(line, right),
+                                                min((row.width for row in line.rows), default=0),
                                                 line.low - line.high)):
         blocked = [(other.slot - TRACK_PITCH, other.slot + TRACK_PITCH) for other in placed
                    if overlap(line, other.low, other.high)]
+        blocked += [(other.slot - keep, other.slot + keep) for other in kept if overlap(line, other.low, other.high)]
         free = [offset for offset in [0, *(edge for pair in blocked for edge in pair)]
                 if low <= offset <= high and not any(start < offset < stop for start, stop in blocked)]
         if not free:
@@ -836,12 +1055,13 @@ def assign_tracks(lines, low, high):
         placed.append(line)
 
 
-def assign_levels(lines, tier):
-    """Gate lines of one side share a level where they do not overlap."""
+def assign_levels(lines, tier, right=None):
+    """Gate lines of one side share a level where they do not overlap, the
+    lines of pairs and the centred lines first."""
     for side in (1, -1):
         used = {}
         group = [line for line in lines if line.tier is tier and line.kind == "gate" and line.side == side]
-        for line in sorted(group, key=lambda line: line.low - line.high):
+        for line in sorted(group, key=lambda line: (not balanced(line, right), line.low - line.high)):
             level = 1
             while any(overlap(line, low, high) for low, high in used.get(level, [])):
                 level += 1
@@ -882,23 +1102,25 @@ def ota_plan(devices, passives):
         resistors.append(resistor)
 
     # Routing
-    lines = gather_lines(tiers)
+    lines = gather_lines(tiers, frame["right"], {net for pair in OTA_PAIRS for net in pair})
     reach_rings(lines, frame)
-    trunks = route(lines, caps, frame, resistors)
+    trunks = route(lines, caps, frame, resistors, OTA_PAIRS)
     stretch(lines, trunks, frame)
     for tier in tiers:
         group = [line for line in lines if line.tier is tier and line.kind == "track"]
         for attempt in range(MORE_TRACKS + 1):
             try:
-                assign_tracks(group, -tier.track_limit, tier.track_limit)
+                assign_tracks(group, -tier.track_limit, tier.track_limit, right=frame["right"])
                 break
             except LayoutError:
                 if attempt == MORE_TRACKS:
                     raise
                 tier.extra += TRACK_PITCH // 2
-        assign_levels(lines, tier)
+        assign_levels(lines, tier, frame["right"])
     bridges = [line for line in lines if line.kind == "bridge"]
-    assign_tracks(bridges, 0, 10**9)
+    assign_tracks([line for line in bridges if line.paired], 0, 10**9)
+    assign_tracks([line for line in bridges if not line.paired], 0, 10**9,
+                  [line for line in bridges if line.paired], KEEP_OUT)
 
     # Heights, top down: bridges run under the caps, islands over the n-well
     for line in bridges:
@@ -1258,10 +1480,15 @@ def main(argv=None):
     parser.add_argument("--sizing", default=str(ROOT / "designs/frontend/sizing.toml"))
     args = parser.parse_args(argv)
     try:
+        # Check every output before Magic runs
+        for cell in args.cells:
+            for path in (ROOT / "build/magic" / f"{cell}.tcl", ROOT / "build/magic" / f"{cell}.log",
+                         ROOT / "build/gds" / f"{cell}.gds"):
+                check_file(path, "the layout")
         data = sizing_reader.load(args.sizing)
         for cell in args.cells:
             print(f"wrote {build(cell, data)}")
-    except (sizing_reader.SizingError, LayoutError) as error:
+    except (sizing_reader.SizingError, LayoutError, OutputError, OSError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
     return 0

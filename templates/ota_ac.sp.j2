@@ -18,16 +18,23 @@ let adiff = v(outp) - v(outn)
 let gain_db = db(adiff)
 let gain_real = real(adiff)
 let gain_phase = 180/pi*cph(adiff)
-meas ac dc_gain_db find gain_db at=10
+meas ac gain_10hz_db find gain_db at=10
 meas ac dc_gain_real find gain_real at=10
 meas ac dc_phase_deg find gain_phase at=10
-* A regenerative first stage has the gain's magnitude but the opposite sign
+
+* A regenerative first stage has the gain's magnitude but the opposite sign.
+* Its DC gain is then given the floor of -120 dB, a figure that fails every
+* gain row, because a run that stops gives the sign-off no figure to judge.
 if dc_gain_real <= 0
-  echo ERROR the first stage is regenerative because the gain at 10 Hz is not positive
-  quit 1
+  echo REGENERATIVE the first stage is regenerative because the gain at 10 Hz is not positive
+  let dc_gain_db = -120
+  print dc_gain_db
+else
+  let dc_gain_db = gain_10hz_db
+  print dc_gain_db
+  meas ac gbw when gain_db=0
+  let gbw_mhz = gbw/1e6
+  print gbw_mhz
 end
-meas ac gbw when gain_db=0
-let gbw_mhz = gbw/1e6
-print gbw_mhz
 .endc
 .end

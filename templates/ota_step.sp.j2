@@ -10,6 +10,9 @@
 {%- set t2 = phase2_start + edge / 2 %}
 {%- set t1 = phase1_start + edge / 2 %}
 {%- set stop = t1 + 101 %}
+{#- With polarity 1 the charge packet drives outp down and outn up, and -1 reverses it. #}
+{%- set falling, rising = ("outp", "outn") if polarity == 1 else ("outn", "outp") %}
+{%- set falling_mz, rising_mz = ("mza", "mzb") if polarity == 1 else ("mzb", "mza") %}
 {%- macro ns(at) %}{{ "%.3f" | format(at) }}n{% endmacro %}
 {%- macro rise(at) %}{{ ns(at) }} 0 {{ ns(at + edge) }} 1{% endmacro %}
 {%- macro fall(at) %}{{ ns(at) }} 1 {{ ns(at + edge) }} 0{% endmacro %}
@@ -38,9 +41,9 @@ vphase1 phase1 0 pwl(0 1 {{ fall(phase1_end) }} {{ rise(phase1_start) }})
 vphase2 phase2 0 pwl(0 0 {{ rise(phase2_start) }} {{ fall(phase2_end) }})
 .model switch sw vt=0.5 vh=0 ron={{ switch_ohm }} roff=1e12
 
-* Full-scale input, {{ step_v }} V per side
-vip ip 0 {{ 0.6 + step_v }}
-vin in 0 {{ 0.6 - step_v }}
+* Full-scale input, {{ step_v }} V per side, polarity {{ polarity }}
+vip ip 0 {{ 0.6 + polarity * step_v }}
+vin in 0 {{ 0.6 - polarity * step_v }}
 
 * Integrator 1 with its wiring
 cip outp inn {{ ota_load.ci_ff }}f
@@ -115,14 +118,14 @@ wrdata vod.txt vod
 * output to its Miller node behind the zero resistor. Start 0.2 ns after the
 * switches close, because until the charge packet has passed them its kick
 * through Ci spikes both slopes.
-let slope_p = deriv(v(outp))
-let slope_n = deriv(v(outn))
-meas tran output_fall min slope_p from={{ ns(t2 + 0.2) }} to={{ ns(t2 + 10) }}
-meas tran output_rise max slope_n from={{ ns(t2 + 0.2) }} to={{ ns(t2 + 10) }}
-let comp_p = deriv(v(outp) - v(xdut.mza))
-let comp_n = deriv(v(outn) - v(xdut.mzb))
-meas tran comp_fall min comp_p from={{ ns(t2 + 0.2) }} to={{ ns(t2 + 10) }}
-meas tran comp_rise max comp_n from={{ ns(t2 + 0.2) }} to={{ ns(t2 + 10) }}
+let slope_fall = deriv(v({{ falling }}))
+let slope_rise = deriv(v({{ rising }}))
+meas tran output_fall min slope_fall from={{ ns(t2 + 0.2) }} to={{ ns(t2 + 10) }}
+meas tran output_rise max slope_rise from={{ ns(t2 + 0.2) }} to={{ ns(t2 + 10) }}
+let comp_fall_slope = deriv(v({{ falling }}) - v(xdut.{{ falling_mz }}))
+let comp_rise_slope = deriv(v({{ rising }}) - v(xdut.{{ rising_mz }}))
+meas tran comp_fall min comp_fall_slope from={{ ns(t2 + 0.2) }} to={{ ns(t2 + 10) }}
+meas tran comp_rise max comp_rise_slope from={{ ns(t2 + 0.2) }} to={{ ns(t2 + 10) }}
 print output_fall output_rise comp_fall comp_rise
 .endc
 .end

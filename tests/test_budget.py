@@ -175,6 +175,34 @@ def test_command_refuses_in_one_line_and_writes_nothing(capsys, words):
     assert tracked() == before
 
 
+def refuse_to_run(*args, **kwargs):
+    raise AssertionError("budget.run ran")
+
+
+@pytest.mark.parametrize("word", ["nan", "inf", "-3", "0"])
+def test_sndr_is_checked_before_the_run(capsys, monkeypatch, tmp_path, word):
+    monkeypatch.setattr(budget, "run", refuse_to_run)
+    monkeypatch.setattr(budget, "REQUIREMENTS", tmp_path / "requirements.toml")
+    print(f"gurds budget --sndr {word}, with the run replaced")
+    assert main(["budget", "--sndr", word]) == 1
+    err = capsys.readouterr().err
+    print(err.strip())
+    assert err == f"gurds: --sndr {float(word)!r} is not a positive number of dB\n"
+
+
+def test_failing_budget_exits_with_1(capsys, monkeypatch, tmp_path):
+    failures = ["the model reads 71.90 dB, under the 72.5 dB of the target and margin"]
+    monkeypatch.setattr(budget, "run", lambda *args, **kwargs: (None, failures))
+    monkeypatch.setattr(budget, "REQUIREMENTS", tmp_path / "requirements.toml")
+    print("gurds budget --sndr 68, with a run that returns one failure")
+    status = main(["budget", "--sndr", "68"])
+    err = capsys.readouterr().err
+    print(f"exit {status!r}, stderr {err.strip()!r}")
+    assert status == 1 and type(status) is int
+    assert err == f"gurds: {failures[0]}\n"
+    assert budget.command(68.0) == 1
+
+
 # Closed forms and assumptions at one point each
 
 def test_flicker_record_against_its_band_power():
@@ -228,8 +256,10 @@ def test_two_pole_settling_by_hand():
     assert error == pytest.approx(hand, rel=1e-3)
 
 
-def test_current_estimate_of_the_landed_ota():
-    # The landed ota at slow_hot, schematic (docs/ota.md): gm1 352.5 uS, GBW 221.4 MHz, slew 107 V/us, 352.4 uA
+def test_current_estimate_of_the_earlier_ota():
+    # The earlier sizing of the ota (40 uA tail, 12 um output devices) at slow_hot, schematic: gm1 352.5 uS,
+    # GBW 221.4 MHz, slew 107 V/us, 352.4 uA. The present sizing carries more output current than the
+    # estimate asks for, to keep its phase margin after extraction, so it is no check of the estimate.
     data = sizing.load(ROOT / "designs/frontend/sizing.toml")
     load, factor = budget.loads(data, 7 * 48e-15)
     estimate = budget.ota_current(352.5e-6, 221.4e6, 107e6, load, factor)

@@ -828,7 +828,7 @@ def test_step_error_against_a_single_pole(tmp_path):
 
     corner = characterize.corners()[0]
     text = characterize.deck("ota_step.sp.j2", corner, ROOT / "tests/cases/step_slow_ota.spice",
-                             **spice.bench_values(SIZING), step_v=0.5)
+                             **spice.bench_values(SIZING), step_v=0.5, polarity=1)
     log, figures = characterize.simulate(text, tmp_path / "step")
     times, values = transient.read_waveform(tmp_path / "step/vod.txt", "vod")
     edge = float(re.search(r"^phase2_edge\s*=\s*(\S+)", log, re.M).group(1))
@@ -930,3 +930,53 @@ def test_coupling_table_rounds_to_three_figures():
     print(text.splitlines()[2])
     assert text.splitlines()[2:] == ["| o1a / o1b | 1.45 |", "| outp / outn | 1230 |",
                                      "| cmfb / outn | 0 |", "| fa / fb | 1.00 |"]
+
+
+# Both step polarities
+
+def fake_steps(monkeypatch, falls, rises):
+    """one_step returning the given figures for each polarity."""
+    base = {"settling_error_pct": 0.02, "phase1_error_pct": 0.01, "kick_overshoot_mv": 20.0, "kick_ring_mhz": 90.0, "kick_decay_ns": 3.0, "slew_v_per_us": 150.0,
+            "compensation_slew_v_per_us": 120.0, "step_final_v": -0.5, "step_final_shift_mv": 0.01,
+            "step_solver_shift_mv": 0.02}
+
+    def one_step(corner, netlist, data, folder, polarity, schematic=None):
+        return dict(base, **(falls if polarity == 1 else rises))
+    monkeypatch.setattr(characterize, "one_step", one_step)
+
+
+@pytest.mark.parametrize("falls, rises, worse", [
+    ({"settling_error_pct": 0.048, "phase1_error_pct": 0.01}, {"settling_error_pct": 0.101, "phase1_error_pct": 0.02}, "rises"),
+    ({"settling_error_pct": 0.101, "phase1_error_pct": 0.02}, {"settling_error_pct": 0.048, "phase1_error_pct": 0.01}, "falls"),
+])
+def test_step_takes_the_worse_polarity_in_either_order(monkeypatch, tmp_path, falls, rises, worse):
+    fake_steps(monkeypatch, falls, rises)
+    result = characterize.step_figures(characterize.corners()[0], "ota.spice", SIZING, tmp_path, schematic=[{}])
+    print({key: result[key] for key in ("settling_error_pct", "settling_polarity", "phase1_polarity")})
+    assert result["settling_error_pct"] == 0.101 and result["phase1_error_pct"] == 0.02
+    assert result["settling_polarity"] == worse and result["phase1_polarity"] == worse
+    assert result["settling_error_falls_pct"] == falls["settling_error_pct"]
+    assert result["settling_error_rises_pct"] == rises["settling_error_pct"]
+
+
+@pytest.mark.parametrize("slews", [(150.0, 90.0), (90.0, 150.0)])
+def test_step_takes_the_lesser_slew_and_larger_shift(monkeypatch, tmp_path, slews):
+    fake_steps(monkeypatch, {"slew_v_per_us": slews[0], "step_solver_shift_mv": 0.01 * slews[0]},
+               {"slew_v_per_us": slews[1], "step_solver_shift_mv": 0.01 * slews[1]})
+    result = characterize.step_figures(characterize.corners()[0], "ota.spice", SIZING, tmp_path, schematic=[{}])
+    print(result["slew_v_per_us"], result["step_solver_shift_mv"])
+    assert result["slew_v_per_us"] == 90.0
+    assert result["step_solver_shift_mv"] == 1.5
+
+
+def test_equal_polarities_are_named_so(monkeypatch, tmp_path):
+    fake_steps(monkeypatch, {"settling_error_pct": 0.03}, {"settling_error_pct": 0.03})
+    result = characterize.step_figures(characterize.corners()[0], "ota.spice", SIZING, tmp_path, schematic=[{}])
+    assert (result["settling_error_pct"], result["settling_polarity"]) == (0.03, "equal")
+
+
+def test_unresolved_polarity_leaves_the_step_unresolved(monkeypatch, tmp_path):
+    fake_steps(monkeypatch, {"settling_error_pct": 0.03}, {"settling_error_pct": None})
+    result = characterize.step_figures(characterize.corners()[0], "ota.spice", SIZING, tmp_path, schematic=[{}])
+    assert result["settling_error_pct"] is None and result["settling_polarity"] is None
+    assert ("typical", "settling_error_pct") in characterize.unresolved([dict(result, corner="typical")])

@@ -11,7 +11,7 @@ import tomllib
 import pytest
 
 from gurds import ROOT, layout, netlist, sizing
-from gurds.__main__ import main, parser
+from gurds.__main__ import MODEL_FIGURES, MOST_DIES, main, parser
 
 CASES = ROOT / "tests/cases"
 DESIGN = ROOT / "designs/frontend/sizing.toml"
@@ -222,7 +222,8 @@ def test_garbled_sizing_fails(capsys, older):
     assert files(older) == OLDER
 
 
-TAIL = "[ota.group.tail]\ntype = \"nmos\"\nw_um = 32.0\nl_um = 1.0\nnf = 16\nm = 1\n"
+TAIL = "[ota.group.tail]\ntype = \"nmos\"\nw_um = 36.0\nl_um = 0.8\nnf = 18\nm = 1\n"
+TAIL_16 = "[ota.group.tail]\ntype = \"nmos\"\nw_um = 32.0\nl_um = 0.8\nnf = 16\nm = {}\n"
 BAD_SIZINGS = {
     "misspelt_group_key": ("w_um = 20.0", "wdith_um = 20.0",
                            "ota.group.input.wdith_um: no such key in [ota.group.input], did you mean w_um?"),
@@ -232,10 +233,10 @@ BAD_SIZINGS = {
                                 "integrator.cs_unit: no such key in [integrator], did you mean cs_units?"),
     "unknown_top_key": ('kit = "ihp-sg13g2"', 'kit = "ihp-sg13g2"\nosr = 64',
                         "osr: no such key in the top level of the sizing"),
-    "huge_copy_count": (TAIL, TAIL.replace("\nm = 1\n", "\nm = 1000000000\n"),
+    "huge_copy_count": (TAIL, TAIL_16.format(1000000000),
                         "ota.group.tail.m: 1000000000 copies of 16 fingers is more than the 64 fingers "
                         "that the layout draws of one device, so m can be at most 4"),
-    "one_copy_too_many": (TAIL, TAIL.replace("\nm = 1\n", "\nm = 5\n"),
+    "one_copy_too_many": (TAIL, TAIL_16.format(5),
                           "ota.group.tail.m: 5 copies of 16 fingers is more than the 64 fingers "
                           "that the layout draws of one device, so m can be at most 4"),
     "huge_cs_count": ("cs_units = 7", "cs_units = 1000000000",
@@ -273,8 +274,8 @@ def test_both_huge_capacitor_settings_change_no_file(edited, capsys, older, chec
 
 
 @pytest.mark.parametrize("old, new, written", [
-    (TAIL, TAIL.replace("\nm = 1\n", "\nm = 4\n"), ("build/netlist/ota.spice", "xm0 tail ibias vss vss sg13_lv_nmos "
-                                                                         "w=32.0u l=1.0u ng=16 m=4")),
+    (TAIL, TAIL_16.format(4), ("build/netlist/ota.spice", "xm0 tail ibias vss vss sg13_lv_nmos "
+                                                                         "w=32.0u l=0.8u ng=16 m=4")),
     ("unit_um2 = 32.0\ncs_units = 7\nci_units = 14", "unit_um2 = 900.0\ncs_units = 64\nci_units = 64",
      ("benches/ota_ac.sp", "csp sump vcm 86400.0f")),
 ])
@@ -332,6 +333,7 @@ def test_model_takes_the_least_gain_and_the_largest_mismatch(capsys, tmp_path):
     assert "column 5: Cs/Ci +99.9 % in integrator 1" in out
     assert "column 6: Cs/Ci +99.9 % in integrator 2" in out
     assert sorted(path.name for path in folder.iterdir()) == ["sndr_level.png", "spectrum_ideal.png"]
+    assert sorted(MODEL_FIGURES) == ["sndr_level.png", "spectrum_ideal.png"]
 
 
 @pytest.mark.parametrize("mismatch, label", [(0.999, "+99.9 %"), (-0.1, "-10 %"), (0.12345, "+12.345 %"),
@@ -385,3 +387,30 @@ def test_effects_prints_every_case(capsys):
 def test_benchmark_refuses_a_count_of_dies_under_one(capsys):
     assert main(["benchmark", "--dies", "0"]) == 1
     assert "--dies 0" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("step", ["yield", "benchmark"])
+@pytest.mark.parametrize("dies", [1000000000, MOST_DIES + 1, 0, -5])
+def test_dies_outside_their_range_are_refused_before_a_run(capsys, monkeypatch, step, dies):
+    from gurds import study
+
+    def refuse(*args, **kwargs):
+        raise AssertionError("a study ran")
+    monkeypatch.setattr(study, "yield_study", refuse)
+    monkeypatch.setattr(study, "print_benchmark", refuse)
+    status = main([step, "--dies", str(dies)])
+    out, err = capsys.readouterr()
+    print(f"gurds {step} --dies {dies}: exit {status}, stderr {err.strip()!r}")
+    assert (status, out) == (1, "") and "Traceback" not in err
+    assert err == f"gurds: --dies {dies} is outside 1 to 100000 dies\n"
+
+
+@pytest.mark.parametrize("step", ["yield", "benchmark"])
+def test_dies_at_the_bound_are_taken(capsys, monkeypatch, step):
+    from gurds import study
+    taken = []
+    monkeypatch.setattr(study, "yield_study", lambda dies, **kwargs: taken.append(dies))
+    monkeypatch.setattr(study, "print_benchmark", lambda dies, **kwargs: taken.append(dies))
+    print(f"gurds {step} --dies {MOST_DIES}, with the study replaced")
+    assert main([step, "--dies", str(MOST_DIES)]) == 0
+    assert taken == [100000]

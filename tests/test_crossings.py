@@ -21,7 +21,8 @@ def healthy():
     """A crossing whose every figure lies well inside its limit."""
     run = {"dc_gain_db": 56.0, "pm_phase1_deg": 75.0, "pm_phase2_deg": 82.0, "pm_phase1_open_deg": 85.0,
            "gm_phase2_db": 18.0, "gm_phase1_db": 17.0, "gm_phase1_open_db": 12.0,
-           "settling_error_pct": 0.01, "supply_current_ua": 320.0}
+           "settling_error_pct": 0.01, "settling_error_falls_pct": 0.01, "settling_error_rises_pct": 0.009,
+           "settling_polarity": "falls", "supply_current_ua": 320.0}
     return {"crossing": "sf", "corner": dict(TABLE["sf"]), "error": None,
             "schematic": dict(run), "extracted": dict(run),
             "input_cm": {"0.55": {"dc_gain_db": 55.0}, "0.65": {"dc_gain_db": 54.0}},
@@ -148,8 +149,9 @@ def test_garbled_figure_is_unresolved(value):
     ({"extracted/pm_phase1_deg": 59.9}, "phase_margin", "extracted phase 1"),
     ({"extracted/pm_phase2_deg": 59.9}, "phase_margin", "extracted phase 2"),
     ({"schematic/pm_phase1_deg": 59.9}, "phase_margin", "schematic phase 1"),
-    ({"schematic/settling_error_pct": 0.11}, "settling_error", "schematic"),
-    ({"extracted/settling_error_pct": 0.11}, "settling_error", "extracted"),
+    ({"schematic/settling_error_falls_pct": 0.11}, "settling_error", "schematic, output difference falls"),
+    ({"extracted/settling_error_falls_pct": 0.11}, "settling_error", "extracted, output difference falls"),
+    ({"extracted/settling_error_rises_pct": 0.11}, "settling_error", "extracted, output difference rises"),
     ({"saturation/0.55/margin_mv": 49.9}, "saturation_margin", "m1a at 0.55 V input"),
     ({"saturation/0.60/margin_mv": 49.9}, "saturation_margin", "m5a at 0.60 V input"),
 ])
@@ -165,7 +167,7 @@ def test_worst_figure_fails_the_crossing(figures, check, where):
 @pytest.mark.parametrize("figures, check", [
     ({"extracted/dc_gain_db": 51.5}, "dc_gain"),
     ({"extracted/pm_phase2_deg": 71.0}, "phase_margin"),
-    ({"schematic/settling_error_pct": 0.09}, "settling_error"),
+    ({"schematic/settling_error_rises_pct": 0.09}, "settling_error"),
     ({"saturation/0.65/margin_mv": 55.0}, "saturation_margin"),
 ])
 def test_figure_near_its_limit_lacks_margin(figures, check):
@@ -182,7 +184,8 @@ def test_healthy_crossing_is_met():
 
 
 @pytest.mark.parametrize("value", [None, float("nan"), "0.01"])
-@pytest.mark.parametrize("path", ["schematic/settling_error_pct", "extracted/pm_phase1_deg",
+@pytest.mark.parametrize("path", ["schematic/settling_error_falls_pct", "extracted/settling_error_rises_pct",
+                                  "extracted/pm_phase1_deg",
                                   "input_cm/0.65/dc_gain_db", "saturation/0.55/margin_mv",
                                   "extracted/supply_current_ua"])
 def test_missing_or_garbled_figure_fails(path, value):
@@ -237,12 +240,26 @@ def test_open_case_phase_target():
     assert record["target_verdict"] == "misses: loop phase margin 64 deg (extracted phase 1 without integrator 2)"
 
 
+@pytest.mark.parametrize("polarity", ["falls", "rises"])
 @pytest.mark.parametrize("error, verdict", [
-    (0.0501, "misses: settling error 0.0501 % (extracted)"),
+    (0.0501, "misses: settling error 0.0501 % (extracted, output difference {})"),
     (0.05, "met"),
 ])
-def test_settling_target(error, verdict):
-    assert changed({"extracted/settling_error_pct": error})["target_verdict"] == verdict
+def test_settling_target(error, verdict, polarity):
+    record = changed({f"extracted/settling_error_{polarity}_pct": error})
+    print(record["target_verdict"])
+    assert record["target_verdict"] == verdict.format(polarity)
+
+
+@pytest.mark.parametrize("falls, rises, where", [
+    (0.04, 0.03, "extracted, output difference falls"),
+    (0.03, 0.04, "extracted, output difference rises"),
+])
+def test_worse_polarity_is_taken_in_either_order(falls, rises, where):
+    record = changed({"extracted/settling_error_falls_pct": falls, "extracted/settling_error_rises_pct": rises})
+    item = grade_of(record, "settling_error")
+    print(item["where"], item["value"])
+    assert (item["where"], item["value"]) == (where, 0.04)
 
 
 def test_phase2_margin_enters_the_target():
@@ -290,7 +307,7 @@ def low_gain(record):
 
 
 def no_step(record):
-    record["extracted"]["settling_error_pct"] = None
+    record["extracted"].update(settling_error_pct=None, settling_error_falls_pct=None, settling_polarity=None)
 
 
 def stopped(record):

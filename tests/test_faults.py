@@ -11,7 +11,7 @@ from gurds import ROOT, characterize, netlist, sizing, spice
 
 SIZING = sizing.load(ROOT / "designs/frontend/sizing.toml")
 TYPICAL = next(c for c in characterize.corners() if c["name"] == "typical")
-REGENERATIVE = "ERROR the first stage is regenerative because the gain at 10 Hz is not positive"
+REGENERATIVE = "REGENERATIVE the first stage is regenerative because the gain at 10 Hz is not positive"
 
 
 def patched_templates(folder, patch):
@@ -32,17 +32,17 @@ def run_ota_ac(folder, templates=ROOT / "templates"):
     return spice.parse_figures(spice.run(deck, folder / "run"), folder / "run/run.log")
 
 
-def test_regenerative_first_stage_stops(tmp_path):
+def test_regenerative_first_stage_fails_the_gain_row(tmp_path):
     templates = patched_templates(tmp_path, "regenerative_first_stage.patch")
     print("running ota_ac at typical with cross-coupled first-stage loads")
-    with pytest.raises(spice.SpiceError):
-        run_ota_ac(tmp_path, templates)
-
+    figures = run_ota_ac(tmp_path, templates)
     log = (tmp_path / "run/run.log").read_text()
-    figures = spice.parse_figures(log, tmp_path / "run/run.log")
-    print(f"dc_gain_real {figures.get('dc_gain_real')}, dc_phase_deg {figures.get('dc_phase_deg')}")
+    print(f"dc_gain_db {figures['dc_gain_db']}, dc_gain_real {figures['dc_gain_real']:.3g}, "
+          f"gain_10hz_db {figures['gain_10hz_db']:.2f}")
     assert REGENERATIVE in log
     assert figures["dc_gain_real"] <= 0
+    assert figures["dc_gain_db"] == -120
+    assert "gbw_mhz" not in figures
 
 
 def test_unpatched_first_stage_runs(tmp_path):
@@ -51,6 +51,7 @@ def test_unpatched_first_stage_runs(tmp_path):
     print(f"dc_gain_db {figures['dc_gain_db']:.2f}, dc_gain_real {figures['dc_gain_real']:.1f}")
     assert figures["dc_gain_real"] > 0
     assert figures["dc_gain_db"] >= 50
+    assert figures["dc_gain_db"] == figures["gain_10hz_db"]
 
 
 # Changes to the tools and the hand model, each with the tests that must fail on it
@@ -82,7 +83,10 @@ CHANGES = {
         "tests/test_characterize.py::test_main_ends_with_an_error_only_when_a_figure_is_unresolved[unresolved]"],
     "ac_row_garbled_index_passed_over.patch": [
         "tests/test_characterize.py::test_ac_row_index_must_be_a_whole_number[12a-True]"],
-    "step_divides_by_kicked_output.patch": ["tests/test_step.py::test_divisor_is_the_ideal_step"],
+    "step_divides_by_kicked_output.patch": ["tests/test_step.py::test_divisor_is_the_ideal_step[1]",
+                                            "tests/test_step.py::test_divisor_is_the_ideal_step[-1]"],
+    "symmetry_floor_in_kohm.patch": ["tests/test_symmetry.py::test_path_resistance_limit[floor-inside]",
+                                     "tests/test_symmetry.py::test_failing_figures_are_named"],
     "run_ignores_exit_code.patch": ["tests/test_spice.py::test_a_nonzero_exit_fails_after_its_figures"],
     "dwa_on_strobe.patch": ["tests/test_dwa.py::test_every_pointer_with_every_code",
                             "tests/test_dwa.py::test_random_codes_match_the_model",
@@ -96,6 +100,14 @@ CHANGES = {
     "gmid_kt_at_27c.patch": ["tests/test_gmid.py::test_slope_factor_of_an_exponential_curve[False]",
                              "tests/test_gmid.py::test_slope_factor_of_an_exponential_curve[True]",
                              "tests/test_gmid.py::test_plateau_follows_the_temperature_on_the_excerpt"],
+    "budget_failure_exit_half.patch": ["tests/test_budget.py::test_failing_budget_exits_with_1"],
+    "step_kick_window_without_settle.patch": [
+        f"tests/test_inputs.py::test_step_kick_refuses_a_record_that_ends_too_soon[{after}]" for after in (60, 99)],
+    "gmid_falling_axis_passed.patch": ["tests/test_gmid.py::test_a_falling_axis_is_refused_as_such"],
+    "budget_sndr_check_dropped.patch": [f"tests/test_budget.py::test_sndr_is_checked_before_the_run[{word}]"
+                                        for word in ("nan", "inf", "-3", "0")],
+    "gmid_derive_width_temperature_swapped.patch": [
+        "tests/test_gmid.py::test_sweep_takes_its_own_width_and_temperature"],
 }
 COPIED = ("gurds", "tests", "templates", "designs", "signoff", "benches", "rtl", "pyproject.toml")
 

@@ -1,6 +1,9 @@
 """gm/ID table tests"""
 
 import math
+import os
+import struct
+import zipfile
 
 import numpy as np
 import pytest
@@ -186,6 +189,65 @@ def test_a_damaged_table_file_is_refused(excerpt, tmp_path, damage, message):
     assert message in str(raised.value)
 
 
+def npy_member(header):
+    """An .npy member of version 1.0 with this header and a few bytes of data."""
+    header = header.encode()
+    header += b" " * (117 - len(header)) + b"\n"
+    return b"\x93NUMPY\x01\x00" + struct.pack("<H", len(header)) + header + bytes(64)
+
+
+@pytest.mark.parametrize("damage, reason", [
+    ("deflate stream", "invalid code"),
+    ("one bit", "Bad CRC-32 for file 'id_w.npy'"),
+    ("header", "EOF in multi-line statement"),
+    ("huge shape", "Unable to allocate"),
+])
+def test_a_garbled_member_is_refused_in_one_line(excerpt, tmp_path, damage, reason):
+    path = tmp_path / f"{DEVICE}_typical.npz"
+    print(f"loading a table whose id_w member has a garbled {damage}")
+
+    # Copy the archive, then damage the member id_w.npy
+    with zipfile.ZipFile(excerpt / path.name) as archive, zipfile.ZipFile(path, "w", zipfile.ZIP_DEFLATED) as copy:
+        for info in archive.infolist():
+            data = archive.read(info)
+            if info.filename == "id_w.npy" and damage == "header":
+                data = npy_member("{'descr': '<f8', 'fortran_order': False, 'shape': (2, 2")
+            elif info.filename == "id_w.npy" and damage == "huge shape":
+                data = npy_member("{'descr': '<f8', 'fortran_order': False, 'shape': (99999999999999,), }")
+            copy.writestr(info, data)
+    if damage in ("deflate stream", "one bit"):
+        data = bytearray(path.read_bytes())
+        with zipfile.ZipFile(path) as archive:
+            offset = archive.getinfo("id_w.npy").header_offset
+        start = offset + 30 + sum(struct.unpack("<HH", data[offset + 26:offset + 30]))
+        if damage == "deflate stream":
+            data[start + 16:start + 48] = b"\xff" * 32
+        else:
+            data[start + 100] ^= 1
+        path.write_bytes(bytes(data))
+
+    with pytest.raises(gmid.GmidError) as raised:
+        gmid.lookup(DEVICE, "typical", "id_w", 12.0, 2.0, 0.3, folder=tmp_path)
+    print(raised.value)
+    assert str(raised.value).startswith(f"{path.resolve()}: not a table (")
+    assert reason in str(raised.value) and "\n" not in str(raised.value)
+
+
+def test_a_falling_axis_is_refused_as_such(excerpt, tmp_path):
+    path = tmp_path / f"{DEVICE}_typical.npz"
+    with np.load(excerpt / path.name) as data:
+        arrays = {key: np.array(data[key]) for key in data.files}
+    arrays["vds"] = arrays["vds"][::-1]
+    for key in gmid.QUANTITIES:
+        arrays[key] = arrays[key][:, ::-1]
+    np.savez(path, **arrays)
+    print(f"looking up a table with VDS points {list(arrays['vds'])}")
+    with pytest.raises(gmid.GmidError) as raised:
+        gmid.lookup(DEVICE, "typical", "id_w", 12.0, 2.0, 0.3, folder=tmp_path)
+    print(raised.value)
+    assert str(raised.value) == f"{path.resolve()}: the vds points are not at least two rising numbers"
+
+
 # Sweep output
 
 POINTS = len(gmid.VDS_V) * (round(gmid.VGS_STOP / gmid.VGS_STEP) + 1)
@@ -235,6 +297,49 @@ def test_damaged_sweep_output_is_refused(tmp_path, case, message):
         gmid.read_sweep(path, 3)
     print(raised.value)
     assert message in str(raised.value)
+
+
+# Table quantities from the raw parameters
+
+K = 1.380649e-23
+RAW = {"ids": 4e-5, "gm": 6e-4, "gmb": 1.2e-4, "gds": 2e-5, "vth": 0.45, "vdss": 0.08, "cgg": 5e-15, "cgs": 3e-15,
+       "cgd": 1e-15, "cdd": 2e-15, "csb": 1.5e-15, "cgsol": 0.4e-15, "cgdol": 0.4e-15, "cjd": 0.6e-15,
+       "cjs": 0.6e-15, "sid": 2.5e-23, "sfl": 1e-21}
+
+
+def test_derive_at_one_point_against_a_hand_calculation():
+    # Width and temperature far apart, so that taking one for the other shows
+    raw = {name: np.array([value]) for name, value in RAW.items()}
+    table = gmid.derive(raw, 85.0, 4.0)
+    gamma = 2.5e-23 / (4 * K * (85 + 273.15) * 6e-4)
+    print(f"ID/W {table['id_w'][0]:.4g} A/um, gamma {table['gamma'][0]:.5f} against {gamma:.5f} by hand")
+    assert table["id_w"][0] == pytest.approx(1e-5, rel=1e-12, abs=0)
+    assert table["cgg_w"][0] == pytest.approx(5.8e-15 / 4, rel=1e-12, abs=0)
+    assert table["flicker_w"][0] == pytest.approx(1e-21 / 1e5 / 4, rel=1e-12, abs=0)
+    assert table["gamma"][0] == pytest.approx(gamma, rel=1e-12, abs=0)
+    assert table["gm_id"][0] == pytest.approx(15.0, rel=1e-12, abs=0)
+
+
+def test_sweep_takes_its_own_width_and_temperature(tmp_path, monkeypatch):
+    # Two points on each axis but VGS, so the run takes about a second
+    monkeypatch.setattr(gmid, "LENGTHS_UM", (1.0, 2.0))
+    monkeypatch.setattr(gmid, "VDS_V", (0.3, 0.6))
+    monkeypatch.setattr(gmid, "VSB_V", (0.0, 0.2))
+    print(f"sweeping one {DEVICE} finger of 3 um at slow_hot")
+    table = gmid.read_table(gmid.sweep(DEVICE, "slow_hot", tmp_path, width_um=3.0))
+    assert (table.width, table.temperature) == (3.0, 85.0)
+
+    # Read the raw parameters at VDS 0.6 V and VGS 0.6 V from the run's own file
+    lines = (tmp_path / f"runs/{DEVICE}_slow_hot/sweep_0.txt").read_text().splitlines()
+    names = lines[0].split()
+    row = dict(zip(names, map(float, lines[1 + 121 + 60].split())))
+    assert (row["vds_point"], row["vgs_point"]) == pytest.approx((0.6, 0.6))
+    density = abs(row["p0_ids"]) / 3.0
+    gamma = abs(row["p0_sid"]) / (4 * K * (85 + 273.15) * abs(row["p0_gm"]))
+    print(f"ID/W {table.arrays['id_w'][0, 1, 0, 60]:.5g} A/um against {density:.5g}, "
+          f"gamma {table.arrays['gamma'][0, 1, 0, 60]:.4f} against {gamma:.4f}")
+    assert table.arrays["id_w"][0, 1, 0, 60] == pytest.approx(density, rel=1e-9, abs=0)
+    assert table.arrays["gamma"][0, 1, 0, 60] == pytest.approx(gamma, rel=1e-9, abs=0)
 
 
 # Worst of a check

@@ -235,7 +235,7 @@ def test_resistors_lie_under_their_caps():
 
 @pytest.mark.parametrize("length, refusal", [
     (10.5, None),
-    (10.9, "no trunk joins mzb in caps"),
+    (10.9, "no trunk joins o1a in caps"),
     (11.0, "xrza: at l = 11 um it leaves no room for a trunk"),
 ])
 def test_resistor_longer_than_its_trunk_room_refused(length, refusal):
@@ -280,8 +280,8 @@ def test_device_without_a_generator_refused():
 # Finger count
 
 @pytest.mark.parametrize("changes, message", [
-    ({"tail__m": 5}, "xm0: ng = 16 and m = 5 give 80 fingers, and the writer draws at most 64 of one device"),
-    ({"tail__m": 1000000000}, "xm0: ng = 16 and m = 1000000000 give 16000000000 fingers, and the writer draws "
+    ({"tail__m": 4}, "xm0: ng = 18 and m = 4 give 72 fingers, and the writer draws at most 64 of one device"),
+    ({"tail__m": 1000000000}, "xm0: ng = 18 and m = 1000000000 give 18000000000 fingers, and the writer draws "
                               "at most 64 of one device"),
     ({"tail__nf": 65, "tail__w_um": 130.0}, "xm0: ng = 65 and m = 1 give 65 fingers, and the writer draws "
                                             "at most 64 of one device"),
@@ -301,7 +301,8 @@ def test_writer_refuses_too_many_fingers_before_it_allocates(tmp_path, changes, 
     assert not (tmp_path / "ota.tcl").exists()
 
 
-@pytest.mark.parametrize("changes", [{"tail__m": 4}, {"tail__nf": 64, "tail__w_um": 128.0}, {"load__m": 16}])
+@pytest.mark.parametrize("changes", [{"tail__nf": 16, "tail__w_um": 32.0, "tail__m": 4},
+                                     {"tail__nf": 64, "tail__w_um": 128.0}, {"load__m": 16}])
 def test_writer_draws_the_most_fingers(tmp_path, changes):
     data = resized(**changes)
     sizing.check(data)
@@ -311,3 +312,125 @@ def test_writer_draws_the_most_fingers(tmp_path, changes):
     assert largest.fingers == layout.MOST_FINGERS
     script, _ = layout.write_tcl("ota", data, tmp_path / "ota.tcl", tmp_path / "ota.gds")
     assert "gds write" in script.read_text()
+
+
+# Mirrored routing of the differential nets
+
+def test_pairs_are_routed_as_mirror_images():
+    _, drawn = plan()
+    right = drawn.frame["right"]
+    for first, second in layout.OTA_PAIRS:
+        for kind in ("trunks", "lines"):
+            if kind == "trunks":
+                shapes = {net: sorted((trunk.x, *layout.trunk_ends(trunk)) for trunk in drawn.trunks if trunk.net == net)
+                          for net in (first, second)}
+                mirrored = sorted((right - x, low, high) for x, low, high in shapes[second])
+            else:
+                shapes = {net: sorted((line.kind, line.low, line.high, line.y) for line in drawn.lines if line.net == net)
+                          for net in (first, second)}
+                mirrored = sorted((kind_, right - high, right - low, y) for kind_, low, high, y in shapes[second])
+            print(f"{first}/{second}: {len(shapes[first])} {kind}")
+            assert shapes[first] or kind == "trunks", (first, kind)
+            assert len(mirrored) == len(shapes[first])
+            for mine, image in zip(shapes[first], mirrored):
+                assert mine[0] == image[0] and mine[-1] == image[-1], (first, kind, mine, image)
+                assert all(abs(a - b) <= layout.MIRROR_SLACK for a, b in zip(mine[1:-1], image[1:-1])), \
+                    (first, kind, mine, image)
+
+
+def test_a_line_without_a_mirror_image_is_refused():
+    tier = layout.Tier("load", 6, [])
+    frame = {"right": 10000}
+    line = layout.Line("o1a", tier, "track", points=[2000, 3000])
+    twin = layout.Line("o1b", tier, "track", points=[7000, 8010 + layout.MIRROR_SLACK])
+    with pytest.raises(layout.LayoutError, match="has 0 mirror images among the lines of o1b"):
+        layout.Mirror([line], [twin], frame)
+    twin.points = [7000, 8000 + layout.MIRROR_SLACK]
+    assert layout.Mirror([line], [twin], frame).twin[id(line)] is twin
+
+
+@pytest.mark.parametrize("gap, paired, passed", [
+    (layout.KEEP_OUT, (True, False), True),
+    (layout.KEEP_OUT - 10, (True, False), False),
+    (layout.KEEP_OUT - 10, (False, True), False),
+    (layout.TRUNK_PITCH, (True, True), True),
+    (layout.TRUNK_PITCH - 10, (False, False), False),
+])
+def test_trunks_of_paired_nets_keep_out_others(gap, paired, passed):
+    tier = layout.Tier("cascode", 4, [])
+    placed = layout.Line("o1a", tier, "track", paired=paired[0])
+    trunks = [layout.Trunk("o1a", 5000, [placed])]
+    candidate = layout.Line("ns", tier, "track", paired=paired[1])
+    print(f"gap {gap} nm, paired {paired}: clear {layout.clear(5000 + gap, [candidate], trunks)}")
+    assert layout.clear(5000 + gap, [candidate], trunks) == passed
+    assert layout.clear(5000 - gap, [candidate], trunks) == passed
+
+
+def test_island_trunks_keep_clear_of_the_top_tier():
+    caps, top = layout.Tier("caps", 0, []), layout.Tier("output_load", 2, [])
+    island = layout.Line("mzb", caps, "island")
+    trunks = [layout.Trunk("mzb", 5000, [island])]
+    assert not layout.clear(5400, [layout.Line("ns", top, "gate")], trunks)
+    assert layout.clear(5400, [layout.Line("ns", layout.Tier("source", 3, []), "gate")], trunks)
+
+
+def test_mirrored_tracks_of_a_net_of_its_own_become_one():
+    tier = layout.Tier("output", 5, [])
+    first = layout.Line("ns", tier, "track", points=[1000])
+    second = layout.Line("ns", tier, "track", points=[9000])
+    merged = layout.merge_mirrored([first, second], 10000, set())
+    assert len(merged) == 1 and sorted(merged[0].points) == [1000, 9000]
+    kept = layout.merge_mirrored([layout.Line("ns", tier, "track", points=[1000]),
+                                  layout.Line("ns", tier, "track", points=[9020])], 10000, set())
+    assert len(kept) == 2
+    paired = layout.merge_mirrored([layout.Line("fa", tier, "track", points=[1000]),
+                                    layout.Line("fa", tier, "track", points=[9000])], 10000, {"fa"})
+    assert len(paired) == 2
+
+
+def test_a_net_of_its_own_falls_back_to_the_plain_pitch(monkeypatch):
+    real = layout.join
+    tried = []
+
+    def blocked_once(net, group, *args, **kwargs):
+        if net == "ns" and not tried:
+            tried.append(net)
+            raise layout.LayoutError("no trunk joins ns in cascode to the rest of its net")
+        return real(net, group, *args, **kwargs)
+    monkeypatch.setattr(layout, "join", blocked_once)
+    _, drawn = plan()
+    relaxed = sorted({line.net for line in drawn.lines if line.relaxed})
+    print(f"routed again at the plain pitch: {relaxed}")
+    assert tried == ["ns"] and relaxed == ["ns"]
+
+
+def test_a_pair_gets_no_fallback(monkeypatch):
+    real = layout.join
+
+    def blocked(net, group, *args, **kwargs):
+        if net == "o1a":
+            raise layout.LayoutError("no trunk joins o1a in caps to the rest of its net")
+        return real(net, group, *args, **kwargs)
+    monkeypatch.setattr(layout, "join", blocked)
+    with pytest.raises(layout.LayoutError, match="no trunk joins o1a"):
+        plan()
+
+
+@pytest.mark.parametrize("relaxed, expected", [(False, layout.KEEP_OUT), (True, layout.TRUNK_PITCH)])
+def test_relaxed_lines_keep_only_the_pitch(relaxed, expected):
+    tier = layout.Tier("cascode", 4, [])
+    other = layout.Trunk("o1a", 0, [layout.Line("o1a", tier, "track", paired=True)])
+    lines = [layout.Line("ns", tier, "track", relaxed=relaxed)]
+    assert layout.spacing(lines, other, 4, 4) == expected
+
+
+@pytest.mark.parametrize("ranks, expected", [((3, 4), layout.KEEP_OUT), ((3, 5), layout.KEEP_OUT_LONG),
+                                             ((5, 3), layout.KEEP_OUT_LONG)])
+def test_long_side_by_side_runs_keep_further(ranks, expected):
+    tiers = {rank: layout.Tier(f"t{rank}", rank, []) for rank in range(2, 8)}
+    low, high = ranks
+    other = layout.Trunk("o1b", 0, [layout.Line("o1b", tiers[min(ranks)], "track", paired=True),
+                                    layout.Line("o1b", tiers[max(ranks)], "track", paired=True)])
+    lines = [layout.Line("vbp", tiers[3], "track"), layout.Line("vbp", tiers[7], "track")]
+    print(f"pair trunk over ranks {sorted(ranks)}: spacing {layout.spacing(lines, other, 3, 7)} nm")
+    assert layout.spacing(lines, other, 3, 7) == expected

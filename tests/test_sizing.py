@@ -17,11 +17,11 @@ def test_real_sizing_loads():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("tail_ua = 40.0\n", "", "ota: missing key 'tail_ua'"),
+    ("tail_ua = 45.0\n", "", "ota: missing key 'tail_ua'"),
     ("tail_ua = ", "tail_current = ", "ota.tail_current: no such key in \\[ota\\]"),
     ("[ota.group.input]\ntype = \"nmos\"\n", "[ota.group.input]\n", "ota.group.input: missing key 'type'"),
     ("cc_w_um = 11.85", "cc_w_um = \"11.85\"", "ota.cc_w_um: expected a number"),
-    ("w_um = 32.0", "w_um = -32.0", "positive"),
+    ("w_um = 36.0", "w_um = -36.0", "positive"),
     ("l_um = 0.5", "l_um = 0.0", "positive"),
     ("nf = 4", "nf = 4.5", "whole number"),
     ("nf = 4", "nf = 0", "whole number"),
@@ -97,12 +97,13 @@ def test_every_key_of_the_design_is_known():
 
 # Bounds, each just past and just inside its limit
 
-TAIL = "[ota.group.tail]\ntype = \"nmos\"\nw_um = 32.0\nl_um = 1.0\nnf = 16\nm = 1\n"
-
-
 def tail(nf, m):
-    return TAIL.replace("w_um = 32.0", f"w_um = {2.0 * nf:.1f}").replace("nf = 16", f"nf = {nf}") \
-        .replace("\nm = 1\n", f"\nm = {m}\n")
+    """The tail group with nf fingers of 2 um and m copies."""
+    return f"[ota.group.tail]\ntype = \"nmos\"\nw_um = {2.0 * nf:.1f}\nl_um = 0.8\nnf = {nf}\nm = {m}\n"
+
+
+# The design's own tail group, which the cases replace
+TAIL = tail(18, 1)
 
 
 @pytest.mark.parametrize("old, new, message", [

@@ -15,16 +15,17 @@ FIGURES = ("error_pct", "vod_final", "vod_hold", "phase2_edge", "phase1_error_pc
            "comp_rise")
 
 
-def run_step(cell, folder):
+def run_step(cell, folder, polarity=1):
     text = characterize.deck("ota_step.sp.j2", TYPICAL, cell, ota_load=spice.integrator_load(SIZING),
-                             wiring_ff=spice.WIRING_FF, step_v=STEP_V, cmfb=spice.cmfb_load(SIZING),
-                             switch_ohm=SIZING["integrator"]["switch_ohm"])
+                             wiring_ff=spice.WIRING_FF, step_v=STEP_V, polarity=polarity,
+                             cmfb=spice.cmfb_load(SIZING), switch_ohm=SIZING["integrator"]["switch_ohm"])
     return characterize.simulate(text, folder)[1]
 
 
-def test_divisor_is_the_ideal_step(tmp_path):
-    print("running ota_step at typical on a single-pole transconductor")
-    figures = run_step(ROOT / "tests/cases/step_single_pole_ota.spice", tmp_path / "step")
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_divisor_is_the_ideal_step(tmp_path, polarity):
+    print(f"running ota_step at typical on a single-pole transconductor, polarity {polarity}")
+    figures = run_step(ROOT / "tests/cases/step_single_pole_ota.spice", tmp_path / "step", polarity)
     load = spice.integrator_load(SIZING)
     ideal = load["cs_ff"] / load["ci_ff"] * 2 * STEP_V
 
@@ -35,14 +36,22 @@ def test_divisor_is_the_ideal_step(tmp_path):
     assert move == pytest.approx(ideal, rel=0.02)
     assert divisor == pytest.approx(ideal, rel=0.02)
 
+    # Check the sense of the move
+    assert math.copysign(1, figures["vod_final"] - figures["vod_hold"]) == -polarity
 
-def test_real_ota_prints_every_figure(tmp_path):
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_real_ota_prints_every_figure(tmp_path, polarity):
     cell = netlist.write_cell("ota", SIZING, tmp_path / "netlist")
-    print(f"running ota_step at typical on {cell.name}")
-    figures = run_step(cell, tmp_path / "step")
+    print(f"running ota_step at typical on {cell.name}, polarity {polarity}")
+    figures = run_step(cell, tmp_path / "step", polarity)
     for name in FIGURES:
         print(f"{name} {figures[name]:.5g}")
         assert math.isfinite(figures[name])
+
+    # Check that each slope was read on the output that moves that way
+    assert figures["output_fall"] < 0 < figures["output_rise"]
+    assert figures["comp_fall"] < 0 < figures["comp_rise"]
 
     # Read the ringing of the phase-1 kick
     kick = transient.step_kick(tmp_path / "step", figures)

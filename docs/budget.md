@@ -58,7 +58,7 @@ The split predicts 72.67 dB at the requirements.
 
 The feedback factors are 0.627 in phase 2 (Ci / (Ci + Cs + Cin)) and 0.913 in phase 1 (Ci / (Ci + Cin)). Each output carries 388 fF in phase 2 and 541 fF in phase 1, with integrator 2's Cs, the CMFB sense capacitor of 101 fF, the 20 fF wiring allowance and Cin = 67.8 fF (the landed ota's input with its wiring at slow_hot, used until the sizer sets the input pair).
 
-Both rows of the specification on current and area keep room at 68 dB: the supply estimate leaves 34 % of the 500 uA row, and the area estimate leaves 66 % of the 20000 um2 row. Note that integrator 2's swing of 0.334 V lies above the 0.270 V of headroom above vcm that the landed ota keeps at slow_hot (docs/ota.md), and integrator 1's 0.257 V lies close to it. The amplifier of integrator 2 needs more headroom, or the loop testbench must apply its tone at a lower level than -1 dBFS.
+Both rows of the specification on current and area keep room at 68 dB: the supply estimate leaves 34 % of the 500 uA row, and the area estimate leaves 66 % of the 20000 um2 row. Note that integrator 2's swing of 0.334 V lies above the 0.268 V of headroom above vcm that the ota keeps at slow_hot (docs/ota.md), and integrator 1's 0.257 V lies close to it. The amplifier of integrator 2 needs more headroom, or the loop testbench must apply its tone at a lower level than -1 dBFS.
 
 ## How each share becomes a requirement
 
@@ -109,7 +109,7 @@ The comparator_offset stretch row holds 3 sigma under a quarter LSB, so sigma mu
 
 ### Supply current and area
 
-The supply estimate is that of a two-stage ota with a folded-cascode first stage, at slow_hot. gm of each input device follows from the thermal density as 16kT x 2 / (3 gm), where the folded-cascode sources and loads are taken to add as much noise as the pair. Cc follows as gm1 / (2 pi GBW), and each side of the pair carries the larger of gm1 / (gm/ID) and SR x Cc, with the cascode branch carrying SR x Cc. The output stage carries the larger of the gm that puts its pole at the phase-1 crossing times tan 65 degrees under the phase-1 load, and the current that slews its load and Cc at SR. 43 uA of ibias, bias and sense branches is added. The gm/ID values of 18 S/A for the input pair and 11 S/A for the output stage are assumptions taken from the landed ota at slow_hot (18.2 S/A and 11.4 S/A in the schematic run of `make characterize`), because the gm/ID tables are not used yet. Applied to the landed ota's own gm1, GBW and slew rate at slow_hot, the estimate gives 383 uA against the 352 uA simulated (tests/test_budget.py::test_current_estimate_of_the_landed_ota). The estimate is flagged when it leaves less than 20 % of the 500 uA row.
+The supply estimate is that of a two-stage ota with a folded-cascode first stage, at slow_hot. gm of each input device follows from the thermal density as 16kT x 2 / (3 gm), where the folded-cascode sources and loads are taken to add as much noise as the pair. Cc follows as gm1 / (2 pi GBW), and each side of the pair carries the larger of gm1 / (gm/ID) and SR x Cc, with the cascode branch carrying SR x Cc. The output stage carries the larger of the gm that puts its pole at the phase-1 crossing times tan 65 degrees under the phase-1 load, and the current that slews its load and Cc at SR. 43 uA of ibias, bias and sense branches is added. The gm/ID values of 18 S/A for the input pair and 11 S/A for the output stage are assumptions taken from the landed ota at slow_hot (18.2 S/A and 11.4 S/A in the schematic run of `make characterize`), because the gm/ID tables are not used yet. Applied to the gm1, GBW and slew rate at slow_hot of the earlier sizing of the ota (40 uA tail, 12 um output devices), the estimate gives 383 uA against the 352 uA simulated (tests/test_budget.py::test_current_estimate_of_the_earlier_ota). The present sizing carries more output current than the estimate asks for, to keep 65 degrees after extraction: at slow_hot the estimate gives 407 uA and 1308 uS of gm6 against 448 uA and 1794 uS simulated (`make characterize`). The estimate is flagged when it leaves less than 20 % of the 500 uA row.
 
 The area estimate is the capacitor array of both half circuits (42 units in a 7 by 6 grid with a ring of dummies, at a pitch of the unit side plus 2 um) plus the bounding box of the ota drawn from the present sizing (43.4 um by 54.9 um, build/gds/ota.gds of `make build`). The CMFB, the switches and the rings are not counted. The estimate is flagged when it leaves less than 20 % of the 20000 um2 row.
 

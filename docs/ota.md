@@ -45,26 +45,28 @@ The CMFB acts on the loads of the second stage. A switched-capacitor CMFB senses
 
 ## Compensation
 
-Each compensation capacitor Cc runs from an output to o1 of its half through a nulling resistor Rz. The capacitor's bottom plate, which has the larger capacitance to the substrate, is on the output, where the output stage drives it. The resistor is an rppd of the kit, 0.5 um wide and 4.45 um long, about 2.40 kohm at typical, 2.17 kohm at bcs and 2.63 kohm at wcs (the sheet values of the kit's model with its end resistance, which tests/test_characterize.py::test_compensation_parts_against_the_kit holds against ngspice). A poly resistor is used because a MOS nulling device barely conducts at o1, which sits one NMOS gate voltage above vss, and its resistance would follow the process of the output stage.
+Each compensation capacitor Cc runs from an output to o1 of its half through a nulling resistor Rz. The capacitor's bottom plate, which has the larger capacitance to the substrate, is on the output, where the output stage drives it. The resistor is an rppd of the kit, 0.5 um wide and 3.0 um long, about 1.66 kohm at typical, 1.51 kohm at bcs and 1.82 kohm at wcs (the sheet values of the kit's model with its end resistance, which tests/test_characterize.py::test_compensation_parts_against_the_kit holds against ngspice). A poly resistor is used because a MOS nulling device barely conducts at o1, which sits one NMOS gate voltage above vss, and its resistance would follow the process of the output stage.
 
 The loop gain of each connection has the dominant pole of the Miller capacitor, the output pole p2 = gm6 Cc / (2 pi (C1 CL + C1 Cc + Cc CL)), the zero 1 / (2 pi Cc (Rz - 1/gm6)), and the pole of Rz against the capacitance C1 at o1. Above the crossing, the folding node and the gate-drain feedthrough of the input pair add phase lag. The zero can cancel p2 for only one load. In phase 1 integrator 2's capacitor loads the output (about 500 fF with the CMFB sense and the wiring), and in the 0.5 ns of non-overlap before it connects the load is about 190 fF. A zero placed for the larger load gives the larger phase margin in phase 1 and less gain margin with the smaller load, so the phase-1 margin and the gain margin of phase 1 without integrator 2 are the two figures that Rz and Cc trade.
 
 The earlier design returned each capacitor to its folding node, where the cascode buffered the current into o1. Its gain margin in phase 1 was set by the ratio gm5 Cc / (beta gm1 (Cc + Cfa)), which hardly moves with any size. In exploratory schematic runs, not kept in the project, it reached 8.7 dB at fast_cold with twice the cascode current, while the DC gain fell to 48 dB to 52 dB, and a resistor in series with the capacitor at the folding node raised the phase margin and lowered the gain margin further. A Miller connection to o1 through a resistor gave 11 dB to 20 dB of gain margin with the DC gain and the supply current unchanged, so the design moved to it.
 
-The sizes were chosen on the extracted layout of each candidate, with ota_loop at the corners and crossings where the margins are least and ota_step at slow_hot, slow_cold_low and ss_bcs. These were exploratory runs, not kept in the project.
+The sizes were first chosen on the extracted layout of each candidate with A B B A rows, with ota_loop at the corners and crossings where the margins are least and ota_step at slow_hot, slow_cold_low and ss_bcs, in exploratory runs that were not kept. That design (Cc 11.85 um, Rz 4.45 um, a 40 uA tail and 106 uA in each output device) settled to 0.048 % at slow_hot in the one step polarity that ota_step ran. Run in both polarities, its extracted step left 0.101 % in the other one, while the schematic gave 0.087 % in both. The mirrored layout took the polarity difference away (0.093 % and 0.095 % at slow_hot, extracted), which left the design itself too slow at slow_hot.
 
-| Cc (um) | Rz length (um) | Least phase-1 margin, ss_bcs / fast_hot_low (deg) | Least gain margin, ff_wcs (dB) | Settling error at slow_hot (%) |
-|---|---|---|---|---|
-| 12.0 | 4.4 | 65.8 / 62.9 | 10.19 | 0.070 |
-| 12.0 | 4.5 | 66.2 / 63.3 | 9.99 | 0.078 |
-| 12.0 | 4.6 | 66.6 / 63.8 | 9.78 | 0.087 |
-| 12.0 | 4.8 | 67.4 / 64.6 | 9.35 | 0.105 |
-| 11.8 | 4.4 | 64.7 / 61.9 | 10.17 | 0.037 |
-| 11.8 | 4.5 | 65.1 / 62.3 | 9.97 | 0.043 |
-| 11.9 | 4.3 | 64.8 / 62.0 | 10.41 | 0.045 |
-| 11.85 | 4.45 | 65.2 / 62.3 | 10.06 | 0.048 |
+The settling error at 10 ns is set mostly by the damping of the phase-2 loop, whose margin is 80 to 90 degrees, because Cc and Rz are chosen for the heavier phase-1 load. A larger tail current helps most: the 25 % more tail of 40 fingers cut the error at slow_hot from 0.087 % to 0.006 % on the schematic, and cost about 5 degrees of phase-1 margin. Output devices 40 % wider win that margin back through a higher output pole, and a shorter Rz keeps the zero near that pole and lifts the gain margin at ff_wcs, which falls as gm1 times Rz rises. The schematic grid below was run by ota_step at slow_hot and slow_cold_low and by ota_loop at the three corners and every crossing of a row, with the tail and bias mirrors at L = 1 um, on sizings written outside the project (not kept). The least phase-1 margin leaves out fast_hot_low, which has no row.
 
-A larger Cc buys phase margin at the cost of settling, because the error at 10 ns falls exponentially with the loop's crossing at slow_hot. A longer Rz buys phase margin at the cost of gain margin and settling. Cc of 11.85 um by 11.85 um (211 fF) and Rz of 4.45 um hold the 65 degrees and 10 dB at every corner of signoff/frontend.toml and the settling error under 0.05 % at slow_hot and at every crossing, with little to spare. The phase-1 margin at fast_hot_low (ff, 1.08 V, 85 C, bcs) stays at 62.3 degrees, under the 65-degree target and above the 60-degree row. Three other changes were tried there: a CMFB sense capacitor of 7 um by 7 um (73.5 fF) gained about 1 degree and lost 0.5 dB of gain margin, an output device 14 um wide gained 5 degrees, lost 1.2 dB of gain margin and raised the supply current to 393 uA, and more tail and source current (45 uA and 47 uA) took the supply current to 379 uA and lowered the gain margin under 10 dB. The gap is listed in signoff/pending as gurds:crossing:phase_margin.
+| Tail (uA) | Output W (um) | Rz length (um) | Cc (um) | Settling at slow_hot / slow_cold_low (%) | Least phase-1 margin, ss_bcs / fast_hot_low (deg) | Least gain margin, ff_wcs (dB) |
+|---|---|---|---|---|---|---|
+| 40 | 12 | 4.45 | 11.85 | 0.087 / 0.041 | 69.5 / 66.5 | 10.61 |
+| 45 | 12 | 4.45 | 11.85 | 0.027 / 0.022 | 66.6 / 63.4 | 10.53 |
+| 45 | 15.2 | 3.25 | 11.85 | 0.030 / 0.016 | 67.6 / 64.3 | 11.61 |
+| 45 | 15.2 | 3.0 | 12.2 | 0.045 / 0.019 | 67.8 / 64.5 | 12.45 |
+| 45 | 16.8 | 3.0 | 11.85 | 0.036 / 0.016 | 68.9 / 65.7 | 11.57 |
+| 45 | 16.8 | 3.25 | 11.85 | 0.046 / 0.019 | 70.3 / 67.1 | 10.80 |
+| 50 | 16.8 | 3.0 | 11.85 | 0.011 / 0.010 | 66.1 / 62.6 | 11.53 |
+| 50 | 18.4 | 3.0 | 11.85 | 0.019 / 0.012 | 68.5 / 65.1 | 10.81 |
+
+Extraction of the mirrored layout costs about 3 degrees of phase-1 margin and 0.6 dB to 0.9 dB of gain margin, and raises the settling error by about a tenth, so a candidate needs about 68 degrees at ss_bcs and 10.9 dB at ff_wcs on the schematic and a settling error well under 0.05 %. The design takes a 45 uA tail (18 fingers), output devices of 16.8 um with loads of 60.8 um (about 148 uA each), Rz of 3.0 um and Cc of 11.85 um. Of the lower-current candidates, none held both the margins and the settling error. The larger tail current lowers the tail node, and at slow_cold_low with the input common mode at 0.55 V it left m0 only 57.8 mV above Vdsat, within 20 % of the 50 mV that the crossings hold. The tail and the NMOS bias mirrors therefore take L = 0.8 um in place of 1 um, which gives m0 62.2 mV there on the schematic and moves the margins and the settling error by less than a degree and 0.004 %. The supply current rises from about 355 uA to about 455 uA on the schematic at typical (457 uA at fast_cold), which leaves about 9 % of the 500 uA row for the rest of integrator1. The extracted figures of this design are those of the figures block below. The phase-1 margin at fast_hot_low (ff, 1.08 V, 85 C, bcs) stays under the 65-degree target and above the 60-degree row, and the gap is listed in signoff/pending as gurds:crossing:phase_margin.
 
 The CMFB sense capacitors of the switched-capacitor CMFB are part of every load here. Each is a cap_cmim of 8.2 um by 8.2 um (about 101 fF, sizing keys cmfb.sense_w_um and cmfb.sense_l_um), from each output to cmfb. The gates of the output loads m7a and m7b put about 300 fF on cmfb at typical (2 x Cgg of m7a in the same run), so this size passes about 40 % of the output common mode to cmfb, and the common-mode loop keeps about 20 dB of gain (the figures below). Smaller sense capacitors would weaken that loop further, and larger ones load the outputs: the 7 um plate above moved the margins by about 1 degree and 0.5 dB.
 
@@ -74,22 +76,22 @@ The sizing is in designs/frontend/sizing.toml. Widths are the total of all finge
 
 | Group | Type | W (um) | L (um) | nf | Current (uA) |
 |---|---|---|---|---|---|
-| bias | nmos | 8 | 1 | 4 | 10 each (mb1, mb2) |
+| bias | nmos | 8 | 0.8 | 4 | 10 and 12.4 (mb1, mb2) |
 | bias_p | pmos | 4 | 0.5 | 1 | 10 |
-| cascode_bias | nmos | 4 | 1 | 2 | 5 |
+| cascode_bias | nmos | 4 | 0.8 | 2 | 5 |
 | cascode_bias_p | pmos | 0.55 | 1.15 | 1 | 5 |
-| tail | nmos | 32 | 1 | 16 | 40 |
-| input | nmos | 20 | 0.5 | 4 | 20 each |
-| source | pmos | 17 | 0.5 | 4 | 42.5 each |
-| cascode | pmos | 16 | 0.13 | 4 | about 29 each |
-| load | nmos | 8 | 2 | 4 | about 29 each |
-| sense | nmos | 0.65 | 0.2 | 1 | about 4.5 each |
-| sense_mirror | pmos | 2 | 0.5 | 1 | about 9 |
+| tail | nmos | 36 | 0.8 | 18 | 44 |
+| input | nmos | 20 | 0.5 | 4 | 22 each |
+| source | pmos | 17 | 0.5 | 4 | 50 each |
+| cascode | pmos | 16 | 0.13 | 4 | about 28 each |
+| load | nmos | 8 | 2 | 4 | about 28 each |
+| sense | nmos | 0.65 | 0.2 | 1 | about 4 each |
+| sense_mirror | pmos | 2 | 0.5 | 2 | about 9 |
 | sense_load | nmos | 2.4 | 2 | 1 | about 9 |
-| output | nmos | 12 | 0.2 | 4 | about 106 each |
-| output_load | pmos | 44 | 0.5 | 8 | about 106 each |
+| output | nmos | 16.8 | 0.2 | 4 | about 155 each |
+| output_load | pmos | 60.8 | 0.5 | 8 | about 155 each |
 
-The compensation capacitors are 11.85 um by 11.85 um of cap_cmim, 211 fF at 1.5 fF/um2, and the nulling resistors are rppd 0.5 um wide and 4.45 um long. The tail and the bias mirror share a finger width of 2 um. The cascode bias diode sets vcp so that every signal-path device keeps at least 61 mV above Vdsat at every crossing (docs/crossings.md), and it leaves mb3 57 mV above Vdsat at slow_hot (the slow_hot run of `make characterize`). The design supply current is 10 uA of ibias, 15 uA in the bias branches, 2 x 42.5 uA in the first stage, about 18 uA in the sense branch and about 2 x 106 uA in the second stage, near 350 uA, below the 380 uA that the ota may take of the 500 uA of the whole integrator.
+The compensation capacitors are 11.85 um by 11.85 um of cap_cmim, 211 fF at 1.5 fF/um2, and the nulling resistors are rppd 0.5 um wide and 3.0 um long. The currents are those of the schematic at typical (`make characterize`). The tail and the bias mirror share a finger width of 2 um. The cascode bias diode sets vcp so that every signal-path device keeps at least 57 mV above Vdsat at every crossing, the least being the tail device m0 at slow_cold_low with the input common mode at 0.55 V (docs/crossings.md), and it leaves mb3 57 mV above Vdsat at slow_hot (the slow_hot run of `make characterize`). The supply current is 10 uA of ibias, about 18 uA in the bias branches, 2 x 50 uA in the first stage, about 17 uA in the sense branch and 2 x 155 uA in the second stage, 455 uA in all at typical on the schematic and 449 uA extracted. The rest of integrator1 (the switched-capacitor CMFB, the switches and the code inverters) draws current from vdd only when it switches, and the supply_current row of 500 uA will be measured on the whole integrator.
 
 ## Load and feedback factors
 
@@ -131,66 +133,70 @@ Simulated on the schematic ota.spice and the extracted ota.spice by `make charac
 
 | Figure | typical hand | typical schematic | typical extracted | slow_hot hand | slow_hot schematic | slow_hot extracted | fast_cold hand | fast_cold schematic | fast_cold extracted |
 |---|---|---|---|---|---|---|---|---|---|
-| Supply current (uA) | 350.1 | 354.8 | 350.1 | 346.4 | 352.4 | 347.9 | 353.9 | 355.2 | 349.7 |
-| DC gain (dB) | 57.23 | 57.16 | 57.11 | 55.84 | 55.85 | 55.76 | 58.89 | 58.8 | 58.74 |
-| DC gain shift per 1 % of one load's gds (dB) | 0.07041 |  |  | 0.06471 |  |  | 0.0735 |  |  |
-| First stage gain (dB) | 32.93 |  |  | 32.59 |  |  | 33.26 |  |  |
-| Second stage gain (dB) | 24.29 |  |  | 23.25 |  |  | 25.63 |  |  |
-| GBW (MHz) | 319.4 | 292.6 | 285.1 | 242.1 | 221.4 | 217 | 449.2 | 403.5 | 389.7 |
-| Input capacitance with wiring (fF) | 67.98 | 67.98 |  | 67.76 | 67.76 |  | 69.81 | 69.81 |  |
-| Feedback factor, phase 2 |  | 0.6245 |  |  | 0.6247 |  |  | 0.6235 |  |
-| Feedback factor, phase 1 |  | 0.9081 |  |  | 0.9084 |  |  | 0.9059 |  |
-| Loop crossing, phase 2 (MHz) | 173.3 | 171 | 166.3 | 130.5 | 129 | 125.8 | 241.8 | 238.2 | 230.6 |
-| Phase margin, phase 2 (deg) | 88.08 | 87.74 | 84.21 | 89.65 | 89.56 | 86.53 | 85.63 | 85.13 | 80.89 |
-| Gain margin, phase 2 (dB) | 19.14 | 18.99 | 19.55 | 20.03 | 19.81 | 20.48 | 18.03 | 17.87 | 18.26 |
-| Loop crossing, phase 1 (MHz) | 226.8 | 223.1 | 215.3 | 177 | 174.6 | 169.1 | 301 | 295.7 | 283.6 |
-| Phase margin, phase 1 (deg) | 77.31 | 76.84 | 72.24 | 80.1 | 79.92 | 75.72 | 73.93 | 73.28 | 68.2 |
-| Gain margin, phase 1 (dB) | 18.79 | 18.65 | 18.95 | 19.64 | 19.43 | 19.82 | 17.72 | 17.58 | 17.74 |
-| Phase -180 degrees, phase 1 (MHz) | 2230 | 2144 | 1606 | 1961 | 1882 | 1402 | 2537 | 2438 | 1841 |
-| Loop crossing, phase 1 without integrator 2 (MHz) | 286.9 | 281.3 | 275.5 | 210 | 207 | 202.7 | 417.7 | 408.1 | 397.2 |
-| Phase margin, phase 1 without integrator 2 (deg) | 91.66 | 91.09 | 85.46 | 94.07 | 93.83 | 89.19 | 86.82 | 86.06 | 78.89 |
-| Gain margin, phase 1 without integrator 2 (dB) | 13.34 | 13.21 | 12.61 | 13.86 | 13.66 | 13.24 | 12.61 | 12.48 | 11.7 |
-| Phase -180 degrees, phase 1 without integrator 2 (MHz) | 1867 | 1802 | 1353 | 1651 | 1594 | 1200 | 2114 | 2039 | 1532 |
-| Open loop times beta, phase margin, phase 1 without integrator 2 (deg) |  | 91.39 | 85.74 |  | 94.08 | 89.49 |  | 86.25 | 78.94 |
-| Open loop times beta, gain margin, phase 1 without integrator 2 (dB) |  | 12.92 | 12.18 |  | 13.4 | 12.84 |  | 12.17 | 11.24 |
-| First-stage common-mode loop gain (dB) | 34.27 | 32.55 |  | 34.63 | 32.41 |  | 33.86 | 32.47 |  |
-| First-stage common-mode loop crossing (MHz) |  | 16.4 |  |  | 12.7 |  |  | 21.78 |  |
-| First-stage common-mode loop phase margin (deg) |  | 119.4 |  |  | 114.3 |  |  | 126.4 |  |
-| Common-mode loop gain, capacitive sense (dB) |  | 20.64 | 20.41 |  | 19.83 | 19.61 |  | 21.77 | 21.53 |
-| Common-mode loop crossing (MHz) |  | 38.67 | 36.21 |  | 30.63 | 28.78 |  | 49.48 | 46.09 |
-| Common-mode loop phase margin (deg) |  | 86.71 | 87.78 |  | 87.94 | 88.99 |  | 85.77 | 86.84 |
-| Slew rate across the compensation capacitor, outp to mza (V/us) | 93.32 | 123.4 | 131.6 | 83.42 | 107 | 114.4 | 104.7 | 142.5 | 151.3 |
-| Steepest output slope (V/us) |  | 345 | 303.6 |  | 325.1 | 284.4 |  | 364.9 | 322 |
-| Settling error at 10 ns, phase 2 (%) | 0.004312 | 0.01589 | 0.02184 | 0.06058 | 0.08658 | 0.04764 | 1.779e-05 | 0.006989 | 0.008857 |
-| Error at 10 ns after the phase-1 kick, of the full-scale output (%) |  | 0.003744 | 0.002092 |  | 0.003415 | 0.008077 |  | 0.001472 | 0.003975 |
-| Phase-1 kick overshoot (mV) |  | 197.2 | 195 |  | 199.6 | 197.3 |  | 194.2 | 191.8 |
-| Phase-1 kick ringing frequency (MHz) |  | 375.9 | 365 |  | 333.3 | 328.9 |  | 423.7 | 413.2 |
-| Phase-1 kick decay time (ns) |  | 0.8026 | 0.8697 |  | 0.8605 | 0.9215 |  | 0.7395 | 0.7917 |
-| End of the step, shift from the schematic (mV) |  |  | 0.061 |  |  | 0.062 |  |  | 0.044 |
-| End of the step, shift with tighter tolerances (mV) |  |  | 0.022 |  |  | 0.022 |  |  | 0.022 |
-| Output headroom above vcm (V) | 0.4176 |  |  | 0.2702 |  |  | 0.5695 |  |  |
-| Output headroom below vcm (V) | 0.4493 |  |  | 0.432 |  |  | 0.4706 |  |  |
-| Gain with the outputs at vcm +-0.25 V (dB) |  | 56.39 | 56.32 |  | 53.78 | 53.64 |  | 58.21 | 58.15 |
+| Supply current (uA) | 429.7 | 455.5 | 448.9 | 425.6 | 447.8 | 441.6 | 434.1 | 457.3 | 450.5 |
+| DC gain (dB) | 58.08 | 58.01 | 57.94 | 56.74 | 56.73 | 56.63 | 59.66 | 59.57 | 59.51 |
+| DC gain shift per 1 % of one load's gds (dB) | 0.06941 |  |  | 0.06359 |  |  | 0.07276 |  |  |
+| First stage gain (dB) | 33.72 |  |  | 33.43 |  |  | 33.97 |  |  |
+| Second stage gain (dB) | 24.36 |  |  | 23.31 |  |  | 25.69 |  |  |
+| GBW (MHz) | 347.2 | 304 | 298.2 | 262.8 | 227.5 | 223.1 | 487.9 | 426.6 | 418.3 |
+| Input capacitance with wiring (fF) | 69.5 | 69.5 |  | 69.18 | 69.18 |  | 71.45 | 71.45 |  |
+| Feedback factor, phase 2 |  | 0.6237 |  |  | 0.6239 |  |  | 0.6225 |  |
+| Feedback factor, phase 1 |  | 0.9063 |  |  | 0.9067 |  |  | 0.9039 |  |
+| Loop crossing, phase 2 (MHz) | 185 | 182.4 | 177.5 | 138.4 | 136.6 | 133 | 260.6 | 256.7 | 249.5 |
+| Phase margin, phase 2 (deg) | 86.96 | 86.77 | 84.93 | 87.89 | 87.82 | 86.14 | 85.34 | 85.03 | 82.96 |
+| Gain margin, phase 2 (dB) | 19.26 | 18.98 | 19.19 | 20.41 | 20.08 | 20.49 | 17.89 | 17.61 | 17.57 |
+| Loop crossing, phase 1 (MHz) | 246 | 242.1 | 235.1 | 189.5 | 186.6 | 181.4 | 331.4 | 325.8 | 316.1 |
+| Phase margin, phase 1 (deg) | 76.38 | 76.13 | 73.68 | 78.59 | 78.5 | 76.16 | 73.55 | 73.16 | 70.55 |
+| Gain margin, phase 1 (dB) | 18.91 | 18.65 | 18.66 | 20.02 | 19.7 | 19.88 | 17.59 | 17.33 | 17.12 |
+| Phase -180 degrees, phase 1 (MHz) | 2369 | 2286 | 1853 | 2076 | 1998 | 1617 | 2703 | 2605 | 2120 |
+| Loop crossing, phase 1 without integrator 2 (MHz) | 287.5 | 282.2 | 276 | 211.8 | 208.4 | 203.4 | 414.4 | 406.2 | 397.9 |
+| Phase margin, phase 1 without integrator 2 (deg) | 87.85 | 87.56 | 84.74 | 89.47 | 89.33 | 86.81 | 84.58 | 84.14 | 80.75 |
+| Gain margin, phase 1 without integrator 2 (dB) | 14.26 | 14.04 | 13.54 | 15.07 | 14.8 | 14.52 | 13.24 | 13.01 | 12.3 |
+| Phase -180 degrees, phase 1 without integrator 2 (MHz) | 2055 | 1993 | 1622 | 1809 | 1753 | 1429 | 2335 | 2260 | 1842 |
+| Open loop times beta, phase margin, phase 1 without integrator 2 (deg) |  | 87.71 | 84.93 |  | 89.48 | 86.99 |  | 84.3 | 80.87 |
+| Open loop times beta, gain margin, phase 1 without integrator 2 (dB) |  | 13.77 | 13.15 |  | 14.55 | 14.15 |  | 12.72 | 11.87 |
+| First-stage common-mode loop gain (dB) | 34.23 | 32.52 |  | 34.54 | 32.35 |  | 33.84 | 32.46 |  |
+| First-stage common-mode loop crossing (MHz) |  | 15.66 |  |  | 12.15 |  |  | 20.44 |  |
+| First-stage common-mode loop phase margin (deg) |  | 108.9 |  |  | 105.8 |  |  | 113.2 |  |
+| Common-mode loop gain, capacitive sense (dB) |  | 17.16 | 16.84 |  | 16.37 | 16.07 |  | 18.26 | 17.92 |
+| Common-mode loop crossing (MHz) |  | 35.05 | 33.02 |  | 27.22 | 25.75 |  | 45.62 | 42.72 |
+| Common-mode loop phase margin (deg) |  | 86.15 | 85.97 |  | 87.85 | 87.58 |  | 84.73 | 84.65 |
+| Slew rate across the compensation capacitor, outp to mza (V/us) | 104.5 | 141.6 | 147.1 | 93.28 | 118.2 | 122.8 | 117.5 | 167.4 | 172.7 |
+| Steepest output slope (V/us) |  | 407.1 | 365.5 |  | 379.9 | 339 |  | 429.6 | 386.6 |
+| Settling error at 10 ns, phase 2, worse polarity (%) | 0.001289 | 0.00976 | 0.01063 | 0.02393 | 0.03923 | 0.03998 | 5.862e-06 | 0.004397 | 0.008737 |
+| Settling error at 10 ns, phase 2, output difference falling (%) |  | 0.00976 | 0.01063 |  | 0.03923 | 0.03937 |  | 0.004397 | 0.008737 |
+| Settling error at 10 ns, phase 2, output difference rising (%) |  | 0.00976 | 0.009895 |  | 0.03923 | 0.03998 |  | 0.004397 | 0.007582 |
+| Error at 10 ns after the phase-1 kick, of the full-scale output, worse polarity (%) |  | 0.00233 | 0.003215 |  | 0.002004 | 0.002353 |  | 0.001151 | 0.0009774 |
+| Error after the phase-1 kick, output difference falling (%) |  | 0.00233 | 0.003215 |  | 0.002004 | 0.002353 |  | 0.001151 | 0.0009461 |
+| Error after the phase-1 kick, output difference rising (%) |  | 0.00233 | 0.002962 |  | 0.002004 | 0.002201 |  | 0.001151 | 0.0009774 |
+| Phase-1 kick overshoot (mV) |  | 170.1 | 168.9 |  | 173.2 | 171.8 |  | 166.2 | 165.2 |
+| Phase-1 kick ringing frequency (MHz) |  | 463 | 454.5 |  | 400 | 396.8 |  | 537.6 | 531.9 |
+| Phase-1 kick decay time (ns) |  | 0.6728 | 0.7172 |  | 0.7409 | 0.7819 |  | 0.604 | 0.6377 |
+| End of the step, shift from the schematic (mV) |  |  | 0.0153 |  |  | 0.028 |  |  | 0.0176 |
+| End of the step, shift with tighter tolerances (mV) |  |  | 0.0141 |  |  | 0.011 |  |  | 0.013 |
+| Output headroom above vcm (V) | 0.4141 |  |  | 0.2676 |  |  | 0.5654 |  |  |
+| Output headroom below vcm (V) | 0.4483 |  |  | 0.4316 |  |  | 0.469 |  |  |
+| Gain with the outputs at vcm +-0.25 V (dB) |  | 57.2 | 57.11 |  | 54.58 | 54.39 |  | 58.97 | 58.9 |
 
 <!-- end of figures -->
 
-The hand and simulated DC gain agree within 0.1 dB. The hand GBW lies within 12 % of the simulated unity-gain frequency, and the hand crossings, phase margins and gain margins lie within 3 %, 0.8 degrees and 0.3 dB of ota_loop on the schematic. Extraction lowers the phase margins by 3 to 8 degrees and moves the gain margins by less than 0.8 dB.
+The hand and simulated DC gain agree within 0.1 dB. The hand GBW lies within 16 % of the simulated unity-gain frequency, and the hand crossings, phase margins and gain margins lie within 2 %, 0.5 degrees and 0.35 dB of ota_loop on the schematic. Extraction of the mirrored layout lowers the phase margins by 1.7 to 3.4 degrees and moves the gain margins by less than 0.75 dB.
 
-The least margins at the three corners are those of fast_cold, extracted: 68.2 degrees in phase 1 and 11.7 dB in phase 1 without integrator 2. The -180-degree points lie at 1.2 GHz to 1.9 GHz. The phase-1 kick rings at 330 MHz to 420 MHz and decays with a time constant of 0.8 ns to 0.9 ns, and 10 ns after the edge the output is within 0.008 % of full scale of its value before the kick. The overshoot of about 195 mV is the charge that integrator 2's empty capacitor takes from the output at the edge.
+The least margins at the three corners are those of fast_cold, extracted: 70.6 degrees in phase 1 and 12.3 dB in phase 1 without integrator 2. The -180-degree points lie at 1.4 GHz to 2.7 GHz. The phase-1 kick rings at 400 MHz to 540 MHz and decays with a time constant of 0.6 ns to 0.8 ns, and 10 ns after the edge the output is within 0.004 % of full scale of its value before the kick in either polarity. The overshoot of about 170 mV is the charge that integrator 2's empty capacitor takes from the output at the edge.
 
-The settling error of the phase-2 step at slow_hot is 0.048 % extracted, under the 0.05 % that the ota keeps of the 0.1 % row, and 0.087 % on the schematic, where the linear part settles more slowly. At every crossing it is at most 0.044 % (docs/crossings.md).
+ota_step runs the full-scale step in both polarities. With polarity 1 the charge packet drives the output difference down, and with -1 up. The settling error of the phase-2 step at slow_hot is 0.039 % extracted with the output difference falling and 0.040 % with it rising, under the 0.05 % that the ota keeps of the 0.1 % row, and 0.039 % on the schematic, where the two polarities give the same figure. At every crossing it is at most 0.020 % in either polarity (docs/crossings.md).
 
-The extracted step ends 0.04 mV to 0.06 mV from the schematic's at every corner, and moves by no more than 0.022 mV with the tighter tolerances, so the shift is a property of the extracted circuit and not charge lost by the solver. The slew rate across the compensation capacitor is 1.3 to 1.4 times the hand value on the schematic, and tests/test_benches.py holds it, the DC gain, the GBW, the crossings of both phases and the first-stage common-mode gain within a factor of 2 of the hand figures, which it computes from the operating point of its own run at typical. The settling error is the expected failure named above.
+The extracted step ends 0.015 mV to 0.028 mV from the schematic's at every corner, and moves by no more than 0.015 mV with the tighter tolerances, so the shift is a property of the extracted circuit and not charge lost by the solver. The slew rate across the compensation capacitor is 1.3 to 1.4 times the hand value on the schematic, and tests/test_benches.py holds it, the DC gain, the GBW, the crossings of both phases and the first-stage common-mode gain within a factor of 2 of the hand figures, which it computes from the operating point of its own run at typical. The settling error is the expected failure named above.
 
-The couplings between the two halves of each differential pair of nets, read from the extracted netlist by gurds.characterize.coupling in the same run, are below 2 fF:
+The couplings between the two halves of each differential pair of nets, read from the extracted netlist by gurds.characterize.coupling in the same run, are below 2.1 fF:
 
 | Pair | Capacitance (fF) |
 |---|---|
-| o1a / o1b | 0.287 |
-| fa / fb | 0.302 |
-| outp / outn | 0.270 |
-| cmfb / outp | 1.52 |
-| cmfb / outn | 1.53 |
+| o1a / o1b | 0.0521 |
+| fa / fb | 0.127 |
+| outp / outn | 0.326 |
+| cmfb / outp | 2.01 |
+| cmfb / outn | 2.01 |
 
 The crossings of the specification's ranges are run by `make crossings` and reported in docs/crossings.md.
 
@@ -200,29 +206,47 @@ The crossings of the specification's ranges are run by `make crossings` and repo
 
 | Case | Phase margin, least / median / most (deg) | Gain margin, least / median / most (dB) |
 |---|---|---|
-| phase2 | 74.2 / 81.4 / 85.2 | 17.0 / 18.2 / 20.1 |
-| phase1 | 62.5 / 67.8 / 74.0 | 15.9 / 17.6 / 18.8 |
-| phase1_open | 73.3 / 78.5 / 83.8 | 10.4 / 12.0 / 12.8 |
+| phase2 | 76.4 / 83.8 / 88.1 | 15.9 / 17.4 / 19.0 |
+| phase1 | 66.3 / 70.7 / 74.7 | 16.1 / 17.1 / 18.3 |
+| phase1_open | 70.6 / 80.4 / 85.3 | 11.0 / 12.4 / 13.7 |
 
-In 4 of the 30 samples the phase-1 margin is under 65 degrees, and every sample keeps more than 60 degrees and 10 dB.
+Every sample keeps at least 65 degrees and 10 dB.
 
 ## Layout
 
 The layout is written by gurds.layout as a Magic Tcl script (build/magic/ota.tcl), and Magic draws build/gds/ota.gds from it in batch mode with the kit's magicrc. Every device is a cell of the kit's Magic generators (sg13g2::sg13_lv_nmos, sg13g2::sg13_lv_pmos, sg13g2::cap_cmim and sg13g2::rppd). The writer draws the routing, the wells, the rings and the port labels itself. It refuses any size outside the range of a generator, and any width or length off the 10 nm grid, before Magic runs, because Magic would clamp such a size and only print a message.
 
-The two compensation capacitors sit side by side at the top. Each nulling resistor lies on its side under the lower edge of its capacitor's plate, outside the n-well, with its inner end joined by a trunk to the island of the top plate and its outer end by a trunk to o1 of its half. The resistors are generated before any other cell, because a 4.4 um rppd generated after the devices came out 4.3 um long. Magic writes rppd without the EXTBlock layer (111/0) that the kit's rule Rppd.d asks for, so after Magic has written the GDS, klayout/extblock.py adds EXTBlock 0.18 um around the poly of each resistor in KLayout's batch mode and reports the length of each body, and gurds.layout fails unless the bodies are exactly those of the schematic. Below them one n-well holds the three PMOS tiers, with its own n+ ring tied to vdd, and the four NMOS tiers follow below it. A p+ ring tied to vss runs around the whole cell. Every tier is centred on the vertical axis of the cell, and each a device has its b twin at the mirrored place, so the two halves are mirror images. Metal2 strips rise from the contacts to Metal3 tracks along each tier, Metal4 trunks join the tiers vertically, and tabs of Metal5 and TopMetal1 reach the top plates of the capacitors. The ports are labelled on Metal3 over their tracks, and vdd and vss on the Metal1 of their rings.
+The two compensation capacitors sit side by side at the top. Each nulling resistor lies on its side under the lower edge of its capacitor's plate, outside the n-well, with its inner end joined by a trunk to the island of the top plate and its outer end by a trunk to o1 of its half. The resistors are generated before any other cell, because a 4.4 um rppd generated after the devices came out 4.3 um long. Magic writes rppd without the EXTBlock layer (111/0) that the kit's rule Rppd.d asks for, so after Magic has written the GDS, klayout/extblock.py adds EXTBlock 0.18 um around the poly of each resistor in KLayout's batch mode and reports the length of each body, and gurds.layout fails unless the bodies are exactly those of the schematic. Below them one n-well holds the three PMOS tiers, with its own n+ ring tied to vdd, and the four NMOS tiers follow below it. A p+ ring tied to vss runs around the whole cell. Metal2 strips rise from the contacts to Metal3 tracks along each tier, Metal4 trunks join the tiers vertically, and tabs of Metal5 and TopMetal1 reach the top plates of the capacitors. The ports are labelled on Metal3 over their tracks, and vdd and vss on the Metal1 of their rings.
+
+### Mirror symmetry
+
+The cell is drawn as two mirror images about its vertical axis, the a half on the left and the b half on the right. Each a and b pair shares one diffusion with its source in the middle, m?a on the left half of the row and m?b on the right, and both have their gate contacts on the same side. The row is then its own mirror image with the halves swapped, so every net of one device has its twin at the mirrored place.
 
 | Tier, from the top | Rows |
 |---|---|
-| output_load | m7a and m7b in two-finger units, A B B A A B B A, with dummies on vdd |
-| source | mpd, then m4a and m4b in two-finger units, A B B A, with dummies on vdd, then mpc |
-| cascode | m5a with a dummy at each end on its own diffusion (gate, source and drain on fa), mps and mpm, then m5b mirrored |
-| output | msa, then m6a and m6b in two-finger units, A B B A, with dummies on vss, then msb mirrored |
-| load | m3a and m3b in two-finger units, A B B A, with dummies on vss, then mng |
-| input | m1a and m1b in two-finger units, A B B A, with a dummy at each end on the shared diffusion (gate, source and drain on tail) |
-| tail | mb1, m0 and mb2 on one diffusion with dummies on vss, then mb3 |
+| output_load | m7a then m7b, with dummies on vdd |
+| source | mpc, then m4a then m4b with dummies on vdd, then mpd |
+| cascode | m5a with a dummy at each end on its own diffusion (gate, source and drain on fa), then one finger of mps, the two of mpm and the other of mps, then m5b mirrored |
+| output | msa, then m6a then m6b with dummies on vss, then msb mirrored |
+| load | m3a then m3b with dummies on vss, then mng |
+| input | mb3, then m1a then m1b with a dummy at each end on the shared diffusion (gate, source and drain on tail) |
+| tail | one diffusion with dummies on vss: half of m0, mb1, the two fingers of m0 left over when its halves are odd, mb2, and the other half of m0 |
 
-The output and output_load arrays have two and four units of each device, even counts, so their centroids coincide with the cell's axis. The dummies of the rows on rails have gate, source and drain on their rail, and those of the input and cascode rows on the net of the row's end, so LVS drops every dummy. tests/test_layout.py checks the dummies, the mirror symmetry of every a and b pair, the shared row and finger width of the tail and bias mirror, and the even unit counts.
+The router joins the tiers of a net with Metal4 trunks. The two nets of each pair (inp and inn, fa and fb, o1a and o1b, outp and outn, mza and mzb) are routed together: every trunk of the a net is placed only where its twin fits at the mirrored x, and both are drawn. The router stops with an error when a line of a pair has no mirror image among its twin's lines. A net of its own, such as ns or vcp, takes a second trunk at the mirrored x where its lines allow it, and its two tracks in one tier become one track across the axis when they are mirror images (the drains of msa and msb), so that it couples alike to both halves. Its trunks keep 1.2 um from the trunks of a pair, twice the trunk pitch, and 2.0 um where the two run side by side past two tiers or more, and its bridges under the capacitors keep 1.2 um from the bridges of a pair. Where the keep-out leaves a net of its own no way through, that net is routed again at the plain pitch, and the symmetry check below judges the result. This lets the planted regenerative_first_stage fault, whose loads take their gates from o1a and o1b, still be drawn. On the tracks and gate levels of a tier, the lines of pairs and the lines centred on the axis take their places first. The sense mirror is drawn as one finger of mps, the two fingers of mpm and the other finger of mps, so that ns lies at both ends of its row and ng in the middle, and the sizing gives each of them two fingers of 1 um for this. Drawn as one finger each, ns faced only o1a and ng only o1b. The rest of the bias devices are placed so that no bias net needs a bridge under a capacitor: mpd above mb2 and mpc above mb3.
+
+The common-centroid interleaving of the earlier rows (A B B A) was given up for this, because in one row it puts the drains of a at the ends and those of b in the middle, and no routing of such a row is a mirror image. The centroids of each pair now lie apart by 3.5 um (m1, m4), 2.3 um (m6), 7.0 um (m7), 4.2 um (m5) and 9.5 um (m3), so a linear gradient across the cell acts on each pair through that distance. The input pair's offset is no figure of the integrator, because the modulator's loop takes it as a small DC input.
+
+`make symmetry` extracts the ota and runs `python -m gurds.symmetry` on build/extracted/ota.spice, and `make test` runs it after the sign-off. For each pair it compares the wire resistance along the path, as the largest and the mean effective resistance between the net's device terminals and port labels in its extracted resistor network, and the capacitance to every other net, where C(inp, fa) is held against C(inn, fb). A figure fails when the two differ by more than 10 % of the larger or by more than 50 ohm or 0.5 fF, whichever limit is larger. The sum of a net's resistor segments is printed but not judged, because Magic meshes the diffusion under a row of shared contacts differently in two mirrored nets: on the mirrored layout o1a sums 2.6 kohm against 9.9 kohm on o1b, while their effective resistances agree within 0.01 ohm.
+
+| Pair | Path resistance (ohm), before / after | Capacitance (fF), before / after |
+|---|---|---|
+| inp / inn | 35.2 / 34.0, 34.0 / 34.0 | 3.56 / 3.12, 3.01 / 3.01 |
+| fa / fb | 63.7 / 82.9, 83.6 / 82.3 | 20.15 / 19.72, 18.71 / 18.72 |
+| o1a / o1b | 137.6 / 120.5, 119.5 / 119.5 | 19.26 / 27.04, 15.23 / 15.30 |
+| outp / outn | 60.0 / 59.2, 57.8 / 57.8 | 25.63 / 24.01, 23.77 / 23.79 |
+| mza / mzb | 54.0 / 54.0, 54.0 / 54.0 | 3.54 / 3.71, 3.56 / 3.56 |
+
+The figures before come from the extracted netlist of the layout with A B B A rows, where 15 of the 82 judged figures failed and the worst, C(o1a, vcp) against C(o1b, vcp), missed by 6.9 times its limit. Those after come from the final layout, where all 78 judged figures pass and the worst, C(o1a, vcp) against C(o1b, vcp) at 0.62 fF and 0.26 fF, uses 73 % of its limit. Both were read by `python -m gurds.symmetry`. tests/test_layout.py holds every trunk and line of each pair at the mirrored place, the refusal of a line without a mirror image, the keep-out in both orders and the merged track, beside the dummies and the shared row and finger width of the tail and bias mirror.
 
 ## Sign-off figures
 
@@ -241,7 +265,7 @@ Besides the dc_gain row of the specification, signoff/frontend.toml holds rows o
 | dc_gain_cold_low | 1.08 V and -40 C at the three corners |
 | dc_gain_own_corners | the corners sf, fs, tt_bcs, ss_bcs and ff_wcs of signoff/frontend.toml |
 
-The rows loop_pm_CASE (at least 65 degrees) and loop_gm_CASE (at least 10 dB) hold each case of ota_loop at the three corners and at sf, fs, tt_bcs, ss_bcs and ff_wcs. The rows ending in _cold_low hold them at slow_hot moved to -40 C (the crossing slow_cold_low), and those ending in _hot_low at fast_cold moved to 1.08 V and 85 C (fast_hot_low). These are design targets of the project, not rows of the specification. The phase-1 margin at fast_hot_low has no row, because it misses the target (62.3 degrees).
+The rows loop_pm_CASE (at least 65 degrees) and loop_gm_CASE (at least 10 dB) hold each case of ota_loop at the three corners and at sf, fs, tt_bcs, ss_bcs and ff_wcs. The rows ending in _cold_low hold them at slow_hot moved to -40 C (the crossing slow_cold_low), and those ending in _hot_low at fast_cold moved to 1.08 V and 85 C (fast_hot_low). These are design targets of the project, not rows of the specification. The phase-1 margin at fast_hot_low has no row, because it misses the target (64.2 degrees extracted, `make crossings`).
 
 The [[fault]] regenerative_first_stage applies tests/faults/regenerative_first_stage.patch, which cross-couples the first-stage loads, rebuilds the copy, and must fail the dc_gain row.
 

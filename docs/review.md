@@ -1,6 +1,6 @@
 # Review table
 
-Each finding of the design review of the architecture (DR1 to DR30) is listed with the test or run that shows its fix holds. Where the part that carries the fix is not built yet, the row of signoff/pending that keeps it open is named instead.
+Each finding of the design review of the architecture (DR1 to DR39) is listed with the test or run that shows its fix holds. Where the part that carries the fix is not built yet, the row of signoff/pending that keeps it open is named instead.
 
 | Key | Finding | Shown by, or kept open by |
 |---|---|---|
@@ -34,6 +34,15 @@ Each finding of the design review of the architecture (DR1 to DR30) is listed wi
 | DR28 | One 1024-point SNDR reading scatters by 1.87 dB, not 1.2 dB | `gurds budget` measures the scatter with 400 seeded records each: 1.89 dB at 1024 codes, 1.15 dB at 2048 and 0.81 dB at 4096, and chooses 2048 codes with 9 cycles and a 4.5 dB margin, which fails a met design in 1.3e-4 of CI runs over three corners (docs/budget.md). tests/test_spectrum.py keeps the 1024-point scatter as an expected failure. The estimated loop cost of this record, about 17 minutes a corner, is over the CI budget and is the budget's open item |
 | DR29 | Seven of sixteen fresh mutants pass every test | Each of the seven is a planted patch of tests/faults that tests/test_faults.py applies to a copy and that must fail its tests: phase1_beta_subtracts_cin fails tests/test_benches.py::test_feedback_factors_are_capacitive_dividers (and the probe against open loop times beta), open_f180_divided_by_2e6 fails test_f180_against_the_loop_probe, doc_table_column_shifted and doc_table_extracted_reads_hand fail tests/test_characterize.py::test_doc_table_places_each_figure, main_prints_no_tables fails test_main_prints_every_table, main_exit_code_inverted fails it and test_main_ends_with_an_error_only_when_a_figure_is_unresolved, and hand_second_stage_21_log10 fails test_stage_gains_in_db_add_up_to_the_dc_gain |
 | DR30 | Unknown sizing keys are ignored, and some sizes have no bound | gurds.sizing refuses an unknown key or group in every section with one line that names it and the nearest known key, bounds nf x m to the 64 fingers that the layout draws of one device, cs_units and ci_units to 1 to 64 and every plate to the cap_cmim generator's range, before anything is allocated or written. `gurds model` refuses a --figures that names a file and a --gain under 1 before the run, and labels --mismatch with the value given. gurds.spice.parse_figures refuses a figure printed twice with two values, naming both lines, and gurds.characterize.ac_rows refuses an AC row whose index is not all digits, with file and line. tests/test_sizing.py, tests/test_cli.py, tests/test_layout.py, tests/test_spice.py and tests/test_characterize.py::test_ac_row_index_must_be_a_whole_number hold each limit just past and just inside, and tests/test_cli.py checks that every refused command exits 1 and leaves the build folder and the tracked files byte for byte |
+| DR31 | The model refers the ota noise through a gain of 3 that the integrator does not have | Not built: the referral of the sampled summing-node noise and its transient check (gurds:model:ota_noise_referral, gurds:verify:noise) |
+| DR32 | The amplifier cannot swing as far as integrator 2 must | Not built: the sizer's saturation constraint at 0.334 V per side (gurds:ota:integrator2_swing) |
+| DR33 | The hand settling figure misses the slow tail of the first stage's common-mode loop | Not built: the prediction check (gurds:verify:settling). tests/test_benches.py::test_hand_settling_within_factor_2 stays a strict expected failure |
+| DR34 | At one corner the cs_sixteenth fault escapes in up to one run in ten | Not built: the loop testbench and its fault (gurds:fault:cs_sixteenth) |
+| DR35 | Integrator 2's sampling capacitor sets the second stage's current | Not built: the sizer (gurds:sizer:area_search) |
+| DR36 | The sizing reader and the layout writer import each other | Not built: the layout writer as a package, with the cap_array (gurds:cell:cap_array) |
+| DR37 | The ota's step testbench runs one polarity, and the other settles twice as slowly | ota_step takes a polarity, and `make characterize` and `make crossings` run both and report each, the worse and its polarity. tests/test_step.py::test_divisor_is_the_ideal_step holds the move and the divisor in both polarities and the sense of each, tests/test_step.py::test_real_ota_prints_every_figure reads each slope on the output that moves that way, and tests/test_characterize.py::test_step_takes_the_worse_polarity_in_either_order and tests/test_crossings.py::test_worse_polarity_is_taken_in_either_order pick the worse with unequal values in both orders. On the mirrored layout and the new sizing the extracted step leaves at most 0.040 % in either polarity at slow_hot and 0.020 % at the crossings (`make characterize` and `make crossings`, in docs/ota.md and docs/crossings.md) |
+| DR38 | The drawn ota's differential nets are not symmetric | gurds.layout draws each pair side by side in one row and routes the two nets of each pair as mirror images. `make symmetry`, which `make test` runs after the sign-off, holds the path and mean effective resistance and the capacitance to every other net of each pair within 10 % or 50 ohm and 0.5 fF with gurds.symmetry. tests/test_symmetry.py checks each limit just inside and just past, both orders, the mirror map, the hand values of the effective resistance and every refused input, and tests/faults/symmetry_floor_in_kohm.patch must fail two of them. tests/test_layout.py::test_pairs_are_routed_as_mirror_images holds every trunk and line of a pair at the mirrored place |
+| DR39 | The budget, gm/ID and transient code have untested branches and unguarded writes | Each surviving change is a patch in tests/faults listed in tests/test_faults.py with the tests that must fail on it: budget_failure_exit_half, step_kick_window_without_settle, gmid_falling_axis_passed, budget_sndr_check_dropped and gmid_derive_width_temperature_swapped. tests/test_inputs.py refuses a table garbled inside its zip in one line, and checks that gmid, budget, the gurds steps, characterize, crossings and the layout command refuse an output they cannot write in one line before anything long runs. tests/test_cli.py bounds --dies at 100000 |
 
 ## Second review of the plan
 
@@ -55,7 +64,7 @@ Five more cases were raised by reading the plan. Each was checked by the shortes
 |---|---|---|
 | ss, 1.08 V, -40 C, wcs passives | dc_gain_cold_low | |
 | ff, 1.08 V, 85 C, bcs passives | dc_gain_hot_low | the phase-1 margin keeps less than 20 % over 60 degrees (gurds:crossing:phase_margin) |
-| sf and fs, 1.2 V, 27 C | dc_gain_own_corners | fs: the same |
+| sf and fs, 1.2 V, 27 C | dc_gain_own_corners | |
 | tt and ss transistors with bcs passives | dc_gain_own_corners | the same at both |
 | ff transistors with wcs passives | dc_gain_own_corners | |
 
