@@ -250,7 +250,7 @@ The figures before come from the extracted netlist of the layout with A B B A ro
 
 ## Sign-off figures
 
-`signoff run signoff/frontend.toml` checks the layout in DRC and LVS, extracts it with parasitics = "rc", and runs ota_ac on the extracted netlist. ota_ac is rendered from templates/ota_ac.sp.j2 into benches/ota_ac.sp. It holds the ota with an ideal common-mode loop through a 1 GH inductor on cmfb, 1 GH inductors in the differential DC path and the phase-2 load, and stops with an error when the output common mode is more than 30 mV from vcm, and when the gain at 10 Hz is not positive, which a regenerative first stage gives. Its parameters vicm and vod move the input common mode and hold the differential output away from zero.
+`signoff run signoff/frontend.toml` checks the layout in DRC and LVS, extracts it with parasitics = "rc", and runs ota_ac on the extracted netlist. ota_ac is rendered from templates/ota_ac.sp.j2 into benches/ota_ac.sp. It holds the ota with an ideal common-mode loop through a 1 GH inductor on cmfb, 1 GH inductors in the differential DC path and the phase-2 load, and stops with an error when the output common mode is more than 30 mV from vcm. When the gain at 10 Hz is not positive, which a regenerative first stage gives, it prints a line that begins with REGENERATIVE and gives the DC gain as -120 dB, a floor that fails every gain row, because a run that stops would give the sign-off no figure to judge. Its parameters vicm and vod move the input common mode and hold the differential output away from zero.
 
 ota_loop is rendered from templates/ota_loop.sp.j2 into benches/ota_loop.sp. It holds one ota for each case of the loop (phase2, phase1 and phase1_open), each in its closed integrator connection with its switches as 300 ohm resistors, the CMFB sense capacitors and an ideal common-mode loop through a 1 GH inductor, and stops when an output common mode is more than 30 mV from vcm. It prints the phase margin, gain margin, crossing and -180-degree frequency of each case.
 
@@ -267,5 +267,5 @@ Besides the dc_gain row of the specification, signoff/frontend.toml holds rows o
 
 The rows loop_pm_CASE (at least 65 degrees) and loop_gm_CASE (at least 10 dB) hold each case of ota_loop at the three corners and at sf, fs, tt_bcs, ss_bcs and ff_wcs. The rows ending in _cold_low hold them at slow_hot moved to -40 C (the crossing slow_cold_low), and those ending in _hot_low at fast_cold moved to 1.08 V and 85 C (fast_hot_low). These are design targets of the project, not rows of the specification. The phase-1 margin at fast_hot_low has no row, because it misses the target (64.2 degrees extracted, `make crossings`).
 
-The [[fault]] regenerative_first_stage applies tests/faults/regenerative_first_stage.patch, which cross-couples the first-stage loads, rebuilds the copy, and must fail the dc_gain row.
+The [[fault]] regenerative_first_stage applies tests/faults/regenerative_first_stage.patch, which cross-couples the first-stage loads, rebuilds the copy, and must fail the dc_gain row, where it reads -120 dB.
 
