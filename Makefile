@@ -7,7 +7,7 @@ JOBS ?= 2
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv tools netlists benches layouts build signoff symmetry unit test characterize crossings model benchmark clean
+.PHONY: all venv tools netlists benches layouts build signoff symmetry verify noise-check unit test characterize crossings model benchmark clean
 
 all: signoff
 
@@ -86,10 +86,19 @@ symmetry: tools build
 	signoff extract signoff/frontend.toml ota
 	$(VENV)/bin/python -m gurds.symmetry --netlist build/extracted/ota.spice
 
-# Unit tests first, then the whole sign-off on what was just built, then the symmetry check
+# Hand figures of the ota against its schematic testbenches at the three corners
+verify: venv
+	$(VENV)/bin/python -m gurds.verify --jobs $(JOBS)
+
+# The sampled ota noise of the clocked integrator against the budget's relation, outside CI
+noise-check: venv
+	$(VENV)/bin/python -m gurds.noise_check
+
+# Unit tests first, then the whole sign-off on what was just built, the symmetry check and the prediction check
 test: unit
 	$(MAKE) signoff
 	$(MAKE) symmetry
+	$(MAKE) verify
 
 clean:
 	rm -rf build

@@ -73,7 +73,8 @@ def write(views, steps, build, data):
 
 def parser():
     parser = argparse.ArgumentParser(prog="gurds")
-    parser.add_argument("step", choices=[*STEPS, "all", "tools", "model", "effects", "yield", "benchmark", "budget"])
+    parser.add_argument("step", choices=[*STEPS, "all", "tools", "model", "effects", "yield", "benchmark", "budget",
+                                         "verify"])
     parser.add_argument("names", nargs="*", help="tools to look for on PATH, for the tools step")
     parser.add_argument("--sizing", type=Path, default=DEFAULT_SIZING)
     parser.add_argument("--build", type=Path, default=DEFAULT_BUILD,
@@ -123,6 +124,9 @@ def main(argv=None):
         if args.step == "model":
             model(args)
             return 0
+        if args.step == "verify":
+            from gurds import verify
+            return verify.main(["--sizing", str(args.sizing)])
         if args.step == "budget":
             from gurds import budget
             return budget.command(args.sndr)

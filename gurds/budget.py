@@ -574,8 +574,8 @@ def split(target, margin, figures, data=None):
     shares["ota_flicker"] = flicker_power(flicker)
     jitter = jitter_sigma(allocated["jitter"], figures.level)
     shares["jitter"] = allocated["jitter"]
-    sampled = [density * math.sqrt(math.pi / 2 * factor[name] * gbw) for name in ("phase2", "integrator2")]
-    ota_rms = (sampled[0] / theory.noise_gain(theory.RATIO1), sampled[1] / theory.noise_gain(theory.RATIO2))
+    ota_rms = tuple(math.sqrt(theory.sampled_ota_variance(density, gbw, factor[name]))
+                    for name in ("phase2", "integrator2"))
 
     # Area and supply
     array = array_area(unit)

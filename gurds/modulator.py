@@ -42,7 +42,8 @@ class Modulator:
     """The loop of the paper's section 2, with each error source off by default.
 
     Voltages are differential. cs1 and cs2 are the sampling capacitances of one half circuit
-    (F), ota_rms1 and ota_rms2 the OTA input-referred noise of one sample (V), slew1 and slew2
+    (F), ota_rms1 and ota_rms2 the OTA noise sampled on the summing node at the end of phase 2
+    (V rms, taken to the integrator input with a gain of 1), slew1 and slew2
     the slew rate of each output (V/s) and tau1 and tau2 the closed-loop time constants (s)
     of eq. 3.3. clip1, clip2 and clip_quantizer are ranges in units of VREF. unit_area (um2)
     draws the errors of the seven DAC units of every half circuit from the kit's sigma, and
@@ -147,9 +148,9 @@ class Modulator:
         if self.cs2 is not None:
             values["ktc2"] = math.sqrt(theory.ktc_variance(self.cs2, self.temperature)) / theory.VREF
         if self.ota_rms1:
-            values["ota1"] = self.ota_rms1 * theory.noise_gain(self.ratio1) / theory.VREF
+            values["ota1"] = self.ota_rms1 / theory.VREF
         if self.ota_rms2:
-            values["ota2"] = self.ota_rms2 * theory.noise_gain(self.ratio2) / theory.VREF
+            values["ota2"] = self.ota_rms2 / theory.VREF
         return values
 
     def noise(self, x, die=0):

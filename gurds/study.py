@@ -282,7 +282,7 @@ def effect_cases():
         cases.append(("4.1", f"kT/C, Cs = {cs * 1e12:g} pF in integrator 2", EFFECT_LEVEL, Modulator(cs2=cs)))
     for sigma in (10e-12, 100e-12, 1e-9, 10e-9, 100e-9):
         cases.append(("4.2", f"jitter {sigma * 1e12:g} ps", EFFECT_LEVEL, Modulator(jitter=sigma)))
-    cases.append(("4.3", "OTA noise 10 uV rms per sample in integrator 1", EFFECT_LEVEL, Modulator(ota_rms1=10e-6)))
+    cases.append(("4.3", "OTA noise 30 uV rms per sample in integrator 1", EFFECT_LEVEL, Modulator(ota_rms1=30e-6)))
     for slew in (5e6, 20e6, 50e6, 500e6):
         cases.append(("4.4", f"slew rate {slew / 1e6:g} V/us, tau {OTA_TAU * 1e9:.2f} ns", EFFECT_LEVEL,
                       Modulator(slew1=slew, tau1=OTA_TAU)))

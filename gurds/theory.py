@@ -170,17 +170,20 @@ def unit_sigma(area_um2):
     return CMIM_MISMATCH / math.sqrt(_finite("the unit area", area_um2, above=0))
 
 
-def noise_gain(ratio):
-    """OTA input noise referred to the integrator input, (Cs + Ci) / Cs."""
-    ratio = _positive("Cs/Ci", ratio)
-    return (1 + ratio) / ratio
+def sampled_ota_variance(density, gbw, feedback):
+    """Variance (V^2) of the summing-node voltage sampled at the end of phase 2.
 
-
-def rms_per_sample(density, sample_rate=SAMPLE_RATE):
-    """Rms of one sample of white noise of this density (V/sqrt(Hz)) spread over the Nyquist band."""
+    density is the one-sided differential input-referred white density of the OTA
+    (V/sqrt(Hz)), gbw its gain-bandwidth product (Hz) and feedback the phase-2 feedback
+    factor. The noise bandwidth of the closed loop is pi/2 feedback gbw for one pole, and
+    the second pole of a two-pole loop does not change it.
+    """
     density = _finite("the noise density", density, least=0)
-    sample_rate = _finite("the sample rate", sample_rate, above=0)
-    return density * math.sqrt(sample_rate / 2)
+    gbw = _finite("GBW", gbw, above=0)
+    feedback = _finite("the feedback factor", feedback, above=0)
+    if feedback > 1:
+        raise TheoryError(f"the feedback factor is {feedback!r}, above 1")
+    return density ** 2 * math.pi / 2 * feedback * gbw
 
 
 def time_constant(gbw, feedback):

@@ -89,6 +89,25 @@ def test_split_against_the_committed_file(at_68):
     assert at_68.sets_unit == COMMITTED["requirements"]["unit_set_by"]
 
 
+def test_ota_noise_reaches_the_model_with_a_gain_of_1(at_68):
+    # 16.85 nV/sqrt(Hz) at GBW 220.83 MHz and beta 0.62708: density^2 pi/2 beta GBW = (248.52 uV)^2
+    ntf2 = 8 / math.pi * (math.pi / OSR - math.sin(math.pi / OSR))
+    sampled = at_68.density ** 2 * math.pi / 2 * at_68.phase_factor["phase2"] * at_68.gbw
+    sigmas = at_68.loop().sigmas()
+    in_band = sigmas["ota1"] ** 2 / OSR + sigmas["ota2"] ** 2 * ntf2
+    print(f"sampled rms {at_68.ota_rms[0] * 1e6:.2f} uV and {at_68.ota_rms[1] * 1e6:.2f} uV, in band {in_band:.4e} "
+          f"against the share {COMMITTED['split']['ota_thermal']['power']:.4e} VREF^2")
+    assert at_68.ota_rms[0] == pytest.approx(248.52e-6, rel=1e-4)
+    assert at_68.ota_rms[0] ** 2 == pytest.approx(sampled, rel=1e-12)
+    assert sigmas["ota1"] == pytest.approx(at_68.ota_rms[0] / VREF, rel=1e-12)
+    assert sigmas["ota1"] ** 2 / OSR == pytest.approx(7.7203e-9, rel=1e-4)
+    assert in_band == pytest.approx(COMMITTED["split"]["ota_thermal"]["power"], rel=1e-6)
+
+    # A slip by the noise gain, 3 and 1.5, is far outside the share
+    slipped = (3 * sigmas["ota1"]) ** 2 / OSR + (1.5 * sigmas["ota2"]) ** 2 * ntf2
+    assert 10 * math.log10(slipped / in_band) > 9
+
+
 def test_cs_at_68_db_against_the_hand_derivation(figures, at_68):
     # Four sampling events a clock (both phases in both half circuits), integrator 2's share through NTF2
     ntf2 = 8 / math.pi * (math.pi / OSR - math.sin(math.pi / OSR))

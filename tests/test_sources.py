@@ -108,29 +108,46 @@ def test_slope_of_a_coherent_tone():
 
 # OTA thermal noise
 
-@pytest.mark.parametrize("stage", [1, 2])
-def test_ota_noise_against_density_times_band(stage):
-    density = 20e-9
-    ratio = 0.5 if stage == 1 else 2.0
-    gain = (1 + ratio) / ratio
-    rms = theory.rms_per_sample(density)
-    assert rms == pytest.approx(density * math.sqrt(FS / 2), rel=1e-12)
+# 20 nV/sqrt(Hz) at GBW 220 MHz and beta 0.627: sigma^2 = density^2 pi/2 beta GBW
+OTA_DENSITY = 20e-9
+OTA_GBW = 220e6
+OTA_BETA = 0.627
+OTA_VARIANCE = 8.667026e-8
+OTA_LIMIT_DB = 0.3
 
-    # Density times the 625 kHz band, times the noise gain to the integrator input
-    band = FS / 2 / OSR
-    expected = density ** 2 * gain ** 2 * band / VREF ** 2
+
+def test_sampled_ota_variance_by_hand():
+    assert OTA_DENSITY ** 2 * math.pi / 2 * OTA_BETA * OTA_GBW == pytest.approx(OTA_VARIANCE, rel=1e-6)
+    assert theory.sampled_ota_variance(OTA_DENSITY, OTA_GBW, OTA_BETA) == pytest.approx(OTA_VARIANCE, rel=1e-6)
+    assert math.sqrt(OTA_VARIANCE) == pytest.approx(294.40e-6, rel=1e-4)
+
+
+def ota_reading(stage, rms):
+    """Simulated in-band power of the OTA source against the hand value, in dB."""
+    expected = OTA_VARIANCE / VREF ** 2 / OSR
     if stage == 2:
         expected *= NTF2_BAND * OSR
     simulated = linear_noise(Modulator(**{f"ota_rms{stage}": rms}))
-    ratio_db = 10 * math.log10(simulated / expected)
-    print(f"OTA noise 20 nV/rtHz in integrator {stage}, noise gain {gain:g}: {simulated:.4e} simulated, "
-          f"{expected:.4e} by hand, {ratio_db:+.2f} dB")
-    assert abs(ratio_db) < 0.3
+    return simulated, expected, 10 * math.log10(simulated / expected)
 
 
-def test_noise_gain_by_hand():
-    assert theory.noise_gain(0.5) == pytest.approx(3.0)
-    assert theory.noise_gain(2.0) == pytest.approx(1.5)
+@pytest.mark.parametrize("stage", [1, 2])
+def test_ota_noise_against_the_sampled_summing_node(stage):
+    # The sampled rms goes to the integrator input with a gain of 1
+    simulated, expected, ratio_db = ota_reading(stage, math.sqrt(OTA_VARIANCE))
+    print(f"OTA noise of {math.sqrt(OTA_VARIANCE) * 1e6:.1f} uV rms a sample in integrator {stage}: "
+          f"{simulated:.4e} simulated, {expected:.4e} by hand, {ratio_db:+.2f} dB")
+    if stage == 1:
+        assert expected == pytest.approx(1.083378e-8, rel=1e-6)
+    assert abs(ratio_db) < OTA_LIMIT_DB
+
+
+def test_noise_gain_slip_fails_the_hand_check():
+    # Scale the sample by the noise gain (Cs + Ci)/Cs = 3 of integrator 1, as the old referral did
+    simulated, expected, ratio_db = ota_reading(1, 3 * math.sqrt(OTA_VARIANCE))
+    print(f"OTA noise times the noise gain of 3: {ratio_db:+.2f} dB from the hand value")
+    assert ratio_db == pytest.approx(10 * math.log10(9), abs=OTA_LIMIT_DB)
+    assert abs(ratio_db) > OTA_LIMIT_DB
 
 
 # Slew rate and linear settling
@@ -443,7 +460,8 @@ def test_dies_at_once_settle_as_eq_3_3_in_every_branch(slew, tau):
 @pytest.mark.parametrize("call", [
     lambda: theory.ktc_variance(0.0), lambda: theory.ktc_variance(20e-15, -273.15),
     lambda: theory.ktc_variance("20f"), lambda: theory.cmim_capacitance(0.0), lambda: theory.unit_sigma(math.nan),
-    lambda: theory.noise_gain(0.0), lambda: theory.rms_per_sample(-1e-9), lambda: theory.rms_per_sample(1e-9, 0.0),
+    lambda: theory.sampled_ota_variance(-1e-9, 1e8, 0.5), lambda: theory.sampled_ota_variance(1e-9, 0.0, 0.5),
+    lambda: theory.sampled_ota_variance(1e-9, 1e8, 0.0), lambda: theory.sampled_ota_variance(1e-9, 1e8, 1.5),
     lambda: theory.time_constant(0.0, 0.5), lambda: theory.time_constant(1e8, 0.0),
     lambda: theory.settling_error(math.nan, SLEW, TAU), lambda: theory.settling_error(0.1, 0.0, TAU),
     lambda: theory.settling_error(0.1, SLEW, -1e-15), lambda: theory.settling_error(0.1, SLEW, TAU, 0.0),
@@ -457,7 +475,7 @@ def test_a_closed_form_refuses_a_bad_input(call):
 
 def test_a_closed_form_takes_inputs_just_inside_its_limits():
     assert theory.ktc_variance(1e-18, -273.14) > 0
-    assert theory.rms_per_sample(0.0) == 0.0
+    assert theory.sampled_ota_variance(0.0, 1e8, 1.0) == 0.0
     assert theory.time_constant(1e8, 1.0) > 0
     assert theory.settling_error(0.0, SLEW, 0.0) == (0.0, "linear")
     assert theory.jitter_noise(0.0, 0.0, 0.0) == 0.0

@@ -18,6 +18,8 @@ Both create the virtual environment .venv with Python 3.11 and the packages of p
 
 `make symmetry` extracts the ota and compares the two nets of each differential pair (inp and inn, fa and fb, o1a and o1b, outp and outn, mza and mzb) with `python -m gurds.symmetry`: their effective wire resistance along the path and their capacitance to every other net must agree within 10 %, or within 50 ohm and 0.5 fF where that is larger. It ends with an error naming each figure that does not.
 
+`make verify` (or `gurds verify`) runs the ota's schematic testbenches at the three corners and holds each figure that the hand model predicts from the operating point (DC gain, GBW, slew rate, white and flicker noise, and the settling error of both phases) against its simulation. It prints the predicted and simulated figures and their ratio, writes docs/verify.md, and ends with an error naming each figure whose ratio lies outside 0.5 to 2 at any corner, or that has no prediction or no simulation, unless its gurds:verify row of signoff/pending is still open. `make test` runs it last.
+
 `make crossings` runs the ota's short testbenches on the schematic and the extracted netlist where the ranges of the specification cross outside its three corners, and writes docs/crossings.md and build/crossings/crossings.json. A crossing that misses a limit is reported there, and the command ends with an error only when a run stops or a figure cannot be read. JOBS (default 2) sets how many ngspice runs go at once.
 
 `make build` writes the netlist, the testbenches and the layout of the ota in one `gurds all` run. The layouts step draws with Magic and then adds the EXTBlock layer over the poly resistors with KLayout in batch mode (klayout/extblock.py), because Magic leaves it out. The sizing reader refuses a key it does not know, naming the nearest known one, and any finger count or capacitor plate that the layout cannot hold. Every gurds step renders every view of the cell in memory and checks each size against the range of the kit's Magic device generators before it writes a file, and the layouts step looks for magic and klayout before it deletes the older GDS. A refused size or a missing magic or klayout therefore ends with one line on stderr and leaves the files of the last build as they were. `make`, `make characterize` and `make crossings` begin with `gurds tools magic netgen ngspice klayout signoff`, which names every tool that is missing from PATH before anything is rewritten. You can write the views to other folders with `--build DIR` (default build) and `--benches DIR` (default benches).

@@ -79,9 +79,29 @@ With the kit's cap_cmim of 1.5 fF/um2 and 0.04 fF/um of perimeter, Cs/7 = 51.1 f
 
 ### OTA thermal and flicker noise
 
-The ota's noise is sampled on Ci at the end of phase 2. Its white noise reaches up to the closed-loop bandwidth, so all of it folds into the Nyquist range, and the variance of one sample is the density squared times pi/2 x beta2 x GBW, whatever the second pole (the noise bandwidth of the two-pole loop equals that of a single pole at the same unity-gain frequency). Only the summing-node voltage at the end of phase 2 is stored, so this sample reaches the integrator input with a gain of 1 in the band. The noise present while the ota holds in phase 1 enters as a first difference and is left out.
+The thermal share counts the ota's white input-referred noise as it appears on the summing node of each integrator at the instant the phase-2 switches open. The charge left on Ci changes by Cs times that voltage, as it does for the input, so the sample reaches the integrator input with a gain of 1. The integrator output during phase 2 carries the noise gain (Cs + Ci)/Cs, but it is neither sampled nor stored. The summing node sees the noise through the closed loop of phase 2, whose noise bandwidth is pi/2 x beta2 x GBW whatever the second pole, and all of it folds into the Nyquist range. One sample therefore has the variance
 
-Note that docs/model.md multiplies the ota source by the noise gain (Cs + Ci)/Cs = 3 of the integrating connection. To make the model carry the noise that the budget counts, the budget gives the model the rms of one sample divided by that noise gain (3 in integrator 1, 1.5 in integrator 2).
+    sigma^2 = S x pi/2 x beta2 x GBW
+
+with S the one-sided differential density in V^2/Hz. Integrator 1 puts sigma^2 / OSR in the band, and integrator 2, with its own feedback factor Ci2 / (Ci2 + Cs + Cin), puts its sample through NTF2. The noise present while the ota holds in phase 1 enters as a first difference and is left out. The budget gives this sigma to the model unchanged as ota_rms1 and ota_rms2, which the Behavioural model guide (section OTA thermal noise) adds at the integrator input. At 68 dB that is 248.5 uV in integrator 1.
+
+`python -m gurds.noise_check` checks the relation on the ota itself. It renders the ota from the sizing and reads, with the phase-2 load of characterize, the open-loop gain, the GBW (the DC gain times the half-power frequency), Cin for beta2, and the ota's own density at 10 MHz from .noise. It then runs the clocked first integrator of the ota_step testbench at zero input for 400 clock cycles, with white noise of 20 times the ota's density in series with the ota's differential input. The noise record is drawn in Python with a fixed seed (7) and read by XSPICE's filesource, because ngspice 45 draws a new trnoise record on every run whatever seed is set. The transient has no device noise, so only the injected noise is seen. The source passes only while phase 2 is asserted, because the noise of phase 1 moves the output without changing the stored charge and would add a first difference of about the same size to every reading. The output is read late in each phase 1, and its change from cycle to cycle, divided by Cs/Ci, is the sample referred to the input. The time step is held at the 0.1 ns of the noise source, which keeps the source white to 5 GHz, far above the closed-loop bandwidth, and every clock edge lies halfway between two noise breakpoints, because ngspice stops with too small a time step where two breakpoints almost coincide. The check fails when the variance lies more than 1.5 dB from S x pi/2 x beta2 x GBW. It also prints S times the integral of |beta A / (1 + beta A)|^2 over the ac sweep, which does not assume the pole positions.
+
+The run at typical gave the figures below (`python -m gurds.noise_check`, 400 cycles with seed 7, of which the first 4 are left out). The run repeats exactly with its seed, and one reading of 396 cycles scatters by about 0.3 dB from seed to seed.
+
+| Figure | Value |
+|---|---|
+| Own density of the ota at 10 MHz | 14.71 nV/sqrt(Hz) |
+| Injected density S | 294.1 nV/sqrt(Hz) |
+| GBW, open loop with the phase-2 load | 291.5 MHz (DC gain 58.0 dB) |
+| beta2 with Cin = 69.5 fF | 0.6237 |
+| S x pi/2 x beta2 x GBW | 2.470e-5 V^2 |
+| S times the closed-loop integral of the sweep | 2.905e-5 V^2 |
+| Simulated variance of one sample | 2.107e-5 V^2 |
+| Simulated against S x pi/2 x beta2 x GBW | -0.69 dB |
+| Transient time on one thread | 39 s |
+
+The run lies within the 1.5 dB limit, and low. Two earlier runs with trnoise sources, which could not be repeated, read -0.66 dB and -1.40 dB. The two switches in series with Cs (300 ohm each) filter the charge on Cs at 790 MHz, and with that pole the closed-loop integral of the sweep falls from +0.70 dB to -0.20 dB against the budget's figure. The rest of the offset, about 0.5 dB, is not explained yet. The budget's figure therefore does not understate the noise. tests/test_noise_check.py runs 40 cycles as a check of the testbench and the reader, and checks the reader against synthetic records of known variance.
 
 The flicker share is given as the density at 10 kHz of a 1/f noise at integrator 1's input, with the same gain of 1. Its in-band power is summed from bin 2 (4.9 kHz) to 625 kHz of a Hann-windowed 16384-point record, because bins 0 and 1 are left out of every reading. The model has no flicker source of its own, so the budget runs it through gurds.budget.Loop, which adds a seeded 1/f record to integrator 1's input of each die.
 

@@ -21,7 +21,7 @@ Every error source has its own parameter of `Modulator` and is off by default. A
 | ratio1, ratio2 | 0.5, 2 | nominal Cs/Ci, the gain G of each integrator | eqs. 2.2 and 2.3 |
 | cs1, cs2, temperature | none, 27 C | kT/C noise of the sampling capacitor of one half circuit (F) | 3.1 |
 | jitter | 0 | sigma of the input sampling instant (s) | 3.2, eq. 3.2 |
-| ota_rms1, ota_rms2 | 0 | OTA input-referred thermal noise of one sample (V rms, differential) | 3.3 |
+| ota_rms1, ota_rms2 | 0 | OTA thermal noise on the summing node, sampled when phase 2 ends (V rms, differential), added to the integrator input | 3.3 |
 | slew1, slew2, tau1, tau2, phase_time | infinite, 0, 12 ns | slew rate of each output (V/s) and closed-loop time constant (s) over the phase | 3.4, eq. 3.3 |
 | clip1, clip2, clip_quantizer | infinite | range of each integrator output and of the quantizer input, in units of VREF | 3.8 |
 | unit_area, unit_errors, selection, seed | none, none, dwa, 0 | errors of the seven DAC units of each half circuit, drawn for a unit area (um2) or given, selected by DWA or fixed | none |
@@ -44,7 +44,15 @@ The input sample taken at the jittered instant is off by delta T dVin/dt (eq. 3.
 
 ### OTA thermal noise
 
-The OTA's input-referred noise vn of one sample appears at the integrator input multiplied by the noise gain (Cs + Ci) / Cs, which is 3 for integrator 1 and 1.5 for integrator 2, because the output moves by vn (1 + Cs/Ci) while the signal moves by Cs/Ci. A white density over the Nyquist band gives an rms of one sample of density x sqrt(fs/2) (`theory.rms_per_sample`), so at integrator 1 the in-band power is density^2 x 9 x 625 kHz. When the rms of one sample is known from .noise over the closed-loop bandwidth, it is given directly. The noise that the OTA adds while it holds in phase 1 enters as a first difference and is left out. Flicker noise is not modelled.
+The OTA source of each integrator is the differential voltage on its summing node at the instant the phase-2 switches open. At that instant the charge left on Ci changes by Cs times this voltage, exactly as it changes by Cs times the input, so ota_rms1 and ota_rms2 are added to the integrator input with a gain of 1. During phase 2 the integrator output carries the same noise multiplied by the noise gain (Cs + Ci)/Cs, which is 3 for integrator 1, but that output is neither sampled nor stored, and the noise gain does not apply.
+
+The summing node sees the white thermal noise of the OTA through the closed loop of phase 2, whose noise bandwidth is pi/2 beta GBW. Here S is the one-sided input-referred density of the differential OTA (V^2/Hz), beta = Ci / (Ci + Cs + Cin) is the phase-2 feedback factor and GBW is the gain-bandwidth product in Hz. A second pole does not change the noise bandwidth of the loop, because the integral of the squared closed-loop response depends only on the first-order term of its denominator. Phase 2 lasts more than ten closed-loop time constants, so the samples are independent of each other and of phase 1, and the variance of one sample is
+
+    sigma^2 = S pi/2 beta GBW    (V^2, `theory.sampled_ota_variance`)
+
+At node 1 the in-band power is sigma^2 / VREF^2 / OSR. At node 2 it passes NTF2, as the kT/C noise does. For example, 20 nV/sqrt(Hz) at a GBW of 220 MHz and beta = 0.627 gives sigma = 294.4 uV and 1.083e-8 VREF^2 in the band of integrator 1. To set the parameter from a simulation, read the white density from .noise and apply the relation above. Do not give the model an rms integrated over the output noise of .noise, because that rms carries the noise gain and would be counted 9 times in power in integrator 1.
+
+The noise that the OTA adds while it holds in phase 1 leaves the stored charge unchanged. It reaches integrator 2 as a first difference and is left out. Flicker noise is not modelled here, and the error budget adds it with its own source. The Error budget guide (section OTA thermal and flicker noise) gives the transistor-level check of this relation.
 
 ### Slew rate and linear settling
 
@@ -148,8 +156,9 @@ The circuit sources are held against hand calculations in tests/test_sources.py,
 | kT/C of 20 fF in integrator 2, against 4kT/C / VREF^2 times the band power of NTF2 | 0.3 dB | -0.11 dB |
 | kT/C of 20 fF in the quantized loop at -6 dBFS, less the loop's quantisation noise, 8 dies | 0.5 dB | +0.12 dB |
 | Jitter of 1 ns on a full-scale tone at 310 kHz, linear loop, against (2 pi f A sigma)^2 / 2 / OSR = 5.93e-8 | 0.3 dB | +0.11 dB |
-| OTA noise of 20 nV/sqrt(Hz) in integrator 1, against the density times 625 kHz with the noise gain 3 | 0.3 dB | +0.19 dB |
-| The same in integrator 2, noise gain 1.5, with the band power of NTF2 | 0.3 dB | +0.16 dB |
+| OTA noise of 20 nV/sqrt(Hz) at GBW 220 MHz and beta 0.627 (294.4 uV a sample) in integrator 1, against sigma^2 / OSR | 0.3 dB | +0.19 dB |
+| The same in integrator 2, with the band power of NTF2 | 0.3 dB | +0.16 dB |
+| The same sample multiplied by the noise gain of 3 in integrator 1, which must fail the first row | outside 0.3 dB | +9.73 dB |
 | Eq. 3.3 at SR = 50 V/us, tau = 1 ns, T = 12 ns, first step of the loop against a direct evaluation | 1e-6 relative | 0.03 V linear, 1.8433e-7 V. 0.2 V slewing then linear, 6.1705e-6 V. 0.7 V slewing, 0.1 V |
 | The boundary between the linear and the slewing branches | at SR tau = 50 mV | linear at 1e-6 below, slewing at 1e-6 above, errors equal to 2e-6 |
 | The end of the slewing-then-linear branch | at SR (T + tau) = 650 mV | as expected at 1e-6 either side |
@@ -182,7 +191,7 @@ The loop with one more sample of delay in both DACs has the denominator z^3 - 2z
 | 4.2 | jitter 1 ns | 68.5 | 84.9 | -86.3 |
 | 4.2 | jitter 10 ns | 49.7 | 69.6 | -68.9 |
 | 4.2 | jitter 100 ns | 29.7 | 50.2 | -48.6 |
-| 4.3 | OTA noise 10 uV rms a sample in integrator 1 | 75.3 | 87.3 | -85.8 |
+| 4.3 | OTA noise 30 uV rms a sample in integrator 1 | 75.3 | 87.3 | -85.8 |
 | 4.4 | slew rate 500 V/us | 75.1 | 84.9 | -83.4 |
 | 4.4 | slew rate 50 V/us | 74.8 | 84.9 | -83.3 |
 | 4.4 | slew rate 20 V/us | 75.0 | 84.5 | -84.6 |

@@ -1,10 +1,10 @@
 # Review table
 
-Each finding of the design review of the architecture (DR1 to DR39) is listed with the test or run that shows its fix holds. Where the part that carries the fix is not built yet, the row of signoff/pending that keeps it open is named instead.
+Each finding of the design review of the architecture (DR1 to DR46) is listed with the test or run that shows its fix holds. Where the part that carries the fix is not built yet, the row of signoff/pending that keeps it open is named instead.
 
 | Key | Finding | Shown by, or kept open by |
 |---|---|---|
-| DR1 | The sizer needs a stability constraint, and settling must be predicted with two poles | Not built: the sizer and the prediction check (gurds:sizer:area_search, gurds:verify:settling). The hand calculation of the ota (gurds.hand) writes the loop of each case as a transfer function of the half circuit and reads the phase and gain margins from it, and predicts settling with the slew segment and the modes of the closed loop. tests/test_characterize.py checks the loop against a node-by-node direct evaluation, the modes against a numerical integration, and the margins against ota_loop at typical and fast_cold. tests/test_benches.py keeps the hand settling error against ota_step at typical as an expected failure, because the step's common-mode tail is not in the hand model (docs/ota.md) |
+| DR1 | The sizer needs a stability constraint, and settling must be predicted with two poles | Not built: the sizer (gurds:sizer:area_search). The hand calculation of the ota (gurds.hand) writes the loop of each case as a transfer function of the half circuit and reads the phase and gain margins from it, and predicts settling with the slew segment and the modes of the closed loop. tests/test_characterize.py checks the loop against a node-by-node direct evaluation, the modes against a numerical integration, and the margins against ota_loop at typical and fast_cold. `make verify` (gurds.verify, in `make test`) holds the hand DC gain, GBW and white noise within 0.5 to 2 of ota_ac and ota_noise at the three corners, and lists the settling error, whose ratio is 0.13 at typical and 0.0013 at fast_cold (gurds:verify:settling) |
 | DR2 | Spectra need coherent sampling with a Hann window | gurds.spectrum refuses a tone that is not coherent or shares a factor with the record length, windows with the periodic Hann window and sums the signal over c - 2 to c + 2 with the DC bins left out. tests/test_modulator.py::test_ideal_snr_against_eq_2_11 reads the ideal loop at 16384 points within 0.39 dB of eq. 2.11 at -40 to -6 dBFS, and tests/test_spectrum.py reads a pure tone within 5e-10 dB and refuses records one sample short of coherence. The loop testbench is not built yet (gurds:loop:fft) |
 | DR3 | The CMFB control node needs a DC path in the AC testbenches | ota_ac holds cmfb through an ideal loop with a 1 GH inductor and stops when the output common mode is more than 30 mV from vcm. tests/test_benches.py runs it with the loop shifted by 32 mV, which must stop, and by 28 mV, which must run. The loop_gain testbench is not built yet (frontend:spec:phase_margin) |
 | DR4 | Settling is read over a window, and the input_pair_quarter fault can escape | Not built: the settling testbench (frontend:spec:settling_error, gurds:fault:input_pair_quarter). The ota's own step testbench (ota_step, `make characterize`) already reads the largest error from 10 ns to 11.5 ns |
@@ -34,15 +34,22 @@ Each finding of the design review of the architecture (DR1 to DR39) is listed wi
 | DR28 | One 1024-point SNDR reading scatters by 1.87 dB, not 1.2 dB | `gurds budget` measures the scatter with 400 seeded records each: 1.89 dB at 1024 codes, 1.15 dB at 2048 and 0.81 dB at 4096, and chooses 2048 codes with 9 cycles and a 4.5 dB margin, which fails a met design in 1.3e-4 of CI runs over three corners (docs/budget.md). tests/test_spectrum.py keeps the 1024-point scatter as an expected failure. The estimated loop cost of this record, about 17 minutes a corner, is over the CI budget and is the budget's open item |
 | DR29 | Seven of sixteen fresh mutants pass every test | Each of the seven is a planted patch of tests/faults that tests/test_faults.py applies to a copy and that must fail its tests: phase1_beta_subtracts_cin fails tests/test_benches.py::test_feedback_factors_are_capacitive_dividers (and the probe against open loop times beta), open_f180_divided_by_2e6 fails test_f180_against_the_loop_probe, doc_table_column_shifted and doc_table_extracted_reads_hand fail tests/test_characterize.py::test_doc_table_places_each_figure, main_prints_no_tables fails test_main_prints_every_table, main_exit_code_inverted fails it and test_main_ends_with_an_error_only_when_a_figure_is_unresolved, and hand_second_stage_21_log10 fails test_stage_gains_in_db_add_up_to_the_dc_gain |
 | DR30 | Unknown sizing keys are ignored, and some sizes have no bound | gurds.sizing refuses an unknown key or group in every section with one line that names it and the nearest known key, bounds nf x m to the 64 fingers that the layout draws of one device, cs_units and ci_units to 1 to 64 and every plate to the cap_cmim generator's range, before anything is allocated or written. `gurds model` refuses a --figures that names a file and a --gain under 1 before the run, and labels --mismatch with the value given. gurds.spice.parse_figures refuses a figure printed twice with two values, naming both lines, and gurds.characterize.ac_rows refuses an AC row whose index is not all digits, with file and line. tests/test_sizing.py, tests/test_cli.py, tests/test_layout.py, tests/test_spice.py and tests/test_characterize.py::test_ac_row_index_must_be_a_whole_number hold each limit just past and just inside, and tests/test_cli.py checks that every refused command exits 1 and leaves the build folder and the tracked files byte for byte |
-| DR31 | The model refers the ota noise through a gain of 3 that the integrator does not have | Not built: the referral of the sampled summing-node noise and its transient check (gurds:model:ota_noise_referral, gurds:verify:noise) |
+| DR31 | The model refers the ota noise through a gain of 3 that the integrator does not have | The model's ota_rms1 and ota_rms2 are the rms of the summing-node voltage sampled as the phase-2 switches open, added with a gain of 1, and the budget passes its figure unchanged. tests/test_sources.py holds the model's in-band power against S pi/2 beta GBW / OSR and fails a slip by the noise gain. `python -m gurds.noise_check` (`make noise-check`, outside CI) runs the clocked integrator with white noise of 20 times the ota's density at its input for 400 cycles with a fixed seed, and reads -0.69 dB against S pi/2 beta GBW, inside 1.5 dB. tests/test_noise_check.py runs 40 cycles and checks the reader |
 | DR32 | The amplifier cannot swing as far as integrator 2 must | Not built: the sizer's saturation constraint at 0.334 V per side (gurds:ota:integrator2_swing) |
-| DR33 | The hand settling figure misses the slow tail of the first stage's common-mode loop | Not built: the prediction check (gurds:verify:settling). tests/test_benches.py::test_hand_settling_within_factor_2 stays a strict expected failure |
+| DR33 | The hand settling figure misses the slow tail of the first stage's common-mode loop | `make verify` compares the hand settling error with ota_step in both polarities at the three corners and lists the miss (gurds:verify:settling). docs/ota.md (Hand calculation) shows the tail as a residue at the summing nodes that grows faster than the step. tests/test_benches.py::test_hand_settling_within_factor_2 stays a strict expected failure |
 | DR34 | At one corner the cs_sixteenth fault escapes in up to one run in ten | Not built: the loop testbench and its fault (gurds:fault:cs_sixteenth) |
 | DR35 | Integrator 2's sampling capacitor sets the second stage's current | Not built: the sizer (gurds:sizer:area_search) |
 | DR36 | The sizing reader and the layout writer import each other | Not built: the layout writer as a package, with the cap_array (gurds:cell:cap_array) |
 | DR37 | The ota's step testbench runs one polarity, and the other settles twice as slowly | ota_step takes a polarity, and `make characterize` and `make crossings` run both and report each, the worse and its polarity. tests/test_step.py::test_divisor_is_the_ideal_step holds the move and the divisor in both polarities and the sense of each, tests/test_step.py::test_real_ota_prints_every_figure reads each slope on the output that moves that way, and tests/test_characterize.py::test_step_takes_the_worse_polarity_in_either_order and tests/test_crossings.py::test_worse_polarity_is_taken_in_either_order pick the worse with unequal values in both orders. On the mirrored layout and the new sizing the extracted step leaves at most 0.040 % in either polarity at slow_hot and 0.020 % at the crossings (`make characterize` and `make crossings`, in docs/ota.md and docs/crossings.md) |
 | DR38 | The drawn ota's differential nets are not symmetric | gurds.layout draws each pair side by side in one row and routes the two nets of each pair as mirror images. `make symmetry`, which `make test` runs after the sign-off, holds the path and mean effective resistance and the capacitance to every other net of each pair within 10 % or 50 ohm and 0.5 fF with gurds.symmetry. tests/test_symmetry.py checks each limit just inside and just past, both orders, the mirror map, the hand values of the effective resistance and every refused input, and tests/faults/symmetry_floor_in_kohm.patch must fail two of them. tests/test_layout.py::test_pairs_are_routed_as_mirror_images holds every trunk and line of a pair at the mirrored place |
 | DR39 | The budget, gm/ID and transient code have untested branches and unguarded writes | Each surviving change is a patch in tests/faults listed in tests/test_faults.py with the tests that must fail on it: budget_failure_exit_half, step_kick_window_without_settle, gmid_falling_axis_passed, budget_sndr_check_dropped and gmid_derive_width_temperature_swapped. tests/test_inputs.py refuses a table garbled inside its zip in one line, and checks that gmid, budget, the gurds steps, characterize, crossings and the layout command refuse an output they cannot write in one line before anything long runs. tests/test_cli.py bounds --dies at 100000 |
+| DR40 | The transistor-level loop costs twice the plan's estimate | Not built: the loop testbench (gurds:loop:fft, frontend:spec:sndr_peak) |
+| DR41 | The quantizer's thresholds move with integrator 2's common mode and the kickback | Not built: the comparators (gurds:loop:comparator, gurds:stretch:comparator_offset) |
+| DR42 | The sizer held its constraints at three corners | Not built: the sizer (gurds:sizer:area_search) |
+| DR43 | The acceptance margins fitted neither the hand model nor extraction | Not built: the sizer (gurds:sizer:area_search) |
+| DR44 | The settling constraint was read on views that disagree with the row | Not built: the sizer. `make verify` reads the hand settling error against ota_step on the schematic in both polarities, and `make characterize` and `make crossings` read the extracted step in both polarities; the miss is listed (gurds:verify:settling) |
+| DR45 | The switch resistance behind the margins had no lower bound | Not built: the switches (gurds:cell:switches) |
+| DR46 | A sixteenth of the unit's area is not a sixteenth of its capacitance | Not built: the cs_sixteenth fault (gurds:fault:cs_sixteenth) |
 
 ## Second review of the plan
 
