@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from gurds import ROOT, characterize, hand, netlist, noise, sizing, slew, spice
+from gurds import ROOT, characterize, flicker, hand, netlist, noise, sizing, slew, spice
 from gurds.outputs import OutputError, check_file, check_folder
 
 PENDING = ROOT / "signoff/pending"
@@ -121,7 +121,7 @@ def white_density_nv(op, temperature_c):
     return 1e9 * math.sqrt(density)
 
 
-def predictions(op, data, corner):
+def predictions(op, data, corner, folder):
     """The hand figures of one corner from its operating point, None where there is no prediction yet."""
     figures = hand.figures(op, data, {"corner": corner["name"]})
     return {
@@ -129,7 +129,7 @@ def predictions(op, data, corner):
         "gbw_mhz": figures["gbw_mhz"],
         "slew_v_per_us": figures["slew_v_per_us"],
         "white_nv": white_density_nv(op, corner["temp"]),
-        "flicker_nv": None,
+        "flicker_nv": flicker.density_nv(op, data, corner, Path(folder) / "flicker"),
         "settling_phase2_pct": figures["settling_error_pct"],
         "settling_phase1_pct": None,
     }
@@ -168,7 +168,7 @@ def simulations(corner, cell, data, folder):
 
 def run_corner(corner, cell, data, folder):
     simulated, op = simulations(corner, cell, data, Path(folder) / corner["name"])
-    predicted = predictions(op, data, corner)
+    predicted = predictions(op, data, corner, Path(folder) / corner["name"])
     return [Comparison(corner["name"], key, predicted[key], simulated[key]) for key, *_ in FIGURES]
 
 
@@ -237,7 +237,8 @@ def report(comparisons, rows, command):
         "| Slew rate | the slower of the first stage into Cc and the output stage into its load and Cc | "
         "ota_slew, slope of each output from 20 % to 80 % of its slewing segment, both edges, the least |",
         "| White noise | 8 kT (2/3) (gm1 + gm4 + gm3) / gm1^2, both halves | ota_noise, rms density from 1 MHz to 10 MHz |",
-        "| Flicker noise | none yet | ota_noise, density at 10 kHz |",
+        "| Flicker noise | the same sum of m1, m4 and m3 with the kit's flicker density of each device at its own "
+        "size and bias, from a .noise run of that device (gurds.flicker) | ota_noise, density at 10 kHz |",
         "| Settling, phase 2 | slewing, then the two modes of the closed loop | ota_step, worse polarity |",
         "| Settling, phase 1 | none yet | ota_step, phase-1 kick, worse polarity |",
         "",
@@ -271,7 +272,8 @@ def main(argv=None):
         comparisons = run(data, args.out, args.jobs)
         text = report(comparisons, rows, command)
     except (VerifyError, OutputError, sizing.SizingError, spice.SpiceError, characterize.CharacterizeError,
-            hand.HandError, netlist.NetlistError, slew.SlewError, noise.NoiseError, KeyError, OSError) as error:
+            hand.HandError, netlist.NetlistError, slew.SlewError, noise.NoiseError, flicker.FlickerError, KeyError,
+            OSError) as error:
         print(f"verify: {error}", file=sys.stderr)
         return 1
 

@@ -28,7 +28,7 @@ Both create the virtual environment .venv with Python 3.11 and the packages of p
 
 ## Error budget
 
-`gurds budget --sndr 68` (or `make budget`) splits the allowed in-band noise and distortion at slow_hot among the error sources, turns each share into a requirement for the sizer, and measures the scatter of one loop reading to set the record and margin. It then checks the model with every source at its required value and writes designs/frontend/requirements.toml, which names its generator (about 1.5 minutes; docs/budget.md). A target that the 3-bit loop cannot reach with the margin is refused in one line.
+`gurds budget --sndr 68` (or `make budget`) splits the allowed in-band noise and distortion at slow_hot among the error sources, turns each share into a requirement for the sizer, and measures the scatter of one loop reading to set the record and margin. It then checks the model with every source at its required value and writes designs/frontend/requirements.toml, which names its generator (about 1.5 minutes; docs/budget.md). A target that the 3-bit loop cannot reach with the margin is refused in one line. `make noise-check` (`python -m gurds.noise_check`, about a minute on one core, outside CI) runs the clocked first integrator for 400 cycles with a seeded white noise record at the ota's input and holds the variance of the sampled charge against the budget's S pi/2 beta GBW within 1.5 dB.
 
 ## gm/ID tables
 

@@ -113,7 +113,16 @@ Loop. The hand model writes the loop gain of each case as a transfer function of
 
 Slew rate. The first stage charges each compensation capacitor with the folded-branch current that is left over on one side, the smaller of the load current and the source current less the load current, here 93 V/us. The output loads could slew CL + Cc faster, so the first stage sets the rate.
 
-Settling. A full-scale step moves each output by 0.25 V. The output slews until the remaining step equals the slew rate divided by the loop's crossing in rad/s, and then settles with the modes of the closed loop of the same transfer function. At typical this gives 0.0013 % at 10 ns against 0.0098 % on the schematic, at slow_hot 0.024 % against 0.039 %, and at fast_cold 0.000006 % against 0.0044 % (`make verify`). The part that the hand model misses is a slow residue at the summing nodes. In the schematic step at typical the differential summing-node voltage falls with the fast mode to 72 uV at 8 ns, and then only to 30 uV at 10 ns and 21 uV at 11.5 ns, while the output common mode rings by 1 mV to 3 mV with a period of about 15 ns after the slewing (probes of v(inp), v(inn), v(outp) and v(outn) added to the step deck of `make characterize`, outside the project). 30 uV at the summing nodes is the 49 uV of output error, because the charge that has not yet moved from Cs to Ci is counted once at each. The schematic is symmetric, so the common-mode ringing can reach the differential loop only through a large-signal asymmetry, most likely the unequal small-signal gains of the two outputs at full scale (0.35 V and 0.85 V). That path was not isolated by a run, but the residue does grow faster than the step, as a large-signal effect must: at typical on the schematic the error at 10 ns is 0.0098 % of a full-scale step, 0.0028 % of a half-scale step, 0.00079 % of a fifth and 0.00048 % of a tenth (ota_step with step_v of 0.5, 0.25, 0.1 and 0.05 V, run outside the project), where a linear tail would keep the same percentage. The two-pole differential model has no term for it. tests/test_benches.py keeps the factor-of-2 comparison as an expected failure, and the prediction check lists it (gurds:verify:settling).
+Settling. A full-scale step moves each output by 0.25 V. The output slews until the remaining step equals the slew rate divided by the loop's crossing in rad/s, and then settles with the modes of the closed loop of the same transfer function. At typical this gives 0.0013 % at 10 ns against 0.0098 % on the schematic, at slow_hot 0.024 % against 0.039 %, and at fast_cold 0.000006 % against 0.0044 % (`make verify`). The part that the hand model misses is a slow residue at the summing nodes. In the schematic step at typical the differential summing-node voltage falls with the fast mode to 72 uV at 8 ns, and then only to 30 uV at 10 ns and 21 uV at 11.5 ns, while the output common mode rings by 1 mV to 3 mV with a period of about 15 ns after the slewing (probes of v(inp), v(inn), v(outp) and v(outn) added to the step deck of `make characterize`, outside the project). 30 uV at the summing nodes is the 49 uV of output error, because the charge that has not yet moved from Cs to Ci is counted once at each. The schematic is symmetric, so the common-mode ringing can reach the differential loop only through a large-signal asymmetry, most likely the unequal small-signal gains of the two outputs at full scale (0.35 V and 0.85 V). That path was not isolated by a run, but the residue grows with the step as such a path would. At typical on the schematic, ota_step with step_v of 0.5, 0.25, 0.1 and 0.05 V (run outside the project) gives the errors below, against the hand figure of the same step.
+
+| Step, of full scale | Simulated (%) | Hand (%) | Simulated less hand (%) |
+|---|---|---|---|
+| 1 | 0.0098 | 0.0013 | 0.0085 |
+| 1/2 | 0.0028 | 0.0006 | 0.0022 |
+| 1/5 | 0.00079 | 0.00056 | 0.00023 |
+| 1/10 | 0.00048 | 0.00056 | -0.00008 |
+
+For small steps the hand model holds (0.71 and 1.17 times the simulation). The excess grows as the square of the step in percent, so as its cube in volts, which is the order of an even-order common-mode disturbance times a common-mode-to-differential conversion that grows with the differential output. The two-pole differential model has no term for it. tests/test_benches.py keeps the factor-of-2 comparison as an expected failure, and the prediction check lists it (gurds:verify:settling).
 
 First-stage common mode. The loop gain is 2 gm(msa) / gm(mng) x gm3 / gds3, 34.3 dB, which leaves out the output conductance of the cascoded side.
 

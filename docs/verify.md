@@ -10,7 +10,7 @@ gurds.verify renders the ota's schematic testbenches from templates/ at typical,
 | GBW | gm1 over Cc with the loads of the phase-2 connection | ota_ac, unity-gain frequency |
 | Slew rate | the slower of the first stage into Cc and the output stage into its load and Cc | ota_slew, slope of each output from 20 % to 80 % of its slewing segment, both edges, the least |
 | White noise | 8 kT (2/3) (gm1 + gm4 + gm3) / gm1^2, both halves | ota_noise, rms density from 1 MHz to 10 MHz |
-| Flicker noise | none yet | ota_noise, density at 10 kHz |
+| Flicker noise | the same sum of m1, m4 and m3 with the kit's flicker density of each device at its own size and bias, from a .noise run of that device (gurds.flicker) | ota_noise, density at 10 kHz |
 | Settling, phase 2 | slewing, then the two modes of the closed loop | ota_step, worse polarity |
 | Settling, phase 1 | none yet | ota_step, phase-1 kick, worse polarity |
 
@@ -20,7 +20,7 @@ gurds.verify renders the ota's schematic testbenches from templates/ at typical,
 | GBW, phase-2 connection | MHz | 347.2 | 304 | 1.14 | 262.8 | 227.5 | 1.16 | 487.9 | 426.6 | 1.14 |
 | Slew rate of each output, 20 % to 80 % | V/us | 104.5 | 428 | 0.244 | 93.28 | 417.3 | 0.224 | 117.5 | 435.7 | 0.27 |
 | Input-referred white noise, 1 MHz to 10 MHz | nV/sqrt(Hz) | 11.13 | 15.79 | 0.704 | 13.23 | 18.79 | 0.704 | 8.712 | 12.37 | 0.704 |
-| Input-referred flicker noise at 10 kHz | nV/sqrt(Hz) | none | 146.7 | none | none | 169.9 | none | none | 118.3 | none |
+| Input-referred flicker noise at 10 kHz | nV/sqrt(Hz) | 145.3 | 146.7 | 0.99 | 167.8 | 169.9 | 0.988 | 117.3 | 118.3 | 0.992 |
 | Settling error at 10 ns, phase 2 | % | 0.001289 | 0.00976 | 0.132 | 0.02393 | 0.03923 | 0.61 | 5.862e-06 | 0.004397 | 0.00133 |
 | Error at 10 ns after the phase-1 kick | % | none | 0.00233 | none | none | 0.002004 | none | none | 0.001151 | none |
 
@@ -30,6 +30,6 @@ gurds.verify renders the ota's schematic testbenches from templates/ at typical,
 | GBW, phase-2 connection | 1.16 | slow_hot | within | within 0.5 to 2 |
 | Slew rate of each output, 20 % to 80 % | 0.224 | slow_hot | outside | open, listed as gurds:verify:slew_rate |
 | Input-referred white noise, 1 MHz to 10 MHz | 0.704 | slow_hot | outside | within 0.5 to 2 |
-| Input-referred flicker noise at 10 kHz | none | typical | no ratio | open, listed as gurds:verify:noise |
+| Input-referred flicker noise at 10 kHz | 0.988 | slow_hot | within | within 0.5 to 2 |
 | Settling error at 10 ns, phase 2 | 0.00133 | fast_cold | outside | open, listed as gurds:verify:settling |
 | Error at 10 ns after the phase-1 kick | none | typical | no ratio | open, listed as gurds:verify:settling |
