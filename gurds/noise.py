@@ -17,26 +17,9 @@ class NoiseError(RuntimeError):
 
 def read_density(path, name="density"):
     """Frequency in Hz and density in V/sqrt(Hz) of a file that wrdata wrote from a .noise plot."""
-    path = Path(path)
     figure = "input-referred noise density"
-    if not path.is_file():
-        raise NoiseError(f"{path}: no .noise result, so no {figure}")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError:
-        raise NoiseError(f"{path}: not a text file, so no {figure}") from None
-
-    # Check the header, and the newline that ends every row ngspice writes
-    lines = text.splitlines()
-    if not lines or lines[0].split() != ["frequency", name]:
-        raise NoiseError(f"{path}: the header is not 'frequency {name}', so no {figure}")
-    if not text.endswith("\n"):
-        raise NoiseError(f"{path}: the last row is cut short, so no {figure}")
-
-    rows, bad = spice.number_rows(lines[1:], 2)
-    if bad:
-        raise NoiseError(f"{path}:{bad[0]}: row '{bad[1].strip()}' is not a frequency and a density, "
-                         f"so no {figure}")
+    rows = spice.read_wrdata(path, ("frequency", name), NoiseError, "no .noise result", f", so no {figure}",
+                             "a frequency and a density")
     if len(rows) < MINIMUM_POINTS:
         raise NoiseError(f"{path}: {len(rows)} rows, fewer than {MINIMUM_POINTS}, so no {figure}")
     frequency, density = np.array(rows).T

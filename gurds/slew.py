@@ -38,26 +38,9 @@ def edge_name(sense):
 
 def read_record(path, columns=COLUMNS):
     """Time and each column of a file that wrdata wrote with wr_singlescale and wr_vecnames."""
-    path = Path(path)
     figure = "slew rates of " + ", ".join(columns)
-    if not path.is_file():
-        raise SlewError(f"{path}: no waveform file, so no {figure}")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError:
-        raise SlewError(f"{path}: not a text file, so no {figure}") from None
-
-    # Check the header, and the newline that ends every row ngspice writes
-    lines = text.splitlines()
-    if not lines or lines[0].split() != ["time", *columns]:
-        raise SlewError(f"{path}: the header is not 'time {' '.join(columns)}', so no {figure}")
-    if not text.endswith("\n"):
-        raise SlewError(f"{path}: the last row is cut short, so no {figure}")
-
-    rows, bad = spice.number_rows(lines[1:], 1 + len(columns))
-    if bad:
-        raise SlewError(f"{path}:{bad[0]}: row '{bad[1].strip()}' is not a time and {len(columns)} finite "
-                        f"values, so no {figure}")
+    rows = spice.read_wrdata(path, ("time", *columns), SlewError, "no waveform file", f", so no {figure}",
+                             f"a time and {len(columns)} finite values")
     if len(rows) < MINIMUM_POINTS:
         raise SlewError(f"{path}: {len(rows)} rows, fewer than {MINIMUM_POINTS}, so no {figure}")
     table = np.array(rows)

@@ -100,6 +100,32 @@ def number_rows(lines, width, first_line=2, finite=True):
     return rows, None
 
 
+def read_wrdata(path, header, error, missing, suffix="", row_words=None, finite=True):
+    """Rows of numbers of a file that wrdata wrote with wr_singlescale and wr_vecnames.
+
+    Every refusal is raised as error, with the text of missing for a file
+    that is not there and suffix after every message."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: {missing}{suffix}")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise error(f"{path}: not a text file{suffix}") from None
+
+    # Check the header, and the newline that ends every row ngspice writes
+    lines = text.splitlines()
+    if not lines or lines[0].split() != list(header):
+        raise error(f"{path}: the header is not '{' '.join(header)}'{suffix}")
+    if not text.endswith("\n"):
+        raise error(f"{path}: the last row is cut short{suffix}")
+
+    rows, bad = number_rows(lines[1:], len(header), finite=finite)
+    if bad:
+        raise error(f"{path}:{bad[0]}: row '{bad[1].strip()}' is not {row_words or 'a row of numbers'}{suffix}")
+    return rows
+
+
 def kit_header(process="tt", cap="typ", res="typ"):
     return (f".lib cornerMOSlv.lib mos_{process}\n"
             f".lib cornerCAP.lib cap_{cap}\n"

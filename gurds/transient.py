@@ -44,24 +44,8 @@ def checked(time, value, source="the waveform"):
 
 def read_waveform(path, name):
     """Time and one vector of a file that wrdata wrote with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise TransientError(f"{path}: no such waveform file")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError:
-        raise TransientError(f"{path}: not a text file") from None
-
-    # Check the header, and the newline that ends every row ngspice writes
-    lines = text.splitlines()
-    if not lines or lines[0].split() != ["time", name]:
-        raise TransientError(f"{path}: the header is not 'time {name}'")
-    if not text.endswith("\n"):
-        raise TransientError(f"{path}: the last row is cut short")
-
-    rows, bad = spice.number_rows(lines[1:], 2, finite=False)
-    if bad:
-        raise TransientError(f"{path}:{bad[0]}: row '{bad[1].strip()}' is not a time and a value")
+    rows = spice.read_wrdata(path, ("time", name), TransientError, "no such waveform file",
+                             row_words="a time and a value", finite=False)
     if not rows:
         raise TransientError(f"{path}: no rows")
     time, value = np.array(rows).T

@@ -114,3 +114,30 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(spice.SpiceError, match="spiceinit is missing"):
         spice.run("empty\n.end\n", tmp_path / "run")
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no record, so no figure"),
+    ("time v\n1e-9 0.5\n", "the header is not 'time vod', so no figure"),
+    ("time vod\n1e-9 0.5", "the last row is cut short, so no figure"),
+    ("time vod\n1e-9 volts\n", "row '1e-9 volts' is not a time and a value, so no figure"),
+    ("time vod\n1e-9 nan\n", "row '1e-9 nan' is not a time and a value, so no figure"),
+])
+def test_wrdata_reader_refuses_in_one_line(tmp_path, text, message):
+    path = tmp_path / "vod.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(RecordError) as raised:
+        spice.read_wrdata(path, ("time", "vod"), RecordError, "no record", ", so no figure", "a time and a value")
+    print(raised.value)
+    assert str(raised.value).endswith(message) and "\n" not in str(raised.value)
+
+
+def test_wrdata_reader_reads_rows(tmp_path):
+    path = tmp_path / "vod.txt"
+    path.write_text(" time            vod            \n 1.0e-09  5.0e-01 \n 2.0e-09  nan \n")
+    assert spice.read_wrdata(path, ("time", "vod"), RecordError, "no record", finite=False)[0] == [1e-9, 0.5]
