@@ -14,7 +14,7 @@ Run the tests, which run the unit tests, then build everything from source, run 
 
     make test
 
-Both create the virtual environment .venv with Python 3.11 and the packages of pyproject.toml on their first run. The sign-off runs ota_ac over 30 mismatch samples, at the ends of the output swing, at two input common modes and at the crossings of supply, temperature, process and passives, and ota_loop, which reads the phase and gain margins of the ota in its three integrator connections, at the corners and at two crossings, on the netlist extracted with wire resistance, and plants the regenerative first-stage fault. The sign-off takes about 3 minutes on 8 cores and about 9.5 minutes on 2 (its spec check 526 s), the unit tests 318 s on 2 cores, and CI as a whole took 930 s on 2 cores. `make characterize` extracts the ota, simulates its schematic and its extracted netlist at the three corners, with ota_step in both polarities, and rewrites the figures table of docs/ota.md. It ends with an error when a figure of the extracted netlist is unresolved, and names it.
+Both create the virtual environment .venv with Python 3.11 and the packages of pyproject.toml on their first run. The sign-off runs ota_ac over 30 mismatch samples, at the ends of the output swing, at two input common modes and at the crossings of supply, temperature, process and passives, and ota_loop, which reads the phase and gain margins of the ota in its three integrator connections, at the corners and at two crossings, on the netlist extracted with wire resistance, and plants the regenerative first-stage fault. The sign-off takes about 3 minutes on 8 cores and about 9 minutes on 2 (its spec check 502 s), the unit tests 280 s on 2 cores, and CI as a whole, with the symmetry and prediction checks, took 889 s on 2 cores. `make characterize` extracts the ota, simulates its schematic and its extracted netlist at the three corners, with ota_step in both polarities, and rewrites the figures table of docs/ota.md. It ends with an error when a figure of the extracted netlist is unresolved, and names it.
 
 `make symmetry` extracts the ota and compares the two nets of each differential pair (inp and inn, fa and fb, o1a and o1b, outp and outn, mza and mzb) with `python -m gurds.symmetry`: their effective wire resistance along the path and their capacitance to every other net must agree within 10 %, or within 50 ohm and 0.5 fF where that is larger. It ends with an error naming each figure that does not.
 
