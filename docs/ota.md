@@ -243,7 +243,7 @@ The cell is drawn as two mirror images about its vertical axis, the a half on th
 
 The router joins the tiers of a net with Metal4 trunks. The two nets of each pair (inp and inn, fa and fb, o1a and o1b, outp and outn, mza and mzb) are routed together: every trunk of the a net is placed only where its twin fits at the mirrored x, and both are drawn. The router stops with an error when a line of a pair has no mirror image among its twin's lines. A net of its own, such as ns or vcp, takes a second trunk at the mirrored x where its lines allow it, and its two tracks in one tier become one track across the axis when they are mirror images (the drains of msa and msb), so that it couples alike to both halves. Its trunks keep 1.2 um from the trunks of a pair, twice the trunk pitch, and 2.0 um where the two run side by side past two tiers or more, and its bridges under the capacitors keep 1.2 um from the bridges of a pair. Where the keep-out leaves a net of its own no way through, that net is routed again at the plain pitch, and the symmetry check below judges the result. This lets the planted regenerative_first_stage fault, whose loads take their gates from o1a and o1b, still be drawn. On the tracks and gate levels of a tier, the lines of pairs and the lines centred on the axis take their places first. The sense mirror is drawn as one finger of mps, the two fingers of mpm and the other finger of mps, so that ns lies at both ends of its row and ng in the middle, and the sizing gives each of them two fingers of 1 um for this. Drawn as one finger each, ns faced only o1a and ng only o1b. The rest of the bias devices are placed so that no bias net needs a bridge under a capacitor: mpd above mb2 and mpc above mb3.
 
-The common-centroid interleaving of the earlier rows (A B B A) was given up for this, because in one row it puts the drains of a at the ends and those of b in the middle, and no routing of such a row is a mirror image. The centroids of each pair now lie apart by 3.5 um (m1, m4), 2.3 um (m6), 7.0 um (m7), 4.2 um (m5) and 9.5 um (m3), so a linear gradient across the cell acts on each pair through that distance. The input pair's offset is no figure of the integrator, because the modulator's loop takes it as a small DC input.
+The common-centroid interleaving of the earlier rows (A B B A) was given up for this, because in one row it puts the drains of a at the ends and those of b in the middle, and no routing of such a row is a mirror image. The centroids of each pair now lie apart by 3.5 um (m1, m4), 2.3 um (m6), 7.0 um (m7), 8.8 um (m5) and 9.5 um (m3), so a linear gradient across the cell acts on each pair through that distance. The input pair's offset is no figure of the integrator, because the modulator's loop takes it as a small DC input.
 
 `make symmetry` extracts the ota and runs `python -m gurds.symmetry` on build/extracted/ota.spice, and `make test` runs it after the sign-off. For each pair it compares the wire resistance along the path, as the largest and the mean effective resistance between the net's device terminals and port labels in its extracted resistor network, and the capacitance to every other net, where C(inp, fa) is held against C(inn, fb). A figure fails when the two differ by more than 10 % of the larger or by more than 50 ohm or 0.5 fF, whichever limit is larger. The sum of a net's resistor segments is printed but not judged, because Magic meshes the diffusion under a row of shared contacts differently in two mirrored nets: on the mirrored layout o1a sums 2.6 kohm against 9.9 kohm on o1b, while their effective resistances agree within 0.01 ohm.
 
