@@ -234,8 +234,6 @@ def run_corner(corner, netlist, data, folder, schematic=None):
 
 # The charge packet drives the output difference down with polarity 1 and up with -1
 POLARITIES = {1: "falls", -1: "rises"}
-STEP_KEYS = ("settling_error_pct", "phase1_error_pct", "kick_overshoot_mv", "kick_ring_mhz", "kick_decay_ns",
-             "step_final_v", "step_final_shift_mv", "step_solver_shift_mv")
 
 
 def one_step(corner, netlist, data, folder, polarity, schematic=None):
@@ -587,7 +585,8 @@ def main(argv=None):
         check_file(Path(args.out) / "ota.json", "--out")
         if args.doc:
             check_file(args.doc, "--doc")
-            if BEGIN not in Path(args.doc).read_text() or END not in Path(args.doc).read_text():
+            text = Path(args.doc).read_text()
+            if BEGIN not in text or END not in text:
                 raise CharacterizeError(f"{args.doc}: the figures markers are missing")
 
         data = sizing.load(args.sizing)

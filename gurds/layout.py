@@ -321,35 +321,6 @@ def units(devices, name, size):
     return fingers // size
 
 
-def centroid_order(first, second, count, flip=False):
-    """Common-centroid order of count units each: AB BA AB ..., or BA AB ... flipped."""
-    order = []
-    for block in range(count):
-        order += [first, second] if (block % 2 == 0) != flip else [second, first]
-    return order
-
-
-def pair_rows(devices, first, second, tops, rows=1):
-    """Two devices sharing their source, in two-finger units around a drain.
-
-    An even count of units a row is common centroid; an odd count is a
-    checkerboard over the rows, centred along x.
-    """
-    count = units(devices, first, 2)
-    if units(devices, second, 2) != count or (2 * count) % rows:
-        raise LayoutError(f"{first} and {second} do not split evenly into {rows} rows")
-    each = 2 * count // rows
-    built = []
-    for index in range(rows):
-        if each % 2 == 0:
-            order = centroid_order(first, second, each // 2, flip=index % 2 == 1)
-        else:
-            order = [first if (index + place) % 2 == 0 else second for place in range(each)]
-        names = [name for unit in order for name in (unit, unit)]
-        built.append(chain(devices, names, devices[first].source, tops))
-    return built
-
-
 def side_by_side(devices, first, second):
     """Two devices sharing their source, the first on the left half of the row
     and the second on the right, gates up. The row is its own mirror image with
@@ -360,20 +331,6 @@ def side_by_side(devices, first, second):
         raise LayoutError(f"{first} and {second} differ in fingers")
     names = [first] * devices[first].fingers + [second] * devices[second].fingers
     return chain(devices, names, devices[first].source, {first, second})
-
-
-def quad_row(devices, diode_a, cross_a, diode_b, cross_b, tops):
-    """The four devices of a cross-coupled load, drains shared in pairs, common centroid."""
-    count = units(devices, diode_a, 1)
-    for name in (cross_a, diode_b, cross_b):
-        if units(devices, name, 1) != count:
-            raise LayoutError(f"{name} differs in fingers from {diode_a}")
-    seen, names = {"a": 0, "b": 0}, []
-    for half in centroid_order("a", "b", count):
-        pair = (diode_a, cross_a) if half == "a" else (diode_b, cross_b)
-        names += pair if seen[half] % 2 == 0 else pair[::-1]
-        seen[half] += 1
-    return chain(devices, names, devices[diode_a].source, tops)
 
 
 def sense_row(devices):
@@ -749,6 +706,15 @@ def nearest(anchors, lines):
     return min(anchors, key=lambda other: min(abs(other.rank - line.rank) for line in lines))
 
 
+def mirror_images(line, candidates, right):
+    """The candidates of the line's tier, kind and side that lie at its mirrored place."""
+    low, high = line.flex()
+    return [other for other in candidates if other is not line
+            and (other.tier, other.kind, other.side) == (line.tier, line.kind, line.side)
+            and abs(other.flex()[0] + high - right) <= MIRROR_SLACK
+            and abs(other.flex()[1] + low - right) <= MIRROR_SLACK]
+
+
 class Mirror:
     """The lines of a net and of its twin, paired as mirror images about the
     cell's axis. Every trunk of the net is placed with its twin's at the mirror
@@ -759,11 +725,7 @@ class Mirror:
         self.twin = {}
         self.net = twins[0].net if twins else None
         for line in lines:
-            low, high = line.flex()
-            matches = [other for other in twins
-                       if (other.tier, other.kind, other.side) == (line.tier, line.kind, line.side)
-                       and abs(other.flex()[0] + high - self.right) <= MIRROR_SLACK
-                       and abs(other.flex()[1] + low - self.right) <= MIRROR_SLACK]
+            matches = mirror_images(line, twins, self.right)
             if len(matches) != 1:
                 raise LayoutError(f"the {line.kind} of {line.net} in {line.tier.name} has {len(matches)} mirror "
                                   f"images among the lines of {twins[0].net if twins else 'its twin'}, not one")
@@ -795,14 +757,10 @@ class Balance:
         self.frame = frame
         self.twin = {}
         for line in lines:
-            low, high = line.flex()
-            matches = [other for other in lines if other is not line
-                       and (other.tier, other.kind, other.side) == (line.tier, line.kind, line.side)
-                       and abs(other.flex()[0] + high - self.right) <= MIRROR_SLACK
-                       and abs(other.flex()[1] + low - self.right) <= MIRROR_SLACK]
+            matches = mirror_images(line, lines, self.right)
             if len(matches) == 1:
                 self.twin[id(line)] = matches[0]
-            elif abs(low + high - self.right) <= MIRROR_SLACK:
+            elif abs(sum(line.flex()) - self.right) <= MIRROR_SLACK:
                 self.twin[id(line)] = line
 
     def x(self, x):
@@ -982,7 +940,7 @@ def route(lines, caps, frame, resistors=(), pairs=()):
         try:
             lines += join(net, by_net[net], trunks, frame, under_caps, mirror)
         except LayoutError:
-            if net in twins or net in twins.values() or not pairs:
+            if net in twins or not pairs:
                 raise
 
             # Route a net of its own at the plain pitch where the keep-out leaves it no way

@@ -91,8 +91,10 @@ def logical_lines(text):
 
 
 def two_node_element(words, where, kind):
-    # Accept a name, two nodes, one value and key=value parameters only
-    if len(words) < 4 or "=" in "".join(words[1:4]) or any("=" not in word for word in words[4:]):
+    # Refuse parameters, because a multiplier such as m=2 would go uncounted
+    if len(words) >= 4 and "=" not in "".join(words[1:4]) and words[4:] and all("=" in word for word in words[4:]):
+        raise SymmetryError(f"{where}: {words[0]} carries parameters ({' '.join(words[4:])}), which are not read")
+    if len(words) != 4 or "=" in "".join(words[1:4]):
         raise SymmetryError(f"{where}: a {kind} line needs two nodes and one value: {' '.join(words)}")
     try:
         amount = value(words[3])

@@ -319,8 +319,11 @@ GOOD = deck(devices=[("fa", "gate", "vss", "vss"), ("fb", "gate", "vss", "vss")]
     ("Rw9 fa__a_1_1t0 fb__a_2_1t0 10", "joins net fa to net fb"),
     ("Rw9 fa fa__a_1_1n1 10\nX9 fa__a_1_1n7 gate vss vss sg13_lv_nmos", "net fa is open"),
     ("L9 fa vss 1n", "does not read"),
+    ("Cw9 fa vss 1f m=2", "carries parameters (m=2)"),
+    ("Rw9 fa fa__a_1_1n1 10\n+ m=2", "carries parameters (m=2)"),
 ], ids=["r-one-node", "r-no-value", "c-no-value", "c-two-values", "c-garbled-number", "r-word",
-        "r-zero", "r-negative", "c-negative", "r-across-nets", "open-net", "unknown-element"])
+        "r-zero", "r-negative", "c-negative", "r-across-nets", "open-net", "unknown-element",
+        "c-multiplier", "r-continued-multiplier"])
 def test_refused_line(capsys, tmp_path, line, words):
     path = tmp_path / "ota.spice"
     path.write_text(GOOD.replace(".ends ota", f"{line}\n.ends ota"))
