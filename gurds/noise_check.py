@@ -54,16 +54,9 @@ class NoiseCheckError(RuntimeError):
 
 
 def read_table(path, names):
-    """Columns of a wrdata file with wr_singlescale and wr_vecnames, after its scale."""
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseCheckError(f"{path}: no such file")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines or lines[0].split()[1:] != list(names):
-        raise NoiseCheckError(f"{path}: the header is not the scale and {' '.join(names)}")
-    rows, bad = spice.number_rows(lines[1:], len(names) + 1)
-    if bad:
-        raise NoiseCheckError(f"{path}:{bad[0]}: row '{bad[1].strip()}' is not {len(names) + 1} finite numbers")
+    """Columns of a wrdata file with wr_singlescale and wr_vecnames, after its frequency scale."""
+    rows = spice.read_wrdata(path, ("frequency", *names), NoiseCheckError, "no such file",
+                             row_words=f"{len(names) + 1} finite numbers")
     if len(rows) < 10:
         raise NoiseCheckError(f"{path}: {len(rows)} rows, too few for a sweep")
     return np.array(rows).T
@@ -134,18 +127,8 @@ def cycle_variance(time_s, vod, cycles, ratio, settle=SETTLE_CYCLES, period=PERI
 
 def read_waveform(path):
     """Time and vod of the transient, without the rows that repeat its last time point."""
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseCheckError(f"{path}: no such waveform file")
-    text = path.read_text(errors="replace")
-    lines = text.splitlines()
-    if not lines or lines[0].split() != ["time", "vod"]:
-        raise NoiseCheckError(f"{path}: the header is not 'time vod'")
-    if not text.endswith("\n"):
-        raise NoiseCheckError(f"{path}: the last row is cut short")
-    rows, bad = spice.number_rows(lines[1:], 2)
-    if bad:
-        raise NoiseCheckError(f"{path}:{bad[0]}: row '{bad[1].strip()}' is not a time and a finite value")
+    rows = spice.read_wrdata(path, ("time", "vod"), NoiseCheckError, "no such waveform file",
+                             row_words="a time and a finite value")
     if len(rows) < 2:
         raise NoiseCheckError(f"{path}: {len(rows)} rows")
 
