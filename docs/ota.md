@@ -10,7 +10,7 @@ The ota is a fully differential two-stage amplifier. Its first stage is a folded
 | outp, outn | output | differential output, common mode held at vcm by the CMFB |
 | cmfb | input | gate of the PMOS output loads; a higher voltage lowers the output common mode |
 | vbp | output | gate voltage of the PMOS mirrors at their design current, the reference level for the CMFB |
-| ibias | input | 10 uA into the cell; the node sits at the gate voltage of the NMOS mirrors (0.31 V to 0.33 V) |
+| ibias | input | 10 uA into the cell. The node is the gate of the diode mb1, which the NMOS mirrors share (0.31 V to 0.33 V at the three corners of the specification). It follows the NMOS threshold, so it is lower hot on fast devices and higher cold on slow ones. |
 | vdd, vss | supply | 1.08 V to 1.32 V, and ground |
 
 A rising inp raises outp, so the integrator closes its feedback from outp to inn through Ci.
@@ -66,7 +66,7 @@ The settling error at 10 ns is set mostly by the damping of the phase-2 loop, wh
 | 50 | 16.8 | 3.0 | 11.85 | 0.011 / 0.010 | 66.1 / 62.6 | 11.53 |
 | 50 | 18.4 | 3.0 | 11.85 | 0.019 / 0.012 | 68.5 / 65.1 | 10.81 |
 
-Extraction of the mirrored layout costs about 3 degrees of phase-1 margin and 0.6 dB to 0.9 dB of gain margin, and raises the settling error by about a tenth, so a candidate needs about 68 degrees at ss_bcs and 10.9 dB at ff_wcs on the schematic and a settling error well under 0.05 %. The design takes a 45 uA tail (18 fingers), output devices of 16.8 um with loads of 60.8 um (about 155 uA each), Rz of 3.0 um and Cc of 11.85 um. Of the lower-current candidates, none held both the margins and the settling error. The larger tail current lowers the tail node, and at slow_cold_low with the input common mode at 0.55 V it left m0 only 57.8 mV above Vdsat, within 20 % of the 50 mV that the crossings hold. The tail and the NMOS bias mirrors therefore take L = 0.8 um in place of 1 um, which gives m0 62.2 mV there on the schematic and moves the margins and the settling error by less than a degree and 0.004 %. The supply current rises from about 355 uA to about 455 uA on the schematic at typical (457 uA at fast_cold), which leaves about 9 % of the 500 uA row for the rest of integrator1. The extracted figures of this design are those of the figures block below. The phase-1 margin at fast_hot_low (ff, 1.08 V, 85 C, bcs) stays under the 65-degree target and above the 60-degree row, and the gap is listed in signoff/pending as gurds:crossing:phase_margin.
+Extraction of the mirrored layout costs about 3 degrees of phase-1 margin and 0.6 dB to 0.9 dB of gain margin, and raises the settling error by about a tenth, so a candidate needs about 68 degrees at ss_bcs and 10.9 dB at ff_wcs on the schematic and a settling error well under 0.05 %. The design takes a 45 uA tail (18 fingers), output devices of 16.8 um with loads of 60.8 um (about 155 uA each), Rz of 3.0 um and Cc of 11.85 um. Of the lower-current candidates, none held both the margins and the settling error. The larger tail current lowers the tail node, and at slow_cold_low with the input common mode at 0.55 V it left m0 only 57.8 mV above Vdsat, within 20 % of the 50 mV that the crossings hold. The tail and the NMOS bias mirrors therefore take L = 0.8 um in place of 1 um, which gives m0 62.2 mV there on the schematic and moves the margins and the settling error by less than a degree and 0.004 %. The supply current rises from about 355 uA to about 455 uA on the schematic at typical (457 uA at fast_cold), which leaves about 9 % of the 500 uA row for the rest of integrator1 at nominal devices. With device mismatch the ota alone draws more than 500 uA in some samples at each of the three corners. The extracted figures of this design are those of the figures block below. The phase-1 margin at fast_hot_low (ff, 1.08 V, 85 C, bcs) stays under the 65-degree target and above the 60-degree row, and the gap is listed in signoff/pending as gurds:crossing:phase_margin.
 
 The CMFB sense capacitors of the switched-capacitor CMFB are part of every load here. Each is a cap_cmim of 8.2 um by 8.2 um (about 101 fF, sizing keys cmfb.sense_w_um and cmfb.sense_l_um), from each output to cmfb. The gates of the output loads m7a and m7b put about 300 fF on cmfb at typical (2 x Cgg of m7a in the same run), so this size passes about 40 % of the output common mode to cmfb, and the common-mode loop keeps about 20 dB of gain (the figures below). Smaller sense capacitors would weaken that loop further, and larger ones load the outputs. In the schematic grid, plates of 7 um in place of 8.2 um gained about 1 degree of phase-1 margin and lost about 0.6 dB of gain margin and a little settling.
 
