@@ -10,7 +10,7 @@ The ota is a fully differential two-stage amplifier. Its first stage is a folded
 | outp, outn | output | differential output, common mode held at vcm by the CMFB |
 | cmfb | input | gate of the PMOS output loads; a higher voltage lowers the output common mode |
 | vbp | output | gate voltage of the PMOS mirrors at their design current, the reference level for the CMFB |
-| ibias | input | 10 uA into the cell. The node is the gate of the diode mb1, which the NMOS mirrors share (0.31 V to 0.33 V at the three corners of the specification). It follows the NMOS threshold, so it is lower hot on fast devices and higher cold on slow ones. |
+| ibias | input | 10 uA into the cell. The node is the gate of the diode mb1, which the NMOS mirrors share. It sits at 0.30 V to 0.33 V at the three corners of the specification and follows the NMOS threshold, from 0.236 V on fast devices at 85 C to 0.397 V on slow devices at -40 C (Bias level and supply current, below). |
 | vdd, vss | supply | 1.08 V to 1.32 V, and ground |
 
 A rising inp raises outp, so the integrator closes its feedback from outp to inn through Ci.
@@ -66,7 +66,7 @@ The settling error at 10 ns is set mostly by the damping of the phase-2 loop, wh
 | 50 | 16.8 | 3.0 | 11.85 | 0.011 / 0.010 | 66.1 / 62.6 | 11.53 |
 | 50 | 18.4 | 3.0 | 11.85 | 0.019 / 0.012 | 68.5 / 65.1 | 10.81 |
 
-Extraction of the mirrored layout costs about 3 degrees of phase-1 margin and 0.6 dB to 0.9 dB of gain margin, and raises the settling error by about a tenth, so a candidate needs about 68 degrees at ss_bcs and 10.9 dB at ff_wcs on the schematic and a settling error well under 0.05 %. The design takes a 45 uA tail (18 fingers), output devices of 16.8 um with loads of 60.8 um (about 155 uA each), Rz of 3.0 um and Cc of 11.85 um. Of the lower-current candidates, none held both the margins and the settling error. The larger tail current lowers the tail node, and at slow_cold_low with the input common mode at 0.55 V it left m0 only 57.8 mV above Vdsat, within 20 % of the 50 mV that the crossings hold. The tail and the NMOS bias mirrors therefore take L = 0.8 um in place of 1 um, which gives m0 62.2 mV there on the schematic and moves the margins and the settling error by less than a degree and 0.004 %. The supply current rises from about 355 uA to about 455 uA on the schematic at typical (457 uA at fast_cold), which leaves about 9 % of the 500 uA row for the rest of integrator1 at nominal devices. With device mismatch the ota alone draws more than 500 uA in some samples at each of the three corners. The extracted figures of this design are those of the figures block below. The phase-1 margin at fast_hot_low (ff, 1.08 V, 85 C, bcs) stays under the 65-degree target and above the 60-degree row, and the gap is listed in signoff/pending as gurds:crossing:phase_margin.
+Extraction of the mirrored layout costs about 3 degrees of phase-1 margin and 0.6 dB to 0.9 dB of gain margin, and raises the settling error by about a tenth, so a candidate needs about 68 degrees at ss_bcs and 10.9 dB at ff_wcs on the schematic and a settling error well under 0.05 %. The design takes a 45 uA tail (18 fingers), output devices of 16.8 um with loads of 60.8 um (about 155 uA each), Rz of 3.0 um and Cc of 11.85 um. Of the lower-current candidates, none held both the margins and the settling error. The larger tail current lowers the tail node, and at slow_cold_low with the input common mode at 0.55 V it left m0 only 57.8 mV above Vdsat, within 20 % of the 50 mV that the crossings hold. The tail and the NMOS bias mirrors therefore take L = 0.8 um in place of 1 um, which gives m0 62.2 mV there on the schematic and moves the margins and the settling error by less than a degree and 0.004 %. The supply current rises from about 355 uA to about 455 uA on the schematic at typical (457 uA at fast_cold), which leaves about 9 % of the 500 uA row for the rest of integrator1 at typical with nominal devices. Cold at 1.32 V on slow NMOS the ota alone draws up to 491 uA extracted (Bias level and supply current, below), and with device mismatch it draws more than 500 uA in some samples at each of the three corners. The extracted figures of this design are those of the figures block below. The phase-1 margin at fast_hot_low (ff, 1.08 V, 85 C, bcs) stays under the 65-degree target and above the 60-degree row, and the gap is listed in signoff/pending as gurds:crossing:phase_margin.
 
 The CMFB sense capacitors of the switched-capacitor CMFB are part of every load here. Each is a cap_cmim of 8.2 um by 8.2 um (about 101 fF, sizing keys cmfb.sense_w_um and cmfb.sense_l_um), from each output to cmfb. The gates of the output loads m7a and m7b put about 300 fF on cmfb at typical (2 x Cgg of m7a in the same run), so this size passes about 40 % of the output common mode to cmfb, and the common-mode loop keeps about 20 dB of gain (the figures below). Smaller sense capacitors would weaken that loop further, and larger ones load the outputs. In the schematic grid, plates of 7 um in place of 8.2 um gained about 1 degree of phase-1 margin and lost about 0.6 dB of gain margin and a little settling.
 
@@ -92,6 +92,26 @@ The sizing is in designs/frontend/sizing.toml. Widths are the total of all finge
 | output_load | pmos | 60.8 | 0.5 | 8 | about 155 each |
 
 The compensation capacitors are 11.85 um by 11.85 um of cap_cmim, 211 fF at 1.5 fF/um2, and the nulling resistors are rppd 0.5 um wide and 3.0 um long. The currents are those of the schematic at typical (`make characterize`). The tail and the bias mirror share a finger width of 2 um. The cascode bias diode sets vcp so that every signal-path device keeps at least 57 mV above Vdsat at every crossing, the least being the tail device m0 at slow_cold_low with the input common mode at 0.55 V (docs/crossings.md), and it leaves mb3 57 mV above Vdsat at slow_hot (the slow_hot run of `make characterize`). The supply current is 10 uA of ibias, about 18 uA in the bias branches, 2 x 50 uA in the first stage, about 17 uA in the sense branch and 2 x 155 uA in the second stage, 455 uA in all at typical on the schematic and 449 uA extracted. The rest of integrator1 (the switched-capacitor CMFB, the switches and the code inverters) draws current from vdd only when it switches, and the supply_current row of 500 uA will be measured on the whole integrator.
+
+### Bias level and supply current
+
+The level of the ibias node and the current of the vdd source (reference included) at the operating point, extracted, with the phase-2 load and the input common mode at 0.6 V. The figures come from ota_fixture rendered with gurds.characterize.fixture at each corner and crossing, a run outside the project on main at 405c10a whose script was not kept. Passives do not move the operating point, so the crossings that differ from a corner only in their passives are not repeated. The schematic reads the ibias node 1.3 mV to 1.5 mV lower and the supply current 5 uA to 9 uA higher.
+
+| Process, vdd, temperature | ibias (V) | Supply current (uA) |
+|---|---|---|
+| tt, 1.2 V, 27 C (typical) | 0.315 | 449 |
+| ss, 1.08 V, 85 C (slow_hot) | 0.328 | 442 |
+| ff, 1.32 V, -40 C (fast_cold) | 0.305 | 451 |
+| ss, 1.08 V, -40 C (slow_cold_low) | 0.397 | 441 |
+| ss, 1.32 V, -40 C | 0.397 | 489 |
+| sf, 1.2 V, 27 C (sf) | 0.338 | 469 |
+| sf, 1.32 V, -40 C | 0.374 | 491 |
+| fs, 1.2 V, 27 C (fs) | 0.292 | 429 |
+| fs, 1.08 V, 85 C | 0.258 | 412 |
+| ff, 1.08 V, 85 C (fast_hot_low) | 0.236 | 418 |
+| ff, 1.32 V, 85 C | 0.236 | 447 |
+
+A reference source into ibias therefore needs its compliance down to 0.24 V. The supply current is largest cold at the high supply on slow NMOS, where the ota alone leaves 9 uA to 11 uA of the 500 uA row at nominal devices. The row is held at the three corners only, so this is not a miss of the row, but the rest of integrator1 draws its switching current on top, and it is listed with frontend:spec:supply_current.
 
 ## Load and feedback factors
 
